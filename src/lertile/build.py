@@ -1,0 +1,66 @@
+"""Build every layout, twin and LEF from source into build/."""
+
+import argparse
+import os
+import sys
+import tomllib
+
+from .cells.bitcell9t import bitcell9t
+from .cells.bitcell_tap import bitcell_tap
+from .netlist import write
+from .tech import GRID
+from .views.lef import write_lef, write_site
+
+ROW_SITE = "bitcell9t_site"
+
+
+def load_sizes(path):
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except OSError as error:
+        raise SystemExit(f"cannot read the sizes file {path}: {error.strerror}")
+    except tomllib.TOMLDecodeError as error:
+        raise SystemExit(f"the sizes file {path} is not valid TOML: {error}")
+
+
+def blocks(root="."):
+    cell = bitcell9t(load_sizes(os.path.join(root, "cells", "bitcell9t.toml")))
+    tap = bitcell_tap(cell.height, cell.facts["y_well"], cell.facts["rail"])
+    return [cell, tap]
+
+
+def build(out, root="."):
+    for folder in ("gds", "spice", "lef"):
+        os.makedirs(os.path.join(out, folder), exist_ok=True)
+    built = blocks(root)
+    row_height = None
+    for block in built:
+        gds = os.path.join(out, "gds", f"{block.name}.gds")
+        block.write_gds(gds)
+        write(os.path.join(out, "spice", f"{block.name}.spice"), [block.twin],
+              f"{block.name}, written by lertile.build from the generator's parameters")
+        site = None
+        if block.row:
+            site = ROW_SITE
+            if row_height is not None and abs(block.height - row_height) > 1e-6:
+                raise SystemExit(f"{block.name} is {block.height} um high, the row is {row_height} um")
+            row_height = block.height
+        write_lef(block, gds, os.path.join(out, "lef", f"{block.name}.lef"), site)
+        print(f"built {block.name}: {block.width:.3f} x {block.height:.3f} um")
+    if row_height is not None:
+        write_site(os.path.join(out, "lef", f"{ROW_SITE}.lef"), ROW_SITE, GRID, row_height)
+    return built
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m lertile.build")
+    parser.add_argument("target", choices=["build"])
+    parser.add_argument("--out", default="build")
+    args = parser.parse_args(argv)
+    build(args.out)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

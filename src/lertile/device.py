@@ -1,0 +1,203 @@
+"""Transistors in a strip of diffusion, and taps."""
+
+from dataclasses import dataclass
+
+from .draw import licon_li
+from .tech import MIN_DEVICE_WIDTH, rule, snap
+
+CONTACT = rule("licon.1")
+CONTACT_TO_GATE = rule("licon.11")
+END_ENCLOSURE = rule("licon.5c")
+SIDE_ENCLOSURE = rule("licon.5a")
+CONTACT_PITCH = CONTACT + rule("licon.2")
+
+
+@dataclass
+class Gate:
+    name: str
+    net: str
+    w: float
+    l: float
+    drain_right: bool = True
+
+
+@dataclass
+class Node:
+    net: str
+    contacted: bool = True
+
+
+def node_width(contacted, end, stepped=False):
+    """Diffusion from a gate edge to the next gate edge, or to the strip's end.
+
+    Where the gates beside a node differ in width, the wider diffusion must reach poly.7
+    past its gate and still keep poly.4 from the narrower gate's end cap.
+    """
+    if end:
+        return CONTACT_TO_GATE + CONTACT + END_ENCLOSURE
+    width = 2 * CONTACT_TO_GATE + CONTACT if contacted else rule("poly.2")
+    if stepped:
+        width = max(width, rule("poly.7") + rule("poly.4"))
+    return width
+
+
+def contact_rows(band_low, band_high):
+    """Centres of the licons that fit across a band of diffusion."""
+    usable = band_high - band_low - 2 * SIDE_ENCLOSURE
+    if usable < CONTACT - 1e-9:
+        raise ValueError(f"diffusion {band_high - band_low:.3f} um is too narrow for a contact")
+    count = int((usable - CONTACT) // CONTACT_PITCH + 1 + 1e-9)
+    span = (count - 1) * CONTACT_PITCH
+    middle = (band_low + band_high) / 2
+    return [snap(middle - span / 2 + index * CONTACT_PITCH) for index in range(count)]
+
+
+class DiffRow:
+    """Devices in one strip of diffusion: node, gate, node, gate, ... node.
+
+    The strip starts at x0 and grows to the right. With align 'bottom' every gate's
+    diffusion starts at y0 and grows up; with 'top' it ends at y0 and grows down.
+    """
+
+    def __init__(self, kind, items, x0, y0, align="bottom", body=None):
+        if kind not in ("nfet", "pfet"):
+            raise ValueError(f"unknown device kind {kind}")
+        if len(items) < 3 or len(items) % 2 == 0:
+            raise ValueError("a row is node, gate, node, ... node")
+        self.kind = kind
+        self.nodes = items[0::2]
+        self.gates = items[1::2]
+        if not all(isinstance(node, Node) for node in self.nodes):
+            raise ValueError("a row alternates nodes and gates")
+        if not (self.nodes[0].contacted and self.nodes[-1].contacted):
+            raise ValueError("both ends of a row are contacted")
+        for gate in self.gates:
+            if gate.w < MIN_DEVICE_WIDTH - 1e-9:
+                raise ValueError(f"{gate.name}: width {gate.w} um is under {MIN_DEVICE_WIDTH} um")
+            if gate.l < rule("poly.1a") - 1e-9:
+                raise ValueError(f"{gate.name}: length {gate.l} um is under {rule('poly.1a')} um")
+        self.align = align
+        self.y0 = y0
+        self.body = body or ("VSS" if kind == "nfet" else "VDD")
+        self.gate_x = []
+        self.node_x = []
+        x = x0
+        self.x_left = x0
+        for index, node in enumerate(self.nodes):
+            end = index in (0, len(self.nodes) - 1)
+            stepped = not end and abs(self.gates[index - 1].w - self.gates[index].w) > 1e-9
+            width = node_width(node.contacted, end, stepped)
+            if index == 0:
+                self.node_x.append(snap(x + END_ENCLOSURE + CONTACT / 2))
+            elif end:
+                self.node_x.append(snap(x + CONTACT_TO_GATE + CONTACT / 2))
+            else:
+                self.node_x.append(snap(x + width / 2))
+            x += width
+            if index < len(self.gates):
+                gate = self.gates[index]
+                self.gate_x.append((snap(x), snap(x + gate.l)))
+                x += gate.l
+        self.x_right = snap(x)
+
+    def span(self, width):
+        if self.align == "bottom":
+            return self.y0, snap(self.y0 + width)
+        return snap(self.y0 - width), self.y0
+
+    def gate_span(self, index):
+        return self.span(self.gates[index].w)
+
+    def node_band(self, index):
+        """The y band that every gate beside a node covers."""
+        beside = [self.gates[i].w for i in (index - 1, index) if 0 <= i < len(self.gates)]
+        return self.span(min(beside))
+
+    def outline(self):
+        widest = max(gate.w for gate in self.gates)
+        low, high = self.span(widest)
+        return self.x_left, low, self.x_right, high
+
+    def contact_centres(self, index):
+        low, high = self.node_band(index)
+        return [(self.node_x[index], y) for y in contact_rows(low, high)]
+
+    def draw(self, canvas, extend=None):
+        """Draw diffusion, contacts with li, and gate poly.
+
+        extend maps a gate's name to the poly's (below, above) reach past the diffusion,
+        where the default is the end cap.
+        """
+        extend = extend or {}
+        cap = rule("poly.8")
+        space = rule("poly.4")
+        for index, gate in enumerate(self.gates):
+            left, right = self.gate_x[index]
+            low, high = self.gate_span(index)
+            canvas.rect("diff", left, low, right, high)
+            below, above = extend.get(gate.name, (cap, cap))
+            canvas.rect("poly", left, low - below, right, high + above)
+        for index, node in enumerate(self.nodes):
+            if index == 0:
+                left, right = self.x_left, self.gate_x[0][0]
+            elif index == len(self.nodes) - 1:
+                left, right = self.gate_x[-1][1], self.x_right
+            else:
+                left, right = self.gate_x[index - 1][1], self.gate_x[index][0]
+            low, high = self.node_band(index)
+            canvas.rect("diff", left, low, right, high)
+            for side, gate_index in ((-1, index - 1), (1, index)):
+                if not 0 <= gate_index < len(self.gates):
+                    continue
+                wide_low, wide_high = self.gate_span(gate_index)
+                if (wide_low, wide_high) == (low, high):
+                    continue
+                if side < 0:
+                    step_left, step_right = left, right - space if index < len(self.nodes) - 1 else right
+                else:
+                    step_left, step_right = left + space if index > 0 else left, right
+                canvas.rect("diff", step_left, wide_low, step_right, wide_high)
+            if node.contacted:
+                centres = self.contact_centres(index)
+                for x, y in centres:
+                    canvas.centred("licon", x, y, CONTACT, CONTACT)
+                half = CONTACT / 2
+                canvas.rect("li", self.node_x[index] - half, centres[0][1] - half - rule("li.5"),
+                            self.node_x[index] + half, centres[-1][1] + half + rule("li.5"))
+
+    def devices(self):
+        found = []
+        for index, gate in enumerate(self.gates):
+            left, right = self.nodes[index].net, self.nodes[index + 1].net
+            drain, source = (right, left) if gate.drain_right else (left, right)
+            found.append((gate.name, self.kind, drain, gate.net, source, self.body, gate.w, gate.l))
+        return found
+
+    def add_to(self, subcircuit):
+        for name, kind, drain, gate, source, body, w, l in self.devices():
+            subcircuit.add(name, kind, drain, gate, source, body, w, l)
+
+
+TAP_HEIGHT = CONTACT + 2 * rule("licon.7")
+
+
+def tap_strip(canvas, kind, x1, x2, y_centre):
+    """A row of contacted tap along x, with li over its contacts. kind 'p' is p+ in the substrate."""
+    enclosure = rule("licon.7")
+    low, high = y_centre - TAP_HEIGHT / 2, y_centre + TAP_HEIGHT / 2
+    canvas.rect("tap", x1, low, x2, high)
+    usable = x2 - x1 - 2 * enclosure
+    if usable < CONTACT - 1e-9:
+        raise ValueError(f"tap {x2 - x1:.3f} um long is too short for a contact")
+    count = int((usable - CONTACT) // CONTACT_PITCH + 1 + 1e-9)
+    span = (count - 1) * CONTACT_PITCH
+    middle = (x1 + x2) / 2
+    xs = [snap(middle - span / 2 + index * CONTACT_PITCH) for index in range(count)]
+    for x in xs:
+        canvas.centred("licon", x, y_centre, CONTACT, CONTACT)
+    half = CONTACT / 2
+    canvas.rect("li", xs[0] - half - rule("li.5"), y_centre - half, xs[-1] + half + rule("li.5"), y_centre + half)
+    implant = "psdm" if kind == "p" else "nsdm"
+    margin = rule("nsd.enclosure")
+    canvas.rect(implant, x1 - margin, low - margin, x2 + margin, high + margin)
+    return xs
