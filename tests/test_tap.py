@@ -1,0 +1,64 @@
+import klayout.db as db
+import pytest
+
+from lertile.checks.ties import TieError, tap_ties
+from lertile.tech import LAYERS
+
+
+def _copy(source, target, change):
+    layout = db.Layout()
+    layout.read(source)
+    change(layout, layout.cell("bitcell_tap"))
+    layout.write(str(target))
+    return str(target)
+
+
+def _layer(layout, name):
+    return layout.layer(*LAYERS[name])
+
+
+def test_built_tap_ties_both_wells(built):
+    assert tap_ties(built("gds", "bitcell_tap.gds"), "bitcell_tap") == {"p+ tap": "VSS", "n+ tap": "VDD"}
+
+
+def test_missing_gds_fails(tmp_path):
+    with pytest.raises(TieError, match="no such GDS"):
+        tap_ties(str(tmp_path / "absent.gds"), "bitcell_tap")
+
+
+def test_garbled_gds_fails(tmp_path):
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"not a layout")
+    with pytest.raises(TieError, match="unreadable"):
+        tap_ties(str(garbled), "bitcell_tap")
+
+
+def test_p_tap_without_contact_fails(built, tmp_path):
+    def cut(layout, cell):
+        licon = cell.shapes(_layer(layout, "licon"))
+        for shape in list(licon.each()):
+            if shape.box.center().y < 300:
+                licon.erase(shape)
+    gds = _copy(built("gds", "bitcell_tap.gds"), tmp_path / "cut.gds", cut)
+    with pytest.raises(TieError, match="p\\+ tap .* has no contact"):
+        tap_ties(gds, "bitcell_tap")
+
+
+def test_swapped_rail_labels_fail(built, tmp_path):
+    def swap(layout, cell):
+        labels = cell.shapes(_layer(layout, "met1_label"))
+        for shape in list(labels.each()):
+            text = shape.text
+            text.string = "VDD" if text.string == "VSS" else "VSS"
+            shape.text = text
+    gds = _copy(built("gds", "bitcell_tap.gds"), tmp_path / "swap.gds", swap)
+    with pytest.raises(TieError, match="reaches"):
+        tap_ties(gds, "bitcell_tap")
+
+
+def test_n_tap_outside_the_well_fails(built, tmp_path):
+    def drop(layout, cell):
+        cell.shapes(_layer(layout, "nwell")).clear()
+    gds = _copy(built("gds", "bitcell_tap.gds"), tmp_path / "nowell.gds", drop)
+    with pytest.raises(TieError, match="no n\\+ tap"):
+        tap_ties(gds, "bitcell_tap")

@@ -1,0 +1,38 @@
+# lertile
+
+lertile is a Python library of SKY130 layout primitives drawn with `klayout.db`, each returned together with the SPICE subcircuit of the same devices. Its first product is a 9T read-decoupled SRAM bitcell under the ordinary sky130A logic rules, with its row tap. A latch-type sense amplifier, an 8x8 array and hand-over views follow.
+
+## Use
+
+Two commands do all set-up on a fresh machine.
+
+| Command | What it does |
+|---|---|
+| `make` | Creates `.venv`, installs the project, builds every layout, twin and LEF into `build/`, and runs `signoff run signoff/sram9t.toml` |
+| `make test` | Builds, then runs the tests with pytest |
+
+`.ci/run` runs both, prints the open items of `signoff/pending`, and fails when either command fails.
+
+## Tools the project needs
+
+| Tool | Used for |
+|---|---|
+| `signoff` | The project's sign-off: DRC, LVS, extraction, LEF and the specification's rows at every corner |
+| Magic | LEF abstracts, and extraction inside `signoff` |
+| Netgen, KLayout | LVS and DRC inside `signoff` |
+| ngspice | Benches |
+| sky130A under `$PDK_ROOT` | Device models, rule decks and Magic's technology |
+| Python 3.11 | Generators, measures and tests |
+
+The last line of `signoff run` is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, so the design is not signed off yet.
+
+## Layout of the tree
+
+| Path | Contents |
+|---|---|
+| `src/lertile/` | Rules and layers, the drawing layer, transistors and taps, the SPICE writer, primitives and cells, measures and checks |
+| `cells/` | Chosen sizes, one TOML file a cell |
+| `benches/` | ngspice decks and their post scripts |
+| `signoff/` | The sign-off configuration, the locked specification and the open items |
+| `tests/` | pytest; `tests/cases/` holds the project's own inputs |
+| `doc/` | Cell descriptions and results |
