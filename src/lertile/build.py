@@ -8,6 +8,7 @@ import tomllib
 from .cells.bitcell9t import bitcell9t
 from .cells.bitcell_tap import bitcell_tap
 from .netlist import write
+from .primitives.samples import samples
 from .tech import GRID
 from .views.lef import write_lef, write_site
 
@@ -27,7 +28,7 @@ def load_sizes(path):
 def blocks(root="."):
     cell = bitcell9t(load_sizes(os.path.join(root, "cells", "bitcell9t.toml")))
     tap = bitcell_tap(cell.height, cell.facts["y_well"], cell.facts["rail"])
-    return [cell, tap]
+    return [cell, tap, *samples()]
 
 
 def build(out, root="."):

@@ -47,6 +47,7 @@ RULES = {
     "poly.1a": 0.15,       # poly width, the shortest gate
     "poly.2": 0.21,        # poly spacing
     "poly.4": 0.075,       # poly on field to diff spacing
+    "poly.5": 0.055,       # poly on field to tap spacing
     "poly.7": 0.25,        # diff extension beyond a gate
     "poly.8": 0.13,        # poly extension beyond diff (end cap)
     "licon.1": 0.17,       # licon size
@@ -58,9 +59,11 @@ RULES = {
     "licon.8a": 0.08,      # the same on one of two adjacent sides
     "licon.11": 0.055,     # diff contact to gate spacing
     "licon.14": 0.19,      # poly contact to diff spacing
+    "licon.9": 0.235,      # poly contact to p+ diff and p+ tap, Magic's licon.9 with psdm.5a
     "licon.15": 0.1,       # npc enclosure of a poly contact
     "licon.4": 0.09,       # diff contact to npc spacing
     "npc.1": 0.27,         # npc width
+    "npc.4": 0.09,         # npc to gate spacing
     "nsd.enclosure": 0.125,  # implant enclosure of diff and tap
     "nsd.1": 0.38,         # implant width and spacing
     "li.1": 0.17,          # li width
@@ -103,8 +106,8 @@ DEVICE_MODELS = {
 
 
 def snap(value):
-    """Round a length in um to the 5 nm grid."""
-    return round(round(value / GRID) * GRID, 4)
+    """Round a length in um to the 5 nm grid, halves upward so that a centred shape keeps its width."""
+    return round(math.floor(value / GRID + 0.5 + 1e-9) * GRID, 4)
 
 
 def snap_up(value):

@@ -17,8 +17,6 @@ RAIL = 0.3
 PAD_LONG = rule("licon.1") + 2 * rule("licon.8a")
 PAD_SHORT = rule("licon.1") + 2 * rule("licon.8")
 PAD_SHIFT = 0.057
-# Magic's licon.9 with psdm.5a keeps a poly contact this far from p+ diffusion
-P_CONTACT_SPACE = 0.235
 
 
 def _size(sizes, role):
@@ -77,7 +75,7 @@ def bitcell9t(sizes, name="bitcell9t"):
     pad_gap = (pad5_left - pad3_right)
     y_qb = snap_up(y_q + max(PAD_SHORT + _corner_clearance(pad_gap),
                              rule("licon.1") + rule("li.3")))
-    p_bottom = snap(y_qb + half_contact + P_CONTACT_SPACE)
+    p_bottom = snap(y_qb + half_contact + rule("licon.9"))
 
     p_x0 = snap(gate3_left - (rule("licon.5c") + rule("licon.1") + rule("licon.11"))
                 - pull_up[1] - rule("poly.2"))
