@@ -9,21 +9,24 @@ vbl bl 0 {vdd}
 vblb blb 0 {vdd}
 vrbl rbl 0 {vdd}
 
-* ngspice cannot take a source out between analyses, so each storage node is forced through a resistor
-* that the other sweep opens to 1e15 ohm, which passes at most 2 fA
+* both curves must come from one instance to be one mismatch sample, and ngspice cannot take a source
+* out between analyses, so each storage node is forced through a resistor that the other sweep opens
+* to 1e15 ohm, where it passes at most 2 fA
 vforce_q force_q 0 0
 rforce_q force_q q 1
 vforce_qb force_qb 0 {vdd}
 rforce_qb force_qb qb 1e15
 
 .nodeset v(q)=0 v(qb)={vdd}
+* for a run by hand, since signoff's vdd comes later and wins
 .param vdd=1.8
+* $&vdd would find the node vdd once an analysis has run
 .csparam top={vdd}
 
 .control
 set wr_singlescale
 set wr_vecnames
-* ngspice starts in the run folder, which the post script reads as $SIGNOFF_DIR
+* ngspice runs in the run folder, which the post script is given as $SIGNOFF_DIR
 dc vforce_q 0 $&top 1m
 wrdata forced_q.txt v(q) v(qb)
 alter rforce_q 1e15

@@ -52,7 +52,8 @@ def read_wrdata(path, names):
         try:
             row = [float(word) for word in words]
         except ValueError:
-            raise MeasureError(f"{path}: line {number} holds something that is not a number: {' '.join(words)}") from None
+            raise MeasureError(f"{path}: line {number} holds something that is not a number: "
+                               f"{' '.join(words)}") from None
         if not all(map(math.isfinite, row)):
             raise MeasureError(f"{path}: line {number} holds a value that is not finite: {' '.join(words)}")
         rows.append(row)
@@ -70,8 +71,7 @@ def _forced_sweep(path, forced, read, vdd):
     gap = abs(driven[0] - other[0])
     if gap < SEPARATED_START * vdd:
         raise MeasureError(f"{path}: starts with {forced} = {driven[0]:.4g} V and {read} = {other[0]:.4g} V, "
-                           f"{gap:.4g} V apart where at least {SEPARATED_START:g} VDD is needed; "
-                           f"it began at the metastable point")
+                           f"{gap:.4g} V apart, under {SEPARATED_START:g} VDD, so it began at the metastable point")
     if np.max(np.abs(driven - scale)) > tolerance:
         raise MeasureError(f"{path}: {forced} strays from the sweep by up to {np.max(np.abs(driven - scale)):.4g} V, "
                            f"so this sweep does not force {forced}")
@@ -88,11 +88,11 @@ def _forced_sweep(path, forced, read, vdd):
     return driven[order], other[order]
 
 
-def _lobe(across, up, corner_x, corner_y, path):
-    """Side of the largest square between a falling curve up(across) above and the points corner below and left.
+def _lobe(across, up, corner_x, corner_y):
+    """Side of the largest square under the falling curve up(across) whose lower left corner is a corner point.
 
-    Each corner is tried as the lower left corner of a square whose upper right corner lies on the curve,
-    and the square grows along the diagonal until it meets the curve. The curve is linear between samples.
+    Each square grows along the diagonal until its upper right corner meets the curve, which is linear
+    between samples, or the end of the sweep.
     """
     largest = 0.0
     lift = up - across
@@ -104,8 +104,9 @@ def _lobe(across, up, corner_x, corner_y, path):
         reach = lift[start:] - (y - x)
         met = np.flatnonzero(reach <= 0)
         if met.size == 0:
-            raise MeasureError(f"{path}: the curve never falls to meet the square from ({x:.4g} V, {y:.4g} V), "
-                               f"so the lobe is not closed")
+            # a corner near the stable point at the end of the sweep, where the curves meet
+            largest = max(largest, float(across[-1] - x))
+            continue
         index = start + met[0]
         if met[0] == 0:
             left_x, left_gap = x, gap
@@ -128,8 +129,7 @@ def butterfly(forced_q, forced_qb, vdd, q="v(q)", qb="v(qb)"):
         raise MeasureError(f"VDD of {vdd} V given for {forced_q} and {forced_qb}")
     q_sweep, qb_read = _forced_sweep(forced_q, q, qb, vdd)
     qb_sweep, q_read = _forced_sweep(forced_qb, qb, q, vdd)
-    files = f"{forced_q} and {forced_qb}"
-    q_low = _lobe(q_sweep, qb_read, q_read, qb_sweep, files)
+    q_low = _lobe(q_sweep, qb_read, q_read, qb_sweep)
     # the other lobe is the same construction with the axes exchanged
-    q_high = _lobe(qb_sweep, q_read, qb_read, q_sweep, files)
+    q_high = _lobe(qb_sweep, q_read, qb_read, q_sweep)
     return Butterfly(min(q_low, q_high), q_low, q_high)

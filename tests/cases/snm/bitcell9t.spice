@@ -1,4 +1,4 @@
-* bitcell9t at the sizes of the comparison, for the tests until the twin is built
+* bitcell9t at the sizes of its loop-broken copy, so that both methods measure one cell
 .subckt bitcell9t BL BLB RBL WL RWL Q QB VDD VSS
 xpu_q_top xq QB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 xpu_q_bottom Q QB xq VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15

@@ -1,4 +1,4 @@
-* bitcell9t with the loop broken: GQ drives the gates of the inverter onto Q, GQB those of the inverter onto QB
+* bitcell9t with the loop broken, where GQ drives the gates of the inverter onto Q and GQB those of the inverter onto QB
 .subckt bitcell9t_open BL BLB RBL WL RWL Q QB GQ GQB VDD VSS
 xpu_q_top xq GQ VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 xpu_q_bottom Q GQ xq VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
