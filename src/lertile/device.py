@@ -152,11 +152,11 @@ class DiffRow:
                 wide_low, wide_high = self.gate_span(gate_index)
                 if (wide_low, wide_high) == (low, high):
                     continue
+                # only an inner node can step, and its wider part keeps poly.4 from the other gate
                 if side < 0:
-                    step_left, step_right = left, right - space if index < len(self.nodes) - 1 else right
+                    canvas.rect("diff", left, wide_low, right - space, wide_high)
                 else:
-                    step_left, step_right = left + space if index > 0 else left, right
-                canvas.rect("diff", step_left, wide_low, step_right, wide_high)
+                    canvas.rect("diff", left + space, wide_low, right, wide_high)
             if node.contacted:
                 centres = self.contact_centres(index)
                 for x, y in centres:
