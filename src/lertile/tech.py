@@ -114,5 +114,16 @@ def snap_up(value):
     return round(math.ceil(round(value / GRID, 6)) * GRID, 4)
 
 
+def snap_down(value):
+    return -snap_up(-value)
+
+
+def diagonal_clearance(gap, space):
+    """How far apart in y two shapes gap apart in x must be to keep a euclidean space."""
+    if gap >= space - 1e-9:
+        return 0.0
+    return snap_up(math.sqrt(space ** 2 - gap ** 2))
+
+
 def rule(name):
     return RULES[name]

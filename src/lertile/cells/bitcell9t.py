@@ -1,11 +1,9 @@
 """The 9T read-decoupled bitcell, a tapless row cell."""
 
-import math
-
 from ..block import new_block
 from ..device import DiffRow, Gate, Node
 from ..draw import licon_li, mcon_met1, poly_contact, via1_pads, via2_pads
-from ..tech import rule, snap, snap_up
+from ..tech import diagonal_clearance, rule, snap, snap_up
 
 PORTS = ["BL", "BLB", "RBL", "WL", "RWL", "Q", "QB", "VDD", "VSS"]
 ORDER = ["pu_q_top", "pu_q_bottom", "pd_q", "pu_qb_top", "pu_qb_bottom", "pd_qb",
@@ -25,13 +23,6 @@ def _size(sizes, role):
     except (KeyError, TypeError, ValueError) as error:
         raise ValueError(f"bitcell9t sizes: {role} needs numbers w and l ({error})") from error
     return snap(w), snap(l)
-
-
-def _corner_clearance(x_gap):
-    space = rule("poly.2")
-    if x_gap >= space:
-        return 0.0
-    return snap_up(math.sqrt(space ** 2 - x_gap ** 2))
 
 
 def bitcell9t(sizes, name="bitcell9t"):
@@ -69,11 +60,11 @@ def bitcell9t(sizes, name="bitcell9t"):
         n_top + rule("licon.14") + half_contact,
         access_cap + rule("poly.2") + PAD_SHORT / 2,
         n_top - rule("licon.5a") + rule("li.5") + rule("li.3") + half_contact,
-        access_cap + _corner_clearance(gate7_left - (pad5_left + PAD_LONG)) + PAD_SHORT / 2,
+        access_cap + diagonal_clearance(gate7_left - (pad5_left + PAD_LONG), rule("poly.2")) + PAD_SHORT / 2,
     )
     y_q = snap_up(y_q)
     pad_gap = (pad5_left - pad3_right)
-    y_qb = snap_up(y_q + max(PAD_SHORT + _corner_clearance(pad_gap),
+    y_qb = snap_up(y_q + max(PAD_SHORT + diagonal_clearance(pad_gap, rule("poly.2")),
                              rule("licon.1") + rule("li.3")))
     p_bottom = snap(y_qb + half_contact + rule("licon.9"))
 

@@ -1,13 +1,11 @@
 """Devices of one type in series in one strip of diffusion, with no contact between gates."""
 
-import math
-
 import klayout.db as db
 
 from ..block import new_block
 from ..device import CONTACT, TAP_HEIGHT, DiffRow, Gate, Node, tap_strip
 from ..draw import poly_contact
-from ..tech import DBU, DEVICE_MODELS, MIN_DEVICE_WIDTH, rule, snap, snap_up
+from ..tech import DBU, DEVICE_MODELS, MIN_DEVICE_WIDTH, diagonal_clearance, rule, snap, snap_down, snap_up
 
 BODY = {"nfet": "VSS", "pfet": "VDD"}
 TAP_KIND = {"nfet": "p", "pfet": "n"}
@@ -37,17 +35,6 @@ def device_size(role, w, l):
         if abs(snap(value) - value) > 1e-9:
             raise ValueError(f"{role}: {value} um is not on the 5 nm grid")
     return snap(w), snap(l)
-
-
-def snap_down(value):
-    return -snap_up(-value)
-
-
-def diagonal_clearance(gap, space):
-    """How far apart in y two shapes gap apart in x must be to keep a euclidean space."""
-    if gap >= space - 1e-9:
-        return 0.0
-    return snap_up(math.sqrt(space ** 2 - gap ** 2))
 
 
 def li_reach(row):
