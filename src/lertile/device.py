@@ -41,11 +41,11 @@ def node_width(contacted, end, stepped=False):
     return width
 
 
-def contact_rows(band_low, band_high):
-    """Centres of the licons that fit across a band of diffusion."""
-    usable = band_high - band_low - 2 * SIDE_ENCLOSURE
+def contact_rows(band_low, band_high, enclosure=SIDE_ENCLOSURE, what="diffusion"):
+    """Centres of the licons that fit across a band of diffusion or tap."""
+    usable = band_high - band_low - 2 * enclosure
     if usable < CONTACT - 1e-9:
-        raise ValueError(f"diffusion {band_high - band_low:.3f} um is too narrow for a contact")
+        raise ValueError(f"{what} {band_high - band_low:.3f} um is too narrow for a contact")
     count = int((usable - CONTACT) // CONTACT_PITCH + 1 + 1e-9)
     span = (count - 1) * CONTACT_PITCH
     middle = (band_low + band_high) / 2
@@ -186,13 +186,7 @@ def tap_strip(canvas, kind, x1, x2, y_centre):
     enclosure = rule("licon.7")
     low, high = y_centre - TAP_HEIGHT / 2, y_centre + TAP_HEIGHT / 2
     canvas.rect("tap", x1, low, x2, high)
-    usable = x2 - x1 - 2 * enclosure
-    if usable < CONTACT - 1e-9:
-        raise ValueError(f"tap {x2 - x1:.3f} um long is too short for a contact")
-    count = int((usable - CONTACT) // CONTACT_PITCH + 1 + 1e-9)
-    span = (count - 1) * CONTACT_PITCH
-    middle = (x1 + x2) / 2
-    xs = [snap(middle - span / 2 + index * CONTACT_PITCH) for index in range(count)]
+    xs = contact_rows(x1, x2, enclosure, "tap")
     for x in xs:
         canvas.centred("licon", x, y_centre, CONTACT, CONTACT)
     half = CONTACT / 2
