@@ -79,7 +79,7 @@ def test_written_pair():
     ("absent_forced_q.txt", "cannot be read"),
     ("empty.txt", "is empty"),
     ("truncated_forced_q.txt", "cut short"),
-    ("half_forced_q.txt", "short of 0 to 1.8 V"),
+    ("half_forced_q.txt", "not 0 to 1.8 V"),
     ("garbled_forced_q.txt", "not a number"),
     ("renamed_forced_q.txt", "names no v(q)"),
     ("metastable_forced_q.txt", "metastable point"),
@@ -98,9 +98,20 @@ def test_bad_second_sweep_fails_naming_file():
             butterfly(CASES / "forced_q.txt", CASES / name, VDD)
 
 
-def test_wrong_supply_fails():
-    with pytest.raises(MeasureError, match="short of 0 to 1.98 V"):
-        butterfly(CASES / "forced_q.txt", CASES / "forced_qb.txt", 1.98)
+@pytest.mark.parametrize("vdd", [1.98, 1.62])
+def test_wrong_supply_fails(vdd):
+    with pytest.raises(MeasureError, match=f"not 0 to {vdd:g} V"):
+        butterfly(CASES / "forced_q.txt", CASES / "forced_qb.txt", vdd)
+
+
+def test_stuck_inverter_has_no_margin(tmp_path):
+    rising = np.linspace(0, VDD, 1801)
+    falling = rising[::-1]
+    write_sweep(tmp_path / "forced_q.txt", rising, rising, np.full_like(rising, VDD))
+    write_sweep(tmp_path / "forced_qb.txt", falling, inverter(falling, 0.7), falling)
+    result = butterfly(tmp_path / "forced_q.txt", tmp_path / "forced_qb.txt", VDD)
+    assert result.q_high == 0
+    assert result.snm == 0
 
 
 def run_post(folder):

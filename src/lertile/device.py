@@ -2,7 +2,6 @@
 
 from dataclasses import dataclass
 
-from .draw import licon_li
 from .tech import MIN_DEVICE_WIDTH, rule, snap
 
 CONTACT = rule("licon.1")

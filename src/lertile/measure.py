@@ -78,9 +78,9 @@ def _forced_sweep(path, forced, read, vdd):
     steps = np.diff(driven)
     if not (np.all(steps > 0) or np.all(steps < 0)):
         raise MeasureError(f"{path}: {forced} does not move one way along the sweep")
-    if driven.min() > tolerance or driven.max() < vdd - tolerance:
+    if driven.min() > tolerance or abs(driven.max() - vdd) > tolerance:
         raise MeasureError(f"{path}: {forced} runs from {driven.min():.4g} V to {driven.max():.4g} V, "
-                           f"short of 0 to {vdd:g} V")
+                           f"not 0 to {vdd:g} V")
     low, high = -vdd, 2 * vdd
     if np.any((other < low) | (other > high)):
         raise MeasureError(f"{path}: {read} leaves {low:g} V to {high:g} V, so the file is garbled")

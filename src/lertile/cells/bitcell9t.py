@@ -2,7 +2,7 @@
 
 from ..block import new_block
 from ..device import DiffRow, Gate, Node
-from ..draw import licon_li, mcon_met1, poly_contact, via1_pads, via2_pads
+from ..draw import mcon_met1, poly_contact, via1_pads, via2_pads
 from ..tech import diagonal_clearance, rule, snap, snap_up
 
 PORTS = ["BL", "BLB", "RBL", "WL", "RWL", "Q", "QB", "VDD", "VSS"]
@@ -51,8 +51,7 @@ def bitcell9t(sizes, name="bitcell9t"):
 
     # cross-coupling pads: Q at y_q (li), QB at y_qb (met1)
     gate3_left, gate3_right = n_row.gate_x[1]
-    gate5_left, gate5_right = n_row.gate_x[2]
-    gate7_left = n_row.gate_x[3][0]
+    gate5_left = n_row.gate_x[2][0]
     pad5_left = snap(gate5_left - PAD_SHIFT)
     pad3_right = snap(gate3_right + PAD_SHIFT)
     access_cap = n_bottom + access[0] + rule("poly.8")
@@ -60,7 +59,6 @@ def bitcell9t(sizes, name="bitcell9t"):
         n_top + rule("licon.14") + half_contact,
         access_cap + rule("poly.2") + PAD_SHORT / 2,
         n_top - rule("licon.5a") + rule("li.5") + rule("li.3") + half_contact,
-        access_cap + diagonal_clearance(gate7_left - (pad5_left + PAD_LONG), rule("poly.2")) + PAD_SHORT / 2,
     )
     y_q = snap_up(y_q)
     pad_gap = (pad5_left - pad3_right)
