@@ -6,7 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lertile.measure import MeasureError, butterfly
+from lertile.measure import (LOBE_FLOOR, MeasureError, butterfly, crossing, leakage, read_delay, write_delay,
+                             write_margin, write_trip)
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "measure"
@@ -114,9 +115,9 @@ def test_stuck_inverter_has_no_margin(tmp_path):
     assert result.snm == 0
 
 
-def run_post(folder):
+def run_post(folder, figure="snm"):
     environment = os.environ | {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": str(VDD)}
-    return subprocess.run([sys.executable, str(ROOT / "benches" / "snm.py")], cwd=ROOT, env=environment,
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "post.py"), figure], cwd=ROOT, env=environment,
                           capture_output=True, text=True, timeout=60)
 
 
@@ -132,3 +133,324 @@ def test_post_script_fails_without_sweeps(tmp_path):
     assert done.returncode != 0
     assert "forced_q.txt" in done.stderr
     assert "snm_mv" not in done.stdout
+
+
+def test_post_script_refuses_an_unknown_figure(tmp_path):
+    done = run_post(tmp_path, "gain")
+    assert done.returncode != 0
+    assert "usage" in done.stderr
+
+
+# write margin: the cell is biased to write Q = 0, and the figure is the single lobe around that state
+
+def write_curves(folder, knee_q, stuck_q=None, knee_qb=None):
+    """A butterfly whose Q stays at FLOOR whatever QB is forced to, as a strongly written node does,
+    or whose Q is a second inverter with its knee at knee_qb."""
+    rising = np.unique(np.round(np.concatenate([np.linspace(0, VDD, 1801), [knee_q, knee_q + WIDTH]]), 9))
+    falling = rising[::-1]
+    write_sweep(folder / "forced_q.txt", rising, rising, inverter(rising, knee_q))
+    read_q = np.full_like(falling, FLOOR) if knee_qb is None else inverter(falling, knee_qb)
+    write_sweep(folder / "forced_qb.txt", falling, read_q, falling)
+    return folder / "forced_q.txt", folder / "forced_qb.txt"
+
+
+def test_written_lobe_is_the_figure(tmp_path):
+    # the square from (FLOOR, 0) grows until its corner meets the inverter onto QB
+    knee = 0.8
+    side = (VDD + GAIN * knee - (1 + GAIN) * FLOOR) / (1 + GAIN)
+    assert write_margin(*write_curves(tmp_path, knee), VDD) == pytest.approx(side, abs=1e-6)
+
+
+@pytest.mark.parametrize("old_lobe", [LOBE_FLOOR * 1.1, LOBE_FLOOR * 0.9])
+def test_old_state_lobe_just_either_side_of_the_floor(tmp_path, old_lobe):
+    knee_q = 1.5
+    knee_qb = (old_lobe * (1 + GAIN) - (VDD - knee_q - WIDTH)) / GAIN
+    q_low, q_high = lobes(knee_q, knee_qb)
+    assert q_high == pytest.approx(old_lobe, abs=1e-12)
+    figure = write_margin(*write_curves(tmp_path, knee_q, knee_qb=knee_qb), VDD)
+    if old_lobe > LOBE_FLOOR:
+        assert figure == pytest.approx(-old_lobe, abs=1e-6)
+    else:
+        assert figure == pytest.approx(q_low, abs=1e-6)
+
+
+def test_cell_that_keeps_its_state_is_negative(tmp_path):
+    q_low, q_high = lobes(0.5, 0.7)
+    assert write_margin(*write_butterfly(tmp_path, 0.5, 0.7), VDD) == pytest.approx(-q_high, abs=1e-6)
+
+
+def test_write_margin_fails_on_a_missing_sweep(tmp_path):
+    write_curves(tmp_path, 0.8)
+    (tmp_path / "forced_qb.txt").unlink()
+    with pytest.raises(MeasureError, match="forced_qb.txt"):
+        write_margin(tmp_path / "forced_q.txt", tmp_path / "forced_qb.txt", VDD)
+
+
+# write trip: BL falls from VDD to -0.4 V in 1 mV steps and Q - QB falls linearly through 0 V at the trip
+
+def write_bl_sweep(path, trip, start=1.5, slope=20.0, bottom=-0.4, rows=None):
+    bl = np.round(np.linspace(VDD, bottom, int(round((VDD - bottom) * 1000)) + 1), 9)
+    difference = np.clip(slope * (bl - trip), -VDD, start)
+    q = np.where(difference > 0, 0.2 + difference, 0.2)
+    qb = q - difference
+    lines = [" v-sweep           v(bl)             v(q)              v(qb)"]
+    lines += ["  ".join(f"{value: .10e}" for value in row) for row in zip(bl, bl, q, qb)][:rows]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("trip", [0.2505, 0.2495])
+def test_trip_either_side_of_limit(tmp_path, trip):
+    found = write_trip(write_bl_sweep(tmp_path / "write.txt", trip), VDD)
+    assert found == pytest.approx(trip, abs=1e-9)
+    assert (found * 1000 >= 250) == (trip > 0.25)
+
+
+def test_trip_below_zero_is_a_figure(tmp_path):
+    assert write_trip(write_bl_sweep(tmp_path / "write.txt", -0.3), VDD) == pytest.approx(-0.3, abs=1e-9)
+
+
+def test_unwritten_cell_fails_naming_the_lowest_bit_line(tmp_path):
+    with pytest.raises(MeasureError, match=r"never falls through 0 V while v\(bl\) falls to -0\.4 V"):
+        write_trip(write_bl_sweep(tmp_path / "write.txt", -0.45), VDD)
+
+
+def test_only_the_first_falling_crossing_counts(tmp_path):
+    path = write_bl_sweep(tmp_path / "write.txt", 0.6)
+    lines = path.read_text().split("\n")
+    # Q - QB climbs back above 0 V for a stretch below the first crossing and falls again at 0.3 V
+    for number in range(1 + 1300, 1 + 1500):
+        words = lines[number].split()
+        bl = float(words[0])
+        lines[number] = "  ".join(f"{value: .10e}" for value in (bl, bl, 0.2 + 0.01, 0.2))
+    path.write_text("\n".join(lines))
+    assert write_trip(path, VDD) == pytest.approx(0.6, abs=1e-9)
+
+
+@pytest.mark.parametrize("start, says", [(0.85, "under 0.5 VDD"), (-1.5, "wrong sign")])
+def test_trip_start_must_hold_q_high(tmp_path, start, says):
+    path = write_bl_sweep(tmp_path / "write.txt", 0.5, start=start if start > 0 else 1.5)
+    if start < 0:
+        # the cell started holding Q = 0: swap the storage nodes
+        lines = path.read_text().split("\n")
+        swapped = [lines[0]]
+        for line in lines[1:]:
+            words = line.split()
+            swapped.append("  ".join([*words[:2], words[3], words[2]]) if words else line)
+        path.write_text("\n".join(swapped))
+    with pytest.raises(MeasureError, match=says):
+        write_trip(path, VDD)
+
+
+def test_rising_bit_line_fails(tmp_path):
+    path = write_bl_sweep(tmp_path / "write.txt", 0.5)
+    lines = path.read_text().rstrip("\n").split("\n")
+    path.write_text("\n".join([lines[0], *reversed(lines[1:])]) + "\n")
+    with pytest.raises(MeasureError, match="starts at -0.4 V"):
+        write_trip(path, VDD)
+
+
+@pytest.mark.parametrize("vdd", [1.98, 1.62])
+def test_trip_at_the_wrong_supply_fails(tmp_path, vdd):
+    with pytest.raises(MeasureError, match="not at VDD"):
+        write_trip(write_bl_sweep(tmp_path / "write.txt", 0.5), vdd)
+
+
+def test_bad_write_files_fail(tmp_path):
+    with pytest.raises(MeasureError, match="cannot be read"):
+        write_trip(tmp_path / "write.txt", VDD)
+    write_bl_sweep(tmp_path / "write.txt", 0.5)
+    text = (tmp_path / "write.txt").read_text()
+    (tmp_path / "write.txt").write_text(text[:len(text) // 2])
+    with pytest.raises(MeasureError, match="cut short"):
+        write_trip(tmp_path / "write.txt", VDD)
+    (tmp_path / "write.txt").write_text(text.replace("v(bl)", "v(blx)"))
+    with pytest.raises(MeasureError, match=r"names no v\(bl\)"):
+        write_trip(tmp_path / "write.txt", VDD)
+
+
+# leakage: the operating point of two copies, one a state, as the bench prints it
+
+def write_leakage(path, q_low=15e-12, q_high=16e-12, sink_low=None, sink_high=None, states=((0, VDD), (VDD, 0))):
+    lines = []
+    for index, (supply, sink, (q, qb)) in enumerate(zip((q_low, q_high), (sink_low, sink_high), states)):
+        lines += [f"v(q_{index}) = {q:.10e}", f"v(qb_{index}) = {qb:.10e}",
+                  f"supply_{index} = {supply:.10e}", f"sink_{index} = {supply if sink is None else sink:.10e}"]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("q_low, q_high", [(15e-12, 21e-12), (21e-12, 15e-12)])
+def test_leakage_is_the_greater_state(tmp_path, q_low, q_high):
+    result = leakage(write_leakage(tmp_path / "leakage.txt", q_low, q_high), VDD)
+    assert (result.q_low, result.q_high) == (q_low, q_high)
+    assert result.cell == 21e-12
+
+
+@pytest.mark.parametrize("sink, fails", [(101.1e-12, True), (100.9e-12, False), (98.9e-12, True)])
+def test_supply_and_sink_within_one_percent(tmp_path, sink, fails):
+    path = write_leakage(tmp_path / "leakage.txt", 100e-12, 20e-12, sink_low=sink)
+    if fails:
+        with pytest.raises(MeasureError, match="more than 1% apart"):
+            leakage(path, VDD)
+    else:
+        assert leakage(path, VDD).cell == 100e-12
+
+
+@pytest.mark.parametrize("states, says", [
+    (((0.8, 0.9), (VDD, 0)), "metastable"),
+    (((0, VDD), (0.05, 1.75)), "metastable point or flipped"),
+    (((0, 0.9 * VDD - 0.001), (VDD, 0)), "not beyond -0.9 VDD"),
+])
+def test_leakage_states_must_be_held(tmp_path, states, says):
+    with pytest.raises(MeasureError, match=says):
+        leakage(write_leakage(tmp_path / "leakage.txt", states=states), VDD)
+
+
+def test_leakage_state_just_held(tmp_path):
+    path = write_leakage(tmp_path / "leakage.txt", states=((0, 0.9 * VDD + 0.001), (VDD, 0)))
+    assert leakage(path, VDD).cell == 16e-12
+
+
+def test_negative_supply_fails(tmp_path):
+    with pytest.raises(MeasureError, match="positive"):
+        leakage(write_leakage(tmp_path / "leakage.txt", q_high=-16e-12), VDD)
+
+
+def test_bad_leakage_files_fail(tmp_path):
+    path = tmp_path / "leakage.txt"
+    with pytest.raises(MeasureError, match="cannot be read"):
+        leakage(path, VDD)
+    write_leakage(path)
+    text = path.read_text()
+    path.write_text(text.replace("sink_1 = ", "sink_1 = x"))
+    with pytest.raises(MeasureError, match="not 'name = number'"):
+        leakage(path, VDD)
+    path.write_text(text.replace("sink_1", "sink_2"))
+    with pytest.raises(MeasureError, match="sink_1 0 times"):
+        leakage(path, VDD)
+    path.write_text(text + text.split("\n")[0] + "\n")
+    with pytest.raises(MeasureError, match=r"v\(q_0\) 2 times"):
+        leakage(path, VDD)
+
+
+# delays: synthetic transients on a 0.1 ps step, piecewise linear so that interpolation is exact
+
+STEP = 1e-13
+
+
+def ramp(time, start, end, begin, finish):
+    return np.interp(time, [start, end], [begin, finish])
+
+
+def write_transient(path, names, columns):
+    lines = [" time " + " ".join(names)]
+    lines += ["  ".join(f"{value: .12e}" for value in row) for row in zip(*columns)]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def read_transient(path, rbl_start, rbl_end, rwl_start=50e-12, rwl_end=60e-12, rbl_from=VDD, rwl_from=VDD):
+    time = np.arange(0, 2001) * STEP
+    rwl = ramp(time, rwl_start, rwl_end, rwl_from, 0)
+    rbl = ramp(time, rbl_start, rbl_end, rbl_from, rbl_from - 1.0)
+    return write_transient(path, ["v(rwl)", "v(rbl)"], [time, rwl, rbl])
+
+
+def test_read_delay_from_the_falling_half_point(tmp_path):
+    # RWL is at half VDD at 55 ps, and RBL falls 1 V from 52 ps to 152 ps, so 100 mV at 62 ps
+    path = read_transient(tmp_path / "read.txt", 52e-12, 152e-12)
+    assert read_delay(path, VDD) == pytest.approx(7e-12, abs=1e-16)
+
+
+def test_read_delay_takes_the_falling_edge_of_rwl(tmp_path):
+    # RWL pulses low from 50 ps to 60 ps, back up from 100 ps to 110 ps: only the fall counts
+    time = np.arange(0, 2001) * STEP
+    rwl = np.interp(time, [0, 50e-12, 60e-12, 100e-12, 110e-12], [VDD, VDD, 0, 0, VDD])
+    rbl = ramp(time, 80e-12, 180e-12, VDD, VDD - 1.0)
+    path = write_transient(tmp_path / "read.txt", ["v(rwl)", "v(rbl)"], [time, rwl, rbl])
+    assert read_delay(path, VDD) == pytest.approx(35e-12, abs=1e-16)
+
+
+def test_read_before_the_word_line_fails(tmp_path):
+    with pytest.raises(MeasureError, match="too slow"):
+        read_delay(read_transient(tmp_path / "read.txt", 40e-12, 140e-12), VDD)
+
+
+def test_bit_line_that_stays_high_fails(tmp_path):
+    time = np.arange(0, 2001) * STEP
+    rwl = ramp(time, 50e-12, 60e-12, VDD, 0)
+    rbl = ramp(time, 50e-12, 150e-12, VDD, VDD - 0.099)
+    path = write_transient(tmp_path / "read.txt", ["v(rwl)", "v(rbl)"], [time, rwl, rbl])
+    with pytest.raises(MeasureError, match="never falls 100 mV below VDD, to 1.701 V"):
+        read_delay(path, VDD)
+
+
+@pytest.mark.parametrize("start, says", [({"rbl_from": 1.6}, r"v\(rbl\) starts at 1.6 V"),
+                                         ({"rwl_from": 0.0}, r"v\(rwl\) starts at 0 V")])
+def test_read_must_start_precharged_and_unselected(tmp_path, start, says):
+    with pytest.raises(MeasureError, match=says):
+        read_delay(read_transient(tmp_path / "read.txt", 52e-12, 152e-12, **start), VDD)
+
+
+def write_transient_pair(path, cross_zero, cross_one, wl_from=0.0, hold=(VDD, 0)):
+    """Q and QB of each copy move linearly over 20 ps, crossing at the given times."""
+    time = np.arange(0, 3001) * STEP
+    wl = ramp(time, 50e-12, 60e-12, wl_from, VDD)
+    high, low = hold
+    q_0 = ramp(time, cross_zero - 10e-12, cross_zero + 10e-12, high, low)
+    qb_0 = ramp(time, cross_zero - 10e-12, cross_zero + 10e-12, low, high)
+    q_1, qb_1 = (ramp(time, cross_one - 10e-12, cross_one + 10e-12, low, high),
+                 ramp(time, cross_one - 10e-12, cross_one + 10e-12, high, low))
+    names = ["v(wl)", "v(q_0)", "v(qb_0)", "v(q_1)", "v(qb_1)"]
+    return write_transient(path, names, [time, wl, q_0, qb_0, q_1, qb_1])
+
+
+@pytest.mark.parametrize("zero, one", [(80e-12, 120e-12), (120e-12, 80e-12)])
+def test_write_delay_is_the_slower_value(tmp_path, zero, one):
+    result = write_delay(write_transient_pair(tmp_path / "write.txt", zero, one), VDD)
+    assert result.zero == pytest.approx(zero - 55e-12, abs=1e-16)
+    assert result.one == pytest.approx(one - 55e-12, abs=1e-16)
+    assert result.worst == pytest.approx(65e-12, abs=1e-16)
+
+
+def test_write_before_the_word_line_fails(tmp_path):
+    with pytest.raises(MeasureError, match="before v\\(wl\\) rises"):
+        write_delay(write_transient_pair(tmp_path / "write.txt", 40e-12, 120e-12), VDD)
+
+
+def test_unwritten_copy_fails(tmp_path):
+    path = write_transient_pair(tmp_path / "write.txt", 80e-12, 120e-12)
+    lines = path.read_text().rstrip("\n").split("\n")
+    stuck = [lines[0]]
+    for line in lines[1:]:
+        words = line.split()
+        stuck.append("  ".join([*words[:2], f"{VDD: .12e}", f"{0.0: .12e}", *words[4:]]))
+    path.write_text("\n".join(stuck) + "\n")
+    with pytest.raises(MeasureError, match=r"v\(q_0\) and v\(qb_0\) never cross"):
+        write_delay(path, VDD)
+
+
+def test_write_copies_must_start_in_their_old_state(tmp_path):
+    with pytest.raises(MeasureError, match="did not hold its old value"):
+        write_delay(write_transient_pair(tmp_path / "write.txt", 80e-12, 120e-12, hold=(1.0, 0.8)), VDD)
+    with pytest.raises(MeasureError, match=r"v\(wl\) starts at 1.8 V"):
+        write_delay(write_transient_pair(tmp_path / "write.txt", 80e-12, 120e-12, wl_from=VDD), VDD)
+
+
+def test_transient_needs_a_time_scale(tmp_path):
+    path = write_transient_pair(tmp_path / "write.txt", 80e-12, 120e-12)
+    lines = path.read_text().rstrip("\n").split("\n")
+    path.write_text("\n".join([lines[0], *reversed(lines[1:])]) + "\n")
+    with pytest.raises(MeasureError, match="no transient"):
+        write_delay(path, VDD)
+
+
+def test_crossing_edges():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    values = np.array([0.0, 1.0, 0.0, 1.0, 0.0])
+    assert crossing(time, values, 0.5, "rise") == 0.5
+    assert crossing(time, values, 0.5, "fall") == 1.5
+    assert crossing(time, values, 2.0, "rise") is None
+    with pytest.raises(ValueError):
+        crossing(time, values, 0.5, "up")

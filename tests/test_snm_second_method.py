@@ -7,19 +7,14 @@ from pathlib import Path
 import pytest
 
 from lertile.measure import butterfly
+from lertile.simulate import Run, bench_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "snm"
 VDD = 1.8
-MODELS = ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt"
-SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
 # the cell at the table's sizes is symmetric, so its lobes are equal and only the skewed copy,
 # with a pull-down on QB about three times as wide, shows a swapped lobe
 SKEWS = {"table": None, "skewed": "w=1.5 l=0.15"}
-ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|"
-                    r"undefined parameter|unable to open|warning from checkvalid|too (few|many) parameters")
-# a guard against a hung simulator, and running out of it fails the test
-HANG_MINUTES = 10
 
 
 def cell(name, skew):
@@ -30,45 +25,19 @@ def cell(name, skew):
     return text
 
 
-def hold_deck():
-    """benches/hold.sp as signoff runs it: models, temperature and vdd before it, its title and .end dropped."""
-    lines = (ROOT / "benches" / "hold.sp").read_text().split("\n")[1:]
-    body = [line for line in lines if line.strip().lower() != ".end"]
-    return "\n".join(["* hold bench at tt", MODELS, ".temp 27", f".param vdd={VDD}", ".include bitcell9t.spice",
-                      *body, f".param vdd={VDD}", ".end"]) + "\n"
-
-
-def start(folder, deck):
-    log = open(folder / f"{deck}.log", "w")
-    return subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT), log
-
-
-def finish(folder, deck, process, log):
-    code = process.wait(HANG_MINUTES * 60)
-    log.close()
-    text = (folder / f"{deck}.log").read_text(errors="replace")
-    errors = [match.group(0) for match in ERRORS.finditer(text)]
-    assert code == 0 and not errors, f"ngspice on {folder / deck} exited with {code}: {errors[:3]}"
-    return text
-
-
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
-    root = os.environ.get("PDK_ROOT", "")
-    models = Path(root, "sky130A/libs.tech/combined/sky130.lib.spice")
-    assert models.is_file(), f"no sky130A models under PDK_ROOT {root!r}"
     started = {}
     for case, skew in SKEWS.items():
         folder = tmp_path_factory.mktemp(case)
-        (folder / ".spiceinit").write_text(SPICEINIT)
-        (folder / "bitcell9t.spice").write_text(cell("bitcell9t.spice", skew))
-        (folder / "bitcell9t_open.spice").write_text(cell("bitcell9t_open.spice", skew))
-        (folder / "noise.sp").write_text((CASES / "noise.sp").read_text())
-        (folder / "hold.sp").write_text(hold_deck())
-        started[case] = folder, {deck: start(folder, deck) for deck in ("hold.sp", "noise.sp")}
+        for name in ("bitcell9t.spice", "bitcell9t_open.spice"):
+            (folder / name).write_text(cell(name, skew))
+        hold = bench_deck(ROOT / "benches" / "hold.sp", ["bitcell9t.spice"])
+        noise = (CASES / "noise.sp").read_text()
+        started[case] = folder, {"hold.sp": Run(folder, hold, "hold.sp"), "noise.sp": Run(folder, noise, "noise.sp")}
     found = {}
     for case, (folder, decks) in started.items():
-        texts = {deck: finish(folder, deck, *running) for deck, running in decks.items()}
+        texts = {deck: run.finish() for deck, run in decks.items()}
         bounds = {f"{word}_{lobe}": float(value) for word, lobe, value in
                   re.findall(r"(?m)^(kept|lost)_(low|high) = (\S+)$", texts["noise.sp"])}
         assert len(bounds) == 4, f"{folder}/noise.sp.log: the search printed {sorted(bounds)}"
@@ -110,7 +79,7 @@ def test_skewed_lobes_tell_a_swap(runs):
 def test_post_script_reads_bench_output(runs):
     folder, _, result = runs["table"]
     environment = os.environ | {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": str(VDD)}
-    done = subprocess.run([sys.executable, str(ROOT / "benches" / "snm.py")], cwd=ROOT, env=environment,
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "post.py"), "snm"], cwd=ROOT, env=environment,
                           capture_output=True, text=True, timeout=60)
     assert done.returncode == 0, done.stderr
     assert done.stdout.strip() == f"snm_mv = {result.snm * 1000:.3f}"

@@ -8,6 +8,10 @@ import numpy as np
 
 # both storage nodes apart by this share of VDD at a sweep's start, or it began at the metastable point
 SEPARATED_START = 0.9
+# the sweeps step by 1 mV, so where the two curves meet at the written state a square this small is left
+LOBE_FLOOR = 0.001
+# a word line held high lifts the low node to about 0.15 VDD, so a start with it high is judged on half VDD
+WORD_LINE_HIGH_START = 0.5
 # a sweep's forced node reaches 0 and VDD within this share of VDD, and follows the sweep as closely
 SPAN_TOLERANCE = 0.01
 
@@ -81,11 +85,15 @@ def _forced_sweep(path, forced, read, vdd):
     if driven.min() > tolerance or abs(driven.max() - vdd) > tolerance:
         raise MeasureError(f"{path}: {forced} runs from {driven.min():.4g} V to {driven.max():.4g} V, "
                            f"not 0 to {vdd:g} V")
-    low, high = -vdd, 2 * vdd
-    if np.any((other < low) | (other > high)):
-        raise MeasureError(f"{path}: {read} leaves {low:g} V to {high:g} V, so the file is garbled")
+    _within_reason(path, read, other, vdd)
     order = np.argsort(driven)
     return driven[order], other[order]
+
+
+def _within_reason(path, name, values, vdd):
+    low, high = -vdd, 2 * vdd
+    if np.any((values < low) | (values > high)):
+        raise MeasureError(f"{path}: {name} leaves {low:g} V to {high:g} V, so the file is garbled")
 
 
 def _lobe(across, up, corner_x, corner_y):
@@ -133,3 +141,199 @@ def butterfly(forced_q, forced_qb, vdd, q="v(q)", qb="v(qb)"):
     # the other lobe is the same construction with the axes exchanged
     q_high = _lobe(qb_sweep, q_read, qb_read, q_sweep)
     return Butterfly(min(q_low, q_high), q_low, q_high)
+
+
+def write_margin(forced_q, forced_qb, vdd, q="v(q)", qb="v(qb)"):
+    """Write static noise margin from the two forced-node sweeps of a bitcell biased to write Q = 0.
+
+    Under that bias the curves meet only at the written state, and the figure is the largest square of the
+    single lobe around it. A cell that keeps its old state still has a lobe around Q = VDD, and the figure
+    is then minus the side of that lobe's largest square. A lobe under LOBE_FLOOR is none.
+    """
+    result = butterfly(forced_q, forced_qb, vdd, q, qb)
+    if result.q_high > LOBE_FLOOR:
+        return -result.q_high
+    return result.q_low
+
+
+
+def write_trip(path, vdd, bl="v(bl)", q="v(q)", qb="v(qb)"):
+    """Bit-line voltage at the first falling crossing of Q - QB, from a sweep that lowers BL from VDD.
+
+    The cell starts holding Q = 1 with its word line high. A sweep that never crosses fails and names the
+    lowest bit-line voltage it reached, so a cell that cannot be written never reads as a figure.
+    """
+    if not vdd > 0:
+        raise MeasureError(f"VDD of {vdd} V given for {path}")
+    vectors = read_wrdata(path, [bl, q, qb])
+    line, difference = vectors[bl], vectors[q] - vectors[qb]
+    for name in (q, qb):
+        _within_reason(path, name, vectors[name], vdd)
+    if abs(line[0] - vdd) > SPAN_TOLERANCE * vdd:
+        raise MeasureError(f"{path}: {bl} starts at {line[0]:.4g} V, not at VDD {vdd:g} V")
+    if not np.all(np.diff(line) < 0):
+        raise MeasureError(f"{path}: {bl} does not fall along the sweep")
+    if difference[0] < WORD_LINE_HIGH_START * vdd:
+        raise MeasureError(f"{path}: starts with {q} - {qb} = {difference[0]:.4g} V, under "
+                           f"{WORD_LINE_HIGH_START:g} VDD or of the wrong sign, so the cell did not hold Q = 1")
+    crossed = np.flatnonzero(difference <= 0)
+    if crossed.size == 0:
+        raise MeasureError(f"{path}: {q} - {qb} never falls through 0 V while {bl} falls to "
+                           f"{line.min():.4g} V, so the cell was not written")
+    after = crossed[0]
+    high, low = difference[after - 1], difference[after]
+    return float(line[after - 1] + (line[after] - line[after - 1]) * high / (high - low))
+
+
+def read_printed(path, names):
+    """The named values of a file of 'name = number' lines, as ngspice's print writes them."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot be read ({error.strerror or error})") from None
+    values = {}
+    for number, line in enumerate(text.split("\n"), 1):
+        if not line.strip():
+            continue
+        name, equals, value = line.partition("=")
+        name = name.strip().lower()
+        try:
+            values.setdefault(name, []).append(float(value))
+        except ValueError:
+            raise MeasureError(f"{path}: line {number} is not 'name = number': {line.strip()}") from None
+        if not equals or not math.isfinite(values[name][-1]):
+            raise MeasureError(f"{path}: line {number} is not 'name = number': {line.strip()}")
+    found = {}
+    for name in names:
+        given = values.get(name.lower(), [])
+        if len(given) != 1:
+            raise MeasureError(f"{path}: names {name} {len(given)} times, not once")
+        found[name] = given[0]
+    return found
+
+
+@dataclass(frozen=True)
+class Leakage:
+    """Current in amperes delivered by the sources held at VDD, in each state, and the greater of the two."""
+
+    q_low: float
+    q_high: float
+
+    @property
+    def cell(self):
+        return max(self.q_low, self.q_high)
+
+
+# the sources at VDD and the sinks at 0 V carry the same current unless some leaves by another path
+SUPPLY_SINK_TOLERANCE = 0.01
+
+
+def leakage(path, vdd):
+    """Hold leakage of a cell from the operating point of its two states, written by the leakage bench.
+
+    For each state S (0 for Q = 0, 1 for Q = VDD) the file holds v(q_S), v(qb_S), supply_S, the current
+    delivered by the sources at VDD, and sink_S, the current into the sources at 0 V.
+    """
+    if not vdd > 0:
+        raise MeasureError(f"VDD of {vdd} V given for {path}")
+    names = [name for state in "01" for name in (f"v(q_{state})", f"v(qb_{state})", f"supply_{state}",
+                                                  f"sink_{state}")]
+    values = read_printed(path, names)
+    currents = []
+    for state, sign in (("0", -1), ("1", 1)):
+        gap = values[f"v(q_{state})"] - values[f"v(qb_{state})"]
+        if sign * gap < SEPARATED_START * vdd:
+            raise MeasureError(f"{path}: the copy set to Q = {state} holds Q - QB = {gap:.4g} V, not beyond "
+                               f"{sign * SEPARATED_START:g} VDD, so it sits at the metastable point or flipped")
+        supply, sink = values[f"supply_{state}"], values[f"sink_{state}"]
+        if not supply > 0:
+            raise MeasureError(f"{path}: the sources at VDD deliver {supply:.4g} A to the copy set to Q = {state}, "
+                               "where a leaking cell draws a positive current")
+        if abs(supply - sink) > SUPPLY_SINK_TOLERANCE * supply:
+            raise MeasureError(f"{path}: the copy set to Q = {state} draws {supply:.4g} A from VDD but returns "
+                               f"{sink:.4g} A to VSS and WL, more than {SUPPLY_SINK_TOLERANCE:.0%} apart")
+        currents.append(supply)
+    return Leakage(*currents)
+
+
+def crossing(time, values, level, edge):
+    """Time of the first crossing of level on the given edge, 'rise' or 'fall', or None."""
+    if edge not in ("rise", "fall"):
+        raise ValueError(f"edge {edge!r} is not rise or fall")
+    above = values > level if edge == "rise" else values < level
+    for index in np.flatnonzero(above):
+        if index > 0 and not above[index - 1]:
+            before, at = values[index - 1] - level, values[index] - level
+            return float(time[index - 1] + (time[index] - time[index - 1]) * before / (before - at))
+    return None
+
+
+def _transient(path, names, vdd):
+    vectors = read_wrdata(path, names)
+    time = vectors["scale"]
+    if time[0] != 0 or not np.all(np.diff(time) > 0):
+        raise MeasureError(f"{path}: the time scale does not rise from 0, so this is no transient")
+    for name in names:
+        _within_reason(path, name, vectors[name], vdd)
+    return time, vectors
+
+
+def read_delay(path, vdd, rwl="v(rwl)", rbl="v(rbl)", drop=0.1):
+    """Seconds from the falling 50% point of RWL to RBL's fall by drop volts below VDD."""
+    if not vdd > 0:
+        raise MeasureError(f"VDD of {vdd} V given for {path}")
+    time, vectors = _transient(path, [rwl, rbl], vdd)
+    for name in (rwl, rbl):
+        if abs(vectors[name][0] - vdd) > SPAN_TOLERANCE * vdd:
+            raise MeasureError(f"{path}: {name} starts at {vectors[name][0]:.4g} V, not at VDD {vdd:g} V")
+    start = crossing(time, vectors[rwl], vdd / 2, "fall")
+    if start is None:
+        raise MeasureError(f"{path}: {rwl} never falls through {vdd / 2:.4g} V")
+    end = crossing(time, vectors[rbl], vdd - drop, "fall")
+    if end is None:
+        raise MeasureError(f"{path}: {rbl} never falls {drop * 1000:g} mV below VDD, "
+                           f"to {vectors[rbl].min():.4g} V at the least")
+    if end < start:
+        raise MeasureError(f"{path}: {rbl} falls {drop * 1000:g} mV at {end:.4g} s, before {rwl} falls through "
+                           f"half VDD at {start:.4g} s, so the read word line's edge is too slow for this delay")
+    return end - start
+
+
+@dataclass(frozen=True)
+class WriteDelay:
+    """Seconds from the rising 50% point of WL to the crossing of Q and QB, for each value written."""
+
+    zero: float
+    one: float
+
+    @property
+    def worst(self):
+        return max(self.zero, self.one)
+
+
+def write_delay(path, vdd, wl="v(wl)", cells=(("v(q_0)", "v(qb_0)"), ("v(q_1)", "v(qb_1)"))):
+    """Write delays of two copies: the first holds Q = 1 and is written 0, the second the converse."""
+    if not vdd > 0:
+        raise MeasureError(f"VDD of {vdd} V given for {path}")
+    names = [wl, *(name for cell in cells for name in cell)]
+    time, vectors = _transient(path, names, vdd)
+    if abs(vectors[wl][0]) > SPAN_TOLERANCE * vdd:
+        raise MeasureError(f"{path}: {wl} starts at {vectors[wl][0]:.4g} V, not at 0 V")
+    start = crossing(time, vectors[wl], vdd / 2, "rise")
+    if start is None:
+        raise MeasureError(f"{path}: {wl} never rises through {vdd / 2:.4g} V")
+    delays = []
+    for (q, qb), sign in zip(cells, (1, -1)):
+        difference = vectors[q] - vectors[qb]
+        if sign * difference[0] < SEPARATED_START * vdd:
+            raise MeasureError(f"{path}: starts with {q} - {qb} = {difference[0]:.4g} V, not beyond "
+                               f"{sign * SEPARATED_START:g} VDD, so the copy did not hold its old value")
+        end = crossing(time, sign * difference, 0.0, "fall")
+        if end is None:
+            raise MeasureError(f"{path}: {q} and {qb} never cross, so the copy was not written")
+        if end < start:
+            raise MeasureError(f"{path}: {q} and {qb} cross at {end:.4g} s, before {wl} rises through half VDD "
+                               f"at {start:.4g} s")
+        delays.append(end - start)
+    return WriteDelay(*delays)

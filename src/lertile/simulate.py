@@ -1,0 +1,69 @@
+"""Bench decks run by batch ngspice outside signoff, on a given cell netlist at a given corner."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
+ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|"
+                    r"undefined parameter|unable to open|warning from checkvalid|too (few|many) (parameters|args)|"
+                    r"could not find a valid modelname")
+# a guard against a hung simulator; running out of it is a failure
+HANG_MINUTES = 10
+
+
+class SimulationError(Exception):
+    """An ngspice run that did not finish cleanly."""
+
+
+def models(process):
+    root = os.environ.get("PDK_ROOT", "")
+    library = Path(root, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
+    if not library.is_file():
+        raise SimulationError(f"no sky130A models under PDK_ROOT {root!r}")
+    return f".lib {library} {process}"
+
+
+def deck(title, body, cells=(), process="tt", vdd=1.8, temp=27, params=None):
+    """Models, temperature and cells before the body's lines, parameters after them.
+
+    A .param given late wins over the body's own, as signoff's vdd does.
+    """
+    late = {"vdd": vdd, **(params or {})}
+    return "\n".join([f"* {title} at {process}, {vdd:g} V, {temp:g} C", models(process), f".temp {temp:g}",
+                      *(f".include {cell}" for cell in cells), *body,
+                      *(f".param {name}={value}" for name, value in late.items()), ".end"]) + "\n"
+
+
+def bench_deck(bench, cells, process="tt", vdd=1.8, temp=27, params=None):
+    """A bench deck as signoff runs it, its title line and .end dropped."""
+    lines = Path(bench).read_text().split("\n")
+    body = [line for line in lines[1:] if line.strip().lower() != ".end"]
+    return deck(Path(bench).stem, body, cells, process, vdd, temp, params)
+
+
+class Run:
+    """One ngspice run of a deck in its own folder, started at once and waited for by finish."""
+
+    def __init__(self, folder, text, name="run.sp"):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / ".spiceinit").write_text(SPICEINIT)
+        (self.folder / name).write_text(text)
+        self.log = self.folder / f"{name}.log"
+        with open(self.log, "w") as handle:
+            self.process = subprocess.Popen(["ngspice", "-b", name], cwd=self.folder, stdout=handle,
+                                            stderr=subprocess.STDOUT)
+
+    def finish(self):
+        try:
+            code = self.process.wait(HANG_MINUTES * 60)
+        except subprocess.TimeoutExpired:
+            self.process.kill()
+            raise SimulationError(f"{self.log}: ngspice ran past {HANG_MINUTES} minutes") from None
+        text = self.log.read_text(errors="replace")
+        errors = [match.group(0).strip() for match in ERRORS.finditer(text)]
+        if code != 0 or errors:
+            raise SimulationError(f"{self.log}: ngspice exited with {code}: {errors[:3]}")
+        return text
