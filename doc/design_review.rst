@@ -1,7 +1,144 @@
 Design review
 =============
 
-The plan's own review, findings DR1 to DR10, is not entered here yet. It is an open item, ``lertile:doc:design_review``.
+This document follows each finding on the plan to the test or run that covers it, or to the pending row that holds it open. The findings come from three readings of the plan, and each reading has its own section below. Every fix named here is folded into the plan, and the plan's section that holds it is cited.
+
+Review of the plan
+------------------
+
+Three readers with no part in the plan worked through the specification and the plan. Each looked for one kind of failure, in ordinary operation, at limits and mode changes, and against the budgets. The severity is the one the design review gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - Id
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Status and coverage
+   * - DR1
+     - ``RBL`` floats at a few femtofarads against a stiff ``VREF``. When ``SAE`` rises, the input pair's common source pulls ``RBL`` down through the gate capacitance, and a read of 1 decides 0.
+     - serious
+     - The plan first sampled ``VREF`` onto a capacitance matched to ``RBL`` so that the kick would be common mode. On revision it isolates both inputs at ``SAE`` instead, with pass devices and hold capacitances inside the amplifier, so ``RBL`` is never kicked (the plan's Sense amplifier section).
+     - Not built yet. Open under ``sram9t:spec:sa_offset*`` and ``lertile:bench:read_margin``.
+   * - DR2
+     - Narrowing one input device by 25% moves every mismatch sample alike but hardly raises the offset sigma. A fault aimed at ``sa_offset_sigma`` is therefore not caught, and the fault check fails.
+     - serious
+     - The fault narrows one input device by at least 30% and is aimed at ``spec:sa_offset_3sigma``. The offset bisection brackets -300 mV to 300 mV, so a shifted sample still gives a figure (the plan's Sign-off and Benches sections).
+     - Not built yet. Open under ``lertile:fault:sa_input_narrowed``.
+   * - DR3
+     - The pull-up is at the minimum width, so the access width cannot be cut below it. An access as strong as one pull-up still writes at fs and passes, and a much weaker one never flips, which leaves a void run instead of a failure.
+     - serious
+     - The patch lengthens the access channel to a W/L at most half of the one where the trip crosses 250 mV at fs, read from a recorded sweep. The write bench sweeps ``BL`` below 0 V, so a cell that cannot be written prints a failing figure (the plan's Sign-off and Benches sections).
+     - Built. The write bench sweeps ``BL`` from VDD to -0.4 V, and ``lertile.measure.write_trip`` fails with the lowest ``BL`` reached when Q - QB never falls through 0 V (``test_unwritten_cell_fails_naming_the_lowest_bit_line`` in ``tests/test_measure.py``). The access channel length was swept at fs on the present sizes and kept as a test case, ``tests/cases/write_access/sweep_fs.txt``, written by the ``record.py`` script beside it. The trip crosses 250 mV near L = 0.85 um, a W/L of about 0.50, and the patch ``tests/faults/write_access_cut.patch`` lengthens both access devices to 1.8 um, a W/L of 0.233. Covered by the ``write_access_cut`` fault entry, which ``spec:write_trip`` catches, by ``test_cut_is_at_most_half_the_ratio_at_the_limit`` in ``tests/test_write_access.py``, and by ``test_recorded_access_sweep_is_current`` in ``tests/test_benches.py``, which fails when the sizes change without a new record.
+   * - DR4
+     - An operating point and a DC sweep ignore ``.ic``, so a symmetric cell can start at its metastable point. A write run started that way reported a trip that hid the write fault.
+     - serious
+     - Every DC bench sets both storage nodes with ``.nodeset``, and the measures refuse a start whose separation is too small or of the wrong sign (the plan's Benches section).
+     - Built. Every DC bench sets both nodes with ``.nodeset``. The hold, read and leakage measures refuse a start with less than 0.9 VDD between Q and QB or with the wrong sign. The write bench, whose word line is high, refuses a start under 0.5 VDD. Covered by the metastable cases in ``tests/test_measure.py`` and by ``test_metastable_start_fails`` in ``tests/test_benches.py``. That test runs the write and leakage benches with ``.nodeset`` at the balanced point, where they land at Q = QB of about 0.77 V, and both runs are refused.
+   * - DR5
+     - With every pin on a source, the signed sum of the source currents is zero by Kirchhoff's law. The supply side alone comes out negative in ngspice's sign convention, and the sum of magnitudes counts each current twice.
+     - serious
+     - ``cell_pa`` is the current delivered by the sources held at VDD, printed positive. It is checked against the current into the sinks to within 1%, and once against a hand sum of the off currents (the plan's Benches section).
+     - Built. ``cell_pa`` is the current delivered by the sources at VDD, printed positive, the greater of both states. The measure refuses a run whose supply and sink currents differ by more than 1% (``test_supply_and_sink_within_one_percent`` in ``tests/test_measure.py``). ``test_leakage_supply_matches_sink`` and ``test_leakage_matches_the_off_paths`` in ``tests/test_benches.py`` cover the bench, the second against the sum of the off paths of the cell holding Q = 0, each simulated alone at its bias. Building it showed that ngspice places its gmin, 1e-12 S by default, across every junction, which passes 1.8 pA through each junction reverse-biased at 1.8 V. That artefact was most of the hand figures in the design review. The leakage bench sets gmin to 1e-15 S, and ``test_leakage_does_not_move_with_a_lower_gmin`` shows that 1e-18 S moves the figure by under 2%. The figures are in the bitcell's description, Results.
+   * - DR6
+     - Liberty at five corners, with a read arc and bisected setup and hold on the extracted macro, takes about 15 minutes on 2 cores. That is far over the build line of the CI budget.
+     - serious
+     - ``make liberty`` characterises outside CI, and the files are committed with their generator. CI simulates one arc a corner again on the extracted macro and compares. The pattern run is timed once before its CI line is fixed (the plan's Views and CI sections).
+     - Not built yet. Open under ``lertile:view:liberty``.
+   * - DR7
+     - The study's first trial, with 5.25 um pull-downs, needs almost the whole area budget for its gates and contacts alone. The latch-up rules want every diffusion within 15 um of a tap, so taps at the row ends alone allow cells only about 3.7 um wide in a row of eight.
+     - serious
+     - Sizing states its area budget and width limit and prints the first trial as infeasible with its area. The array places tap columns within reach, and the bitcell is a row cell judged between taps (the plan's Bitcell9t and Sizing sections).
+     - Partly built. The study's first trial draws over the area budget (``test_study_first_trial_draws_over_the_area_budget`` in ``tests/test_bitcell.py``). The bitcell is a row cell judged between two taps in the DRC of signoff. Sizing, tap columns and the array are not built yet and are open under ``lertile:sizing:bitcell9t`` and ``lertile:primitive:mirrored_arrayer``. The stretch row ``cell_area`` is printed as missed.
+   * - DR8
+     - No bench printed a read or write delay, and write margin had no definition. The 9T read bench has no meaning on a 6T cell, which has no ``RWL`` and is disturbed through ``WL`` in a read.
+     - minor
+     - ``delay`` and ``wsnm`` benches for both cells, and a ``read6t`` bench with ``WL`` high (the plan's Benches and Views sections).
+     - Partly built. For bitcell9t the ``delay`` bench and the ``wsnm`` bench give the project's stretch rows ``read_delay``, ``write_delay`` and ``write_snm``. The read delay runs from the 50% point of ``RWL`` to 100 mV of drop on ``RBL``, which carries 5 fF. The write delay runs from the 50% point of ``WL`` to the crossing of Q and QB, and the slower of writing 0 and writing 1 is kept. The write margin is the largest square of the single lobe with ``WL`` at VDD, ``BL`` at 0 and ``BLB`` at VDD. Covered by the delay and write-margin cases in ``tests/test_measure.py``, and by ``test_read_delay_matches_hand_estimate`` and ``test_delays_agree_with_a_finer_run`` in ``tests/test_benches.py``. Not built yet are bitcell6t with its ``read6t``, ``delay`` and ``wsnm`` runs, open under ``lertile:cell:bitcell6t``, and the SEQM computation, open under ``lertile:view:datasheet``.
+   * - DR9
+     - On a clean checkout ``make test`` ran the layout check before any GDS existed.
+     - minor
+     - ``make test`` depends on the build, and a missing GDS fails the check (the plan's CI section).
+     - Built. ``make test`` depends on the build, and a test that reads a built file fails when the file is missing (the ``built`` fixture in ``tests/conftest.py``). Covered by CI on a clean clone. The matched-layout check itself is not built yet and is open under ``lertile:check:matched_layout``.
+   * - DR10
+     - The edge of the precharge gate can lift ``RBL`` above VDD before a read, so a swing taken from the level before the read overstates the margin for a 0.
+     - minor
+     - ``swing_mv`` is VDD - V(``RBL``) 2 ns after the 50% point of ``RWL`` (the plan's Benches section).
+     - Not built yet. Open under ``sram9t:spec:rbl_swing*``.
+
+Review of the revised plan
+--------------------------
+
+The plan was revised after the first cell was measured. The revision brought a denser bitcell drawing, isolated sense-amplifier inputs in place of a matched reference, an output latch, and read margins taken with both data backgrounds. One reader who saw only the requirements, the plan, the change and the measured figures worked cases through the revision by hand and with short schematic runs. The design review gives these findings no severity.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - Id
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Status and coverage
+   * - DR11
+     - The area estimates are outlines, but the budget was read on the bounding box that signoff's ``cell_area`` row uses. Each shared edge contact adds to the box, so every trial is infeasible and Optuna returns no best trial.
+     - not rated
+     - The sizing budget is held on the outline, which is the array pitch, and the bounding box is printed beside it. The stretch row keeps reading what signoff reads. A study with no feasible trial ends with a stated failure naming the smallest area it drew (the plan's Sizing section).
+     - Not built yet. Open under ``lertile:sizing:bitcell9t``.
+   * - DR12
+     - When the tail turns on, each isolated input gate gives up its inversion charge, so the held difference shrinks with the ratio of hold capacitance to channel capacitance. With small hold capacitances and the reference 200 mV below VDD, the 200 mV margin rows fail by construction, and the latch's offset grows by the same ratio.
+     - not rated
+     - The hold capacitance is about ten times the input channel, which keeps at least 90% of the difference. The reference sits 250 mV below VDD, and ``SAE`` fires at 500 mV of swing on ``INP``. The pass devices and hold capacitances sit inside the amplifier, so the offset bench sees the ratio (the plan's Sense amplifier and Benches sections).
+     - Not built yet. Open under ``sram9t:spec:sa_offset*`` and ``lertile:bench:read_margin``.
+   * - DR13
+     - At the slow hot corner with narrow pass devices, ``RBL`` reaches its swing within tens of picoseconds while ``INP`` lags by hundreds. An ``SAE`` timed on ``RBL`` then reads a 0 as 1, and after a read of 0 ``INP`` can still sit below the reference well into the next precharge.
+     - not rated
+     - The pass pFETs are about 2 um wide, and ``SAE`` and the shortest precharge are timed on V(``INP``) at the slow hot corner (the plan's Sense amplifier section).
+     - Not built yet. Open under ``lertile:bench:read_margin`` and ``sram9t:spec:pattern*``.
+   * - DR14
+     - The latch resolves slowly at small inputs, and the offset bisection drives the input toward zero. If ``SAE`` falls before the latch resolves, ``DOUT`` keeps the previous answer and the search walks the wrong way with no sign of it. With ``DOUT`` as the only output port, a fault run cannot probe the latch.
+     - not rated
+     - ``OUT`` and ``OUTB`` are ports, both low while ``SAE`` is low. The offset bench takes its ``SAE`` high time from the measured time constant at its tolerance, and a sample whose outputs are not 0.9 VDD apart when read fails (the plan's Sense amplifier and Benches sections).
+     - Not built yet. Open under ``sram9t:spec:sa_offset*``.
+   * - DR15a
+     - When the start check was narrowed to the benches with the word line high, the leakage bench lost its check against a metastable start.
+     - not rated
+     - Both leakage states are checked for sign and separation (the plan's Benches section).
+     - Built, as for DR4. Covered by ``test_leakage_states_must_be_held`` in ``tests/test_measure.py``.
+   * - DR15b
+     - A thin cell cannot run its rails along the edges that carry the shared bitline contacts, and a well tie inside the lone cell must then be in every arrayed cell too.
+     - not rated
+     - The dense drawing counts its rails and well ties in the width and height chains on which the arrangement is chosen (the plan's Bitcell9t section).
+     - Not built yet. It belongs to the dense drawing of the bitcell and is held open by the stretch row ``cell_area`` and by ``lertile:primitive:mirrored_arrayer``.
+   * - DR15c
+     - An ``RWL`` pin sinks the read current of every column that reads a 0, up to 2.4 mA at the fast cold corner.
+     - not rated
+     - The benches drive ``RWL`` from an inverter of stated strength, and the datasheet and Liberty state the current (the plan's Sense amplifier section).
+     - Not built yet. Open under ``sram9t:spec:rbl_swing*`` and ``lertile:view:liberty``.
+   * - DR15d
+     - A fixed reference would move by 360 mV against VDD over the supply range.
+     - not rated
+     - ``VREF`` follows VDD and sits a fixed 250 mV below it (the plan's Sense amplifier section).
+     - Not built yet. Open under ``lertile:bench:read_margin``.
+   * - DR15e
+     - Both latch nodes sag together before they split, so the set-reset latch sees set and reset at once.
+     - not rated
+     - The set-reset latch holds its state through that sag, and ``DOUT`` is valid only after the access time (the plan's Sense amplifier section).
+     - Not built yet. Open under ``sram9t:spec:sa_offset*``.
+   * - DR15f
+     - The sweep behind the ``write_access_cut`` patch goes stale when sizing changes the ratios.
+     - not rated
+     - The sweep is recorded again after each change of sizes (the plan's Sign-off section).
+     - Built, as for DR3. ``test_recorded_access_sweep_is_current`` in ``tests/test_benches.py`` fails when the sizes change without a new record.
+   * - DR15g
+     - The CI line for ``rbl`` and ``pattern`` has no slack, at about 8 ns a read at the slow hot corner and about 130 ns of pattern a corner.
+     - not rated
+     - Both runs are timed once on the CI machine when the amplifier lands, before the line is fixed (the plan's CI section).
+     - Not built yet. Open under ``sram9t:spec:pattern*``.
+
+The same reading also checked three points that hold as planned and need no change. A slow ``SAE`` edge does not kick ``RBL`` through the pass devices, the read device delivers its current at the slow hot corner, and a released ``RBL`` holding a 1 droops by under 1 mV over a read.
 
 Second review of the plan
 -------------------------
@@ -30,8 +167,8 @@ These cases were found by reading the plan and the specification. Each was check
      - A set-reset latch after each amplifier, and ``DOUT`` sampled again after ``SAE`` falls (the sense amplifier's and the array's descriptions). Open under ``sram9t:spec:pattern*`` and ``lertile:view:verilog``.
    * - 4
      - Lowering ``WE`` before ``WL`` leaves ``WL`` high with both bit lines at VDD, and no row or sizing limit covers it.
-     - Fixed in the cell, open in the write bench and sizing
-     - The ``disturb`` bench and the project's rows ``wl_disturb_margin`` (five corners) and ``wl_disturb_margin_mc`` (40 samples at tt). At the present sizes (CR 1.31) the low node sits at 0.22 to 0.29 V against thresholds of 0.76 to 0.93 V, a margin of at least 532 mV, and 473 mV at mean minus three sigma. The case's concern for the write bench held: in that bias the low node is 0.14 to 0.15 VDD, so a start check of 0.9 VDD rejects it. That check is written with the write bench, open under ``sram9t:spec:write_trip*``, and the disturb rows enter the sizing constraints under ``lertile:sizing:bitcell9t``. The order of ``WE`` and ``WL`` is stated in the array's description.
+     - Fixed in the cell and the write bench, open in sizing
+     - The ``disturb`` bench and the project's rows ``wl_disturb_margin`` (five corners) and ``wl_disturb_margin_mc`` (40 samples at tt). At the present sizes (CR 1.31) the low node sits at 0.22 to 0.29 V against thresholds of 0.76 to 0.93 V, a margin of at least 532 mV, and 473 mV at mean minus three sigma. The case's concern for the write bench held: in that bias the low node is 0.14 to 0.15 VDD, so a start check of 0.9 VDD would reject it. The write bench is now built, and its start check is the word-line-high one in ``lertile.measure.write_trip``, which asks Q - QB to be at least 0.5 VDD and of the right sign. The disturb rows enter the sizing constraints under ``lertile:sizing:bitcell9t``. The order of ``WE`` and ``WL`` is stated in the array's description.
    * - 5
      - The pattern cannot detect swapped columns or a read of the wrong row.
      - Not built yet

@@ -2,11 +2,13 @@ import re
 import shutil
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from lertile.build import load_sizes
 from lertile.cells.bitcell9t import bitcell9t
-from lertile.measure import MeasureError, leakage, read_delay, read_printed, write_delay, write_trip
+from lertile.measure import (MeasureError, leakage, read_delay, read_printed, read_wrdata, write_delay,
+                             write_margin, write_trip)
 from lertile.simulate import Run, bench_deck, deck
 from lertile.tech import DEVICE_MODELS
 
@@ -99,6 +101,7 @@ def runs(tmp_path_factory):
     decks["leakage_lower_gmin"] = (lower.replace(".option gmin=1e-15", ".option gmin=1e-18"), VDD)
     decks["hand"] = (deck("off paths", off_paths(twin)), VDD)
     decks["delay"] = (bench_deck(BENCHES / "delay.sp", cells), VDD)
+    decks["wsnm"] = (bench_deck(BENCHES / "wsnm.sp", cells), VDD)
     decks["delay_fine"] = (deck("delay, fine", fine_delay(delay_body), cells), VDD)
     decks["delay_loaded"] = (bench_deck(BENCHES / "delay.sp", cells, params={"cload": f"{HAND_LOAD:g}"}), VDD)
     metastable = {"write": (".nodeset v(q)={vdd} v(qb)=0", ".nodeset v(q)=0.75 v(qb)=0.75"),
@@ -169,6 +172,23 @@ def test_delays_agree_with_a_finer_run(runs):
     assert read == pytest.approx(meas["read_s"], rel=0.03)
     assert write.zero == pytest.approx(meas["zero_s"] - meas["wl_s"], rel=0.03)
     assert write.one == pytest.approx(meas["one_s"] - meas["wl_s"], rel=0.03)
+
+
+def test_write_margin_matches_the_corner_at_qb_low(runs):
+    # the written node sits near 0 V whatever QB is, so the largest square of the lobe stands on the point
+    # where QB is forced to 0 V, and its side s solves s = QB(Q + s) on the other sweep
+    folder, _, _ = runs["wsnm"]
+    forced_q = read_wrdata(folder / "forced_q.txt", ["v(q)", "v(qb)"])
+    forced_qb = read_wrdata(folder / "forced_qb.txt", ["v(q)", "v(qb)"])
+    corner = forced_qb["v(q)"][np.argmin(forced_qb["v(qb)"])]
+    assert corner < 0.1 * VDD, f"Q is {corner} V with QB forced to 0 V, so the write did not hold Q low"
+    order = np.argsort(forced_q["v(q)"])
+    gap = lambda side: np.interp(corner + side, forced_q["v(q)"][order], forced_q["v(qb)"][order]) - side
+    low, high = 0.0, VDD - corner
+    for _ in range(40):
+        middle = (low + high) / 2
+        low, high = (middle, high) if gap(middle) > 0 else (low, middle)
+    assert write_margin(folder / "forced_q.txt", folder / "forced_qb.txt", VDD) == pytest.approx(low, abs=0.001)
 
 
 @pytest.mark.parametrize("bench, measure, says", [

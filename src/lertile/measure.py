@@ -156,7 +156,6 @@ def write_margin(forced_q, forced_qb, vdd, q="v(q)", qb="v(qb)"):
     return result.q_low
 
 
-
 def write_trip(path, vdd, bl="v(bl)", q="v(q)", qb="v(qb)"):
     """Bit-line voltage at the first falling crossing of Q - QB, from a sweep that lowers BL from VDD.
 
@@ -197,13 +196,13 @@ def read_printed(path, names):
         if not line.strip():
             continue
         name, equals, value = line.partition("=")
-        name = name.strip().lower()
         try:
-            values.setdefault(name, []).append(float(value))
+            figure = float(value)
         except ValueError:
-            raise MeasureError(f"{path}: line {number} is not 'name = number': {line.strip()}") from None
-        if not equals or not math.isfinite(values[name][-1]):
+            figure = math.nan
+        if not equals or not math.isfinite(figure):
             raise MeasureError(f"{path}: line {number} is not 'name = number': {line.strip()}")
+        values.setdefault(name.strip().lower(), []).append(figure)
     found = {}
     for name in names:
         given = values.get(name.lower(), [])
