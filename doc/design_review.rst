@@ -41,7 +41,7 @@ Three readers with no part in the plan worked through the specification and the 
      - With every pin on a source, the signed sum of the source currents is zero by Kirchhoff's law. The supply side alone comes out negative in ngspice's sign convention, and the sum of magnitudes counts each current twice.
      - serious
      - ``cell_pa`` is the current delivered by the sources held at VDD, printed positive. It is checked against the current into the sinks to within 1%, and once against a hand sum of the off currents (the plan's Benches section).
-     - Built. ``cell_pa`` is the current delivered by the sources at VDD, printed positive, the greater of both states. The measure refuses a run whose supply and sink currents differ by more than 1% (``test_supply_and_sink_within_one_percent`` in ``tests/test_measure.py``). ``test_leakage_supply_matches_sink`` and ``test_leakage_matches_the_off_paths`` in ``tests/test_benches.py`` cover the bench, the second against the sum of the off paths of the cell holding Q = 0, each simulated alone at its bias. Building it showed that ngspice places its gmin, 1e-12 S by default, across every junction, which passes 1.8 pA through each junction reverse-biased at 1.8 V. That artefact was most of the hand figures in the design review. The leakage bench sets gmin to 1e-15 S, and ``test_leakage_does_not_move_with_a_lower_gmin`` shows that 1e-18 S moves the figure by under 2%. The figures are in the bitcell's description, Results.
+     - Built. ``cell_pa`` is the current delivered by the sources at VDD, printed positive, the greater of both states. The measure refuses a run whose supply and sink currents differ by more than 1% (``test_supply_and_sink_within_one_percent`` in ``tests/test_measure.py``). ``test_leakage_supply_matches_sink`` and ``test_leakage_matches_the_off_paths`` in ``tests/test_benches.py`` cover the bench, the second against the sum of the off paths of the cell holding Q = 0, each simulated alone at its bias. Building it showed that ngspice places its gmin, 1e-12 S by default, across every junction, which passes 1.8 pA through each junction reverse-biased at 1.8 V. The review's hand sum of about 20 pA is several times the figure without that artefact. The leakage bench sets gmin to 1e-15 S, and ``test_leakage_does_not_move_with_a_lower_gmin`` shows that 1e-18 S moves the figure by under 2%. The figures are in the bitcell's description, Results.
    * - DR6
      - Liberty at five corners, with a read arc and bisected setup and hold on the extracted macro, takes about 15 minutes on 2 cores. That is far over the build line of the CI budget.
      - serious
@@ -130,7 +130,7 @@ The plan was revised after the first cell was measured. The revision brought a d
    * - DR15f
      - The sweep behind the ``write_access_cut`` patch goes stale when sizing changes the ratios.
      - not rated
-     - The sweep is recorded again after each change of sizes (the plan's Sign-off section).
+     - The sweep is recorded again whenever sizing changes the sizes, and a test holds the record to the present sizes.
      - Built, as for DR3. ``test_recorded_access_sweep_is_current`` in ``tests/test_benches.py`` fails when the sizes change without a new record.
    * - DR15g
      - The CI line for ``rbl`` and ``pattern`` has no slack, at about 8 ns a read at the slow hot corner and about 130 ns of pattern a corner.
@@ -138,7 +138,7 @@ The plan was revised after the first cell was measured. The revision brought a d
      - Both runs are timed once on the CI machine when the amplifier lands, before the line is fixed (the plan's CI section).
      - Not built yet. Open under ``sram9t:spec:pattern*``.
 
-The same reading also checked three points that hold as planned and need no change. A slow ``SAE`` edge does not kick ``RBL`` through the pass devices, the read device delivers its current at the slow hot corner, and a released ``RBL`` holding a 1 droops by under 1 mV over a read.
+The same reading also checked three points that hold as planned and need no change. A slow ``SAE`` edge does not kick ``RBL`` through the pass devices, the read device delivers about 100 uA at the slow hot corner, and a released ``RBL`` holding a 1 droops by under 1 mV over 5 ns.
 
 Second review of the plan
 -------------------------

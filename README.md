@@ -32,7 +32,7 @@ The last line of `signoff run` is the verdict. Only `SIGNOFF PASS` is signed off
 |---|---|
 | `src/lertile/` | Rules and layers, the drawing layer, transistors and taps, the SPICE writer, primitives and cells, measures and checks |
 | `cells/` | Chosen sizes, one TOML file a cell |
-| `benches/` | ngspice decks and their post scripts |
+| `benches/` | ngspice decks, one a family of figures, and `post.py`, which prints the figures that `meas` cannot |
 | `signoff/` | The sign-off configuration, the locked specification and the open items |
-| `tests/` | pytest; `tests/cases/` holds the project's own inputs |
+| `tests/` | pytest; `tests/cases/` holds the project's own inputs and `tests/faults/` the planted faults that signoff's `faults` check applies |
 | `doc/` | Cell descriptions and results |
