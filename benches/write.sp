@@ -16,7 +16,7 @@ vrbl rbl 0 {vdd}
 .control
 set wr_singlescale
 set wr_vecnames
-* below 0 V so that a cell too stiff to write still crosses, or its figure shows how far it was pushed
+* below 0 V, so that a cell too stiff to write at 0 V still crosses and prints a failing figure
 dc vbl $&top -0.4 -1m
 wrdata write.txt v(bl) v(q) v(qb)
 .endc

@@ -20,7 +20,7 @@ CORNERS = {"tt": ("tt", 1.8, 27), "fs": ("fs", 1.62, 125)}
 Q_LOW = {"Q": 0, "QB": VDD, "BL": VDD, "BLB": VDD, "RBL": VDD, "RWL": VDD, "WL": 0, "VDD": VDD, "VSS": 0}
 # the paths that are off in that state: each device, or each series stack, from a node at VDD to one at 0 V
 OFF_PATHS = {"pd_qb": ["pd_qb"], "access_q": ["access_q"], "pull_up_q": ["pu_q_top", "pu_q_bottom"]}
-# a load far above the cell's own on RBL, so that the RWL edge and the brief droop of QB as RWL falls
+# a load far above the cell's own capacitance on RBL, so that the RWL edge and the brief droop of QB as RWL falls
 # weigh little and the read delay is C dV / I
 HAND_LOAD = 1e-12
 DROP = 0.1

@@ -454,3 +454,30 @@ def test_crossing_edges():
     assert crossing(time, values, 2.0, "rise") is None
     with pytest.raises(ValueError):
         crossing(time, values, 0.5, "up")
+
+
+def test_post_script_prints_each_figure_in_its_unit(tmp_path):
+    write_bl_sweep(tmp_path / "write.txt", 0.3)
+    write_leakage(tmp_path / "leakage.txt", 15e-12, 21e-12)
+    read_transient(tmp_path / "read.txt", 52e-12, 152e-12)
+    write_curves(tmp_path, 0.8)
+    expected = {"trip": "trip_mv = 300.000",
+                "leakage": "q_low_pa = 15.000\nq_high_pa = 21.000\ncell_pa = 21.000",
+                "wsnm": f"snm_mv = {write_margin(tmp_path / 'forced_q.txt', tmp_path / 'forced_qb.txt', VDD) * 1000:.3f}"}
+    for figure, printed in expected.items():
+        done = run_post(tmp_path, figure)
+        assert done.returncode == 0, done.stderr
+        assert done.stdout.strip() == printed
+    # the write delays need their own file name, which the trip's sweep holds here
+    write_transient_pair(tmp_path / "write.txt", 80e-12, 120e-12)
+    done = run_post(tmp_path, "delay")
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.split("\n")[:4] == ["read_ps = 7.000", "write0_ps = 25.000", "write1_ps = 65.000",
+                                           "write_ps = 65.000"]
+
+
+def test_post_script_fails_on_a_bad_file(tmp_path):
+    (tmp_path / "write.txt").write_text("garbage\n")
+    done = run_post(tmp_path, "trip")
+    assert done.returncode != 0
+    assert "write.txt" in done.stderr and "trip_mv" not in done.stdout

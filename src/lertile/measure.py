@@ -33,13 +33,16 @@ class Butterfly:
     q_high: float
 
 
-def read_wrdata(path, names):
-    """The scale and the named vectors of a file that ngspice's wrdata wrote with wr_singlescale and wr_vecnames."""
-    path = Path(path)
+def _read_text(path):
     try:
-        text = path.read_text()
+        return Path(path).read_text()
     except OSError as error:
         raise MeasureError(f"{path}: cannot be read ({error.strerror or error})") from None
+
+
+def read_wrdata(path, names):
+    """The scale and the named vectors of a file that ngspice's wrdata wrote with wr_singlescale and wr_vecnames."""
+    text = _read_text(path)
     lines = [(number, line.split()) for number, line in enumerate(text.split("\n"), 1) if line.strip()]
     if not lines:
         raise MeasureError(f"{path}: is empty")
@@ -186,11 +189,7 @@ def write_trip(path, vdd, bl="v(bl)", q="v(q)", qb="v(qb)"):
 
 def read_printed(path, names):
     """The named values of a file of 'name = number' lines, as ngspice's print writes them."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise MeasureError(f"{path}: cannot be read ({error.strerror or error})") from None
+    text = _read_text(path)
     values = {}
     for number, line in enumerate(text.split("\n"), 1):
         if not line.strip():

@@ -30,7 +30,7 @@ The last line of `signoff run` is the verdict. Only `SIGNOFF PASS` is signed off
 
 | Path | Contents |
 |---|---|
-| `src/lertile/` | Rules and layers, the drawing layer, transistors and taps, the SPICE writer, primitives and cells, measures and checks |
+| `src/lertile/` | Rules and layers, the drawing layer, transistors and taps, the SPICE writer, primitives and cells, measures and checks, and the runner with which tests simulate a bench outside signoff |
 | `cells/` | Chosen sizes, one TOML file a cell |
 | `benches/` | ngspice decks, one a family of figures, and `post.py`, which prints the figures that `meas` cannot |
 | `signoff/` | The sign-off configuration, the locked specification and the open items |
