@@ -9,8 +9,10 @@ from lertile.build import load_sizes
 from lertile.cells.bitcell9t import bitcell9t
 from lertile.measure import (MeasureError, leakage, read_delay, read_printed, read_wrdata, write_delay,
                              write_margin, write_trip)
-from lertile.simulate import Run, bench_deck, deck
+from lertile.simulate import Run, bench_body, bench_deck, deck
 from lertile.tech import DEVICE_MODELS
+
+from test_write_access import recorded
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -26,16 +28,12 @@ HAND_LOAD = 1e-12
 DROP = 0.1
 
 
-def body(bench):
-    return [line for line in bench.read_text().split("\n")[1:] if line.strip().lower() != ".end"]
-
-
 def slow_ramp(body):
     """The write bench with BL ramped down over 20 us in a transient and the trip found by ngspice's meas."""
     text = "\n".join(body)
     text, lines = re.subn(r"(?m)^vbl bl 0 \{vdd\}$", "vbl bl 0 pwl(0 {vdd} 20u -0.4)", text)
-    text, sweeps = re.subn(r"(?m)^dc vbl .*\n", "tran 1n 20u 0 5n\nmeas tran trip_v find v(bl) when v(q)=v(qb) cross=1\n",
-                           text)
+    text, sweeps = re.subn(r"(?m)^dc vbl .*\n",
+                           "tran 1n 20u 0 5n\nmeas tran trip_v find v(bl) when v(q)=v(qb) cross=1\n", text)
     text = re.sub(r"(?m)^wrdata .*\n", "", text)
     assert lines == 1 and sweeps == 1, "the write bench no longer has the lines this test rewrites"
     return text.split("\n")
@@ -76,8 +74,8 @@ def off_paths(twin):
     read = devices["read"]
     lines += [f"xread_on rbl_hand gate_hand 0 0 {DEVICE_MODELS[read.kind]} w={read.w:g} l={read.l:g}",
               f"vrbl_hand rbl_hand 0 {{vdd - {DROP / 2:g}}}", "vgate_hand gate_hand 0 {vdd}",
-              ".option gmin=1e-15", ".control", "op", f"let off_sum = -({' + '.join(supplies)})", "let read_on = -i(vrbl_hand)",
-              "print off_sum read_on > hand.txt", ".endc"]
+              ".option gmin=1e-15", ".control", "op", f"let off_sum = -({' + '.join(supplies)})",
+              "let read_on = -i(vrbl_hand)", "print off_sum read_on > hand.txt", ".endc"]
     return lines
 
 
@@ -90,7 +88,7 @@ def runs(tmp_path_factory):
     root = tmp_path_factory.mktemp("benches")
     shutil.copy(cell, root / "bitcell9t.spice")
     cells = ["../bitcell9t.spice"]
-    write_body, delay_body = (body(BENCHES / name) for name in ("write.sp", "delay.sp"))
+    write_body, delay_body = (bench_body(BENCHES / name) for name in ("write.sp", "delay.sp"))
     decks = {}
     for name, (process, vdd, temp) in CORNERS.items():
         decks[f"write_{name}"] = (bench_deck(BENCHES / "write.sp", cells, process, vdd, temp), vdd)
@@ -127,9 +125,8 @@ def test_trip_agrees_with_a_slow_ramp(runs, corner):
 def test_recorded_access_sweep_is_current(runs):
     # the fault write_access_cut is cut from this record, which must be taken again when the sizes change
     folder, _, vdd = runs["write_fs"]
-    rows = [line.split() for line in (ROOT / "tests" / "cases" / "write_access" / "sweep_fs.txt").read_text()
-            .split("\n") if line.strip() and not line.startswith("#")]
-    assert float(rows[0][2]) == pytest.approx(write_trip(folder / "write.txt", vdd) * 1000, abs=0.1)
+    _, rows = recorded()
+    assert rows[0][1] == pytest.approx(write_trip(folder / "write.txt", vdd), abs=1e-4)
 
 
 def test_leakage_supply_matches_sink(runs):

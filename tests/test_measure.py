@@ -460,10 +460,10 @@ def test_post_script_prints_each_figure_in_its_unit(tmp_path):
     write_bl_sweep(tmp_path / "write.txt", 0.3)
     write_leakage(tmp_path / "leakage.txt", 15e-12, 21e-12)
     read_transient(tmp_path / "read.txt", 52e-12, 152e-12)
-    write_curves(tmp_path, 0.8)
+    margin = write_margin(*write_curves(tmp_path, 0.8), VDD)
     expected = {"trip": "trip_mv = 300.000",
                 "leakage": "q_low_pa = 15.000\nq_high_pa = 21.000\ncell_pa = 21.000",
-                "wsnm": f"snm_mv = {write_margin(tmp_path / 'forced_q.txt', tmp_path / 'forced_qb.txt', VDD) * 1000:.3f}"}
+                "wsnm": f"snm_mv = {margin * 1000:.3f}"}
     for figure, printed in expected.items():
         done = run_post(tmp_path, figure)
         assert done.returncode == 0, done.stderr

@@ -36,11 +36,14 @@ def deck(title, body, cells=(), process="tt", vdd=1.8, temp=27, params=None):
                       *(f".param {name}={value}" for name, value in late.items()), ".end"]) + "\n"
 
 
+def bench_body(bench):
+    """The lines of a bench deck without its title line and .end."""
+    return [line for line in Path(bench).read_text().split("\n")[1:] if line.strip().lower() != ".end"]
+
+
 def bench_deck(bench, cells, process="tt", vdd=1.8, temp=27, params=None):
-    """A bench deck as signoff runs it, its title line and .end dropped."""
-    lines = Path(bench).read_text().split("\n")
-    body = [line for line in lines[1:] if line.strip().lower() != ".end"]
-    return deck(Path(bench).stem, body, cells, process, vdd, temp, params)
+    """A bench deck as signoff runs it."""
+    return deck(Path(bench).stem, bench_body(bench), cells, process, vdd, temp, params)
 
 
 class Run:
