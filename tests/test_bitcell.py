@@ -3,7 +3,7 @@ import pytest
 
 from lertile.build import load_sizes
 from lertile.cells.bitcell9t import PORTS, bitcell9t
-from lertile.tech import LAYERS
+from lertile.tech import LAYERS, rule
 
 SIZES = {
     "access": {"w": 0.42, "l": 0.15},
@@ -65,6 +65,7 @@ def test_longer_access_device_draws():
     (dict(SIZES, pull_up={"w": "wide", "l": 0.15}), "pull_up"),
     (dict(SIZES, access={"w": 0.36, "l": 0.15}), "under"),
     (dict(SIZES, pull_down={"w": 0.55, "l": 0.1}), "under"),
+    (dict(SIZES, pull_down={"w": 0.545, "l": 0.15}), "needs 0.55 um"),
 ])
 def test_bad_sizes_fail(sizes, message):
     with pytest.raises(ValueError, match=message):
@@ -89,3 +90,41 @@ def test_built_cell_labels_every_port(built):
         for shape in cell.shapes(layout.layer(*LAYERS[name])).each():
             names.add(shape.text.string)
     assert names == set(PORTS)
+
+
+def test_chains_add_up_to_the_drawing():
+    block = bitcell9t(SIZES)
+    cap = rule("poly.8") + rule("poly.2") / 2
+    width = [cap, 0.55, rule("poly.4") + rule("poly.1a") + rule("poly.2") + rule("poly.8"), 0.55,
+             2 * rule("poly.4") + rule("poly.1a"), 0.42, cap]
+    node = rule("poly.7") + rule("poly.4")
+    column = [rule("licon.11") + rule("licon.1") / 2, 0.15, node, 0.15,
+              rule("licon.11") + rule("licon.1") + rule("licon.5c")]
+    height = [cap, 0.42, rule("licon.9") + rule("licon.1") + rule("licon.14")] + column
+    assert block.width == pytest.approx(sum(width))
+    assert block.height == pytest.approx(sum(height))
+    box = block.cell.bbox()
+    overhang = rule("licon.5a") + rule("licon.1") / 2 + rule("nsd.enclosure")
+    assert (box.left, box.bottom, box.right / 1000) == (0, 0, pytest.approx(sum(width)))
+    assert box.top / 1000 == pytest.approx(sum(height) + overhang)
+
+
+def test_tap_carries_the_cells_lines(built):
+    def edge_spans(name, x):
+        layout = db.Layout()
+        layout.read(built("gds", f"{name}.gds"))
+        cell = layout.cell(name)
+        spans = {}
+        for layer in ("nwell", "met1", "met3"):
+            region = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[layer]))).merged()
+            spans[layer] = sorted((p.bbox().bottom, p.bbox().top) for p in region.each()
+                                  if p.bbox().left <= x <= p.bbox().right)
+        return spans, cell.bbox()
+
+    cell, _ = edge_spans("bitcell9t", 0)
+    tap, tap_box = edge_spans("bitcell_tap", 770)
+    assert tap_box.right == 770
+    assert tap["nwell"] == cell["nwell"]
+    assert tap["met3"] == cell["met3"] and len(tap["met3"]) == 2
+    for span in tap["met1"]:
+        assert span in cell["met1"]

@@ -35,9 +35,10 @@ def test_garbled_gds_fails(tmp_path):
 
 def test_p_tap_without_contact_fails(built, tmp_path):
     def cut(layout, cell):
+        well_top = cell.bbox_per_layer(_layer(layout, "nwell")).top
         licon = cell.shapes(_layer(layout, "licon"))
         for shape in list(licon.each()):
-            if shape.box.center().y < 300:
+            if shape.box.center().y > well_top:
                 licon.erase(shape)
     gds = _copy(built("gds", "bitcell_tap.gds"), tmp_path / "cut.gds", cut)
     with pytest.raises(TieError, match="p\\+ tap .* has no contact"):

@@ -27,7 +27,7 @@ def load_sizes(path):
 
 def blocks(root="."):
     cell = bitcell9t(load_sizes(os.path.join(root, "cells", "bitcell9t.toml")))
-    tap = bitcell_tap(cell.height, cell.facts["y_well"], cell.facts["rail"])
+    tap = bitcell_tap(cell)
     return [cell, tap, *samples()]
 
 

@@ -2,7 +2,9 @@
 
 from dataclasses import dataclass
 
-from .tech import MIN_DEVICE_WIDTH, rule, snap
+import klayout.db as db
+
+from .tech import DBU, MIN_DEVICE_WIDTH, rule, snap
 
 CONTACT = rule("licon.1")
 CONTACT_TO_GATE = rule("licon.11")
@@ -24,14 +26,24 @@ class Gate:
 class Node:
     net: str
     contacted: bool = True
+    # an end node shared with a neighbour mirrored about the strip's end: its contact is centred on that end
+    edge: bool = False
+    # the least length of the node along the strip, for a gate that must line up with another strip's
+    length: float = 0.0
+    # where the contacts sit across the strip: "middle", or against its "low" or "high" side
+    at: str = "middle"
+    # at most this many contacts across the strip, or as many as fit when 0
+    contacts: int = 0
 
 
-def node_width(contacted, end, stepped=False):
+def node_width(contacted, end, stepped=False, edge=False):
     """Diffusion from a gate edge to the next gate edge, or to the strip's end.
 
     Where the gates beside a node differ in width, the wider diffusion must reach poly.7
     past its gate and still keep poly.4 from the narrower gate's end cap.
     """
+    if edge:
+        return CONTACT_TO_GATE + CONTACT / 2
     if end:
         return CONTACT_TO_GATE + CONTACT + END_ENCLOSURE
     width = 2 * CONTACT_TO_GATE + CONTACT if contacted else rule("poly.2")
@@ -45,7 +57,7 @@ def contact_rows(band_low, band_high, enclosure=SIDE_ENCLOSURE, what="diffusion"
     usable = band_high - band_low - 2 * enclosure
     if usable < CONTACT - 1e-9:
         raise ValueError(f"{what} {band_high - band_low:.3f} um is too narrow for a contact")
-    count = int((usable - CONTACT) // CONTACT_PITCH + 1 + 1e-9)
+    count = int((usable - CONTACT + 1e-9) // CONTACT_PITCH) + 1
     span = (count - 1) * CONTACT_PITCH
     middle = (band_low + band_high) / 2
     return [snap(middle - span / 2 + index * CONTACT_PITCH) for index in range(count)]
@@ -70,6 +82,8 @@ class DiffRow:
             raise ValueError("a row alternates nodes and gates")
         if not (self.nodes[0].contacted and self.nodes[-1].contacted):
             raise ValueError("both ends of a row are contacted")
+        if any(node.edge for node in self.nodes[1:-1]):
+            raise ValueError("only an end node can be shared at an edge")
         for gate in self.gates:
             if gate.w < MIN_DEVICE_WIDTH - 1e-9:
                 raise ValueError(f"{gate.name}: width {gate.w} um is under {MIN_DEVICE_WIDTH} um")
@@ -85,8 +99,10 @@ class DiffRow:
         for index, node in enumerate(self.nodes):
             end = index in (0, len(self.nodes) - 1)
             stepped = not end and abs(self.gates[index - 1].w - self.gates[index].w) > 1e-9
-            width = node_width(node.contacted, end, stepped)
-            if index == 0:
+            width = max(node_width(node.contacted, end, stepped, node.edge), node.length)
+            if node.edge:
+                self.node_x.append(snap(x if index == 0 else x + width))
+            elif index == 0:
                 self.node_x.append(snap(x + END_ENCLOSURE + CONTACT / 2))
             elif end:
                 self.node_x.append(snap(x + CONTACT_TO_GATE + CONTACT / 2))
@@ -119,13 +135,26 @@ class DiffRow:
 
     def contact_centres(self, index):
         low, high = self.node_band(index)
-        return [(self.node_x[index], y) for y in contact_rows(low, high)]
+        side = self.nodes[index].at
+        if side == "low":
+            high = low + CONTACT + 2 * SIDE_ENCLOSURE
+        elif side == "high":
+            low = high - CONTACT - 2 * SIDE_ENCLOSURE
+        elif side != "middle":
+            raise ValueError(f"a node's contacts sit at low, middle or high, not {side!r}")
+        rows = contact_rows(low, high)
+        keep = self.nodes[index].contacts
+        if 0 < keep < len(rows):
+            span = (keep - 1) * CONTACT_PITCH
+            rows = [snap((low + high) / 2 - span / 2 + step * CONTACT_PITCH) for step in range(keep)]
+        return [(self.node_x[index], y) for y in rows]
 
-    def draw(self, canvas, extend=None):
+    def draw(self, canvas, extend=None, li_along="across"):
         """Draw diffusion, contacts with li, and gate poly.
 
         extend maps a gate's name to the poly's (below, above) reach past the diffusion,
-        where the default is the end cap.
+        where the default is the end cap. li_along puts li's 0.08 enclosure of the contacts
+        across the strip or along it, for every node or as a map from a node's index.
         """
         extend = extend or {}
         cap = rule("poly.8")
@@ -137,10 +166,12 @@ class DiffRow:
             below, above = extend.get(gate.name, (cap, cap))
             canvas.rect("poly", left, low - below, right, high + above)
         for index, node in enumerate(self.nodes):
+            # licon.5c's 0.06 is met across a strip of at least MIN_DEVICE_WIDTH, so a shared end keeps licon.5a
+            beyond = SIDE_ENCLOSURE + CONTACT / 2 if node.edge else 0.0
             if index == 0:
-                left, right = self.x_left, self.gate_x[0][0]
+                left, right = self.x_left - beyond, self.gate_x[0][0]
             elif index == len(self.nodes) - 1:
-                left, right = self.gate_x[-1][1], self.x_right
+                left, right = self.gate_x[-1][1], self.x_right + beyond
             else:
                 left, right = self.gate_x[index - 1][1], self.gate_x[index][0]
             low, high = self.node_band(index)
@@ -161,8 +192,14 @@ class DiffRow:
                 for x, y in centres:
                     canvas.centred("licon", x, y, CONTACT, CONTACT)
                 half = CONTACT / 2
-                canvas.rect("li", self.node_x[index] - half, centres[0][1] - half - rule("li.5"),
-                            self.node_x[index] + half, centres[-1][1] + half + rule("li.5"))
+                x = self.node_x[index]
+                along = li_along.get(index, "across") if isinstance(li_along, dict) else li_along
+                if along == "across":
+                    canvas.rect("li", x - half, centres[0][1] - half - rule("li.5"),
+                                x + half, centres[-1][1] + half + rule("li.5"))
+                else:
+                    canvas.rect("li", x - half - rule("li.5"), centres[0][1] - half,
+                                x + half + rule("li.5"), centres[-1][1] + half)
 
     def devices(self):
         found = []
@@ -175,6 +212,53 @@ class DiffRow:
     def add_to(self, subcircuit):
         for name, kind, drain, gate, source, body, w, l in self.devices():
             subcircuit.add(name, kind, drain, gate, source, body, w, l)
+
+
+class Column:
+    """A DiffRow turned to run down from y = top, the first node at the top.
+
+    align "left" puts every device's left edge at x = side, and "right" every right edge.
+    """
+
+    def __init__(self, kind, items, side, top, align="left"):
+        if align not in ("left", "right"):
+            raise ValueError(f"a column aligns left or right, not {align!r}")
+        self.row = DiffRow(kind, items, 0, 0, align="bottom" if align == "left" else "top")
+        self.side = side
+        self.top = top
+
+    def y(self, along):
+        return snap(self.top - along)
+
+    def x(self, across):
+        return snap(self.side + across)
+
+    @property
+    def bottom(self):
+        return self.y(self.row.x_right)
+
+    def gate_y(self, index):
+        start, end = self.row.gate_x[index]
+        return self.y(end), self.y(start)
+
+    def gate_x(self, index):
+        low, high = self.row.gate_span(index)
+        return self.x(low), self.x(high)
+
+    def node_y(self, index):
+        return self.y(self.row.node_x[index])
+
+    def contact_centres(self, index):
+        return [(self.x(across), self.y(along)) for along, across in self.row.contact_centres(index)]
+
+    def draw(self, canvas, extend=None, li_along="across"):
+        """extend maps a gate's name to the poly's (left, right) reach past the diffusion."""
+        scratch = canvas.scratch()
+        self.row.draw(scratch, extend, li_along)
+        canvas.paste(scratch, db.Trans(db.Trans.R270, round(self.side / DBU), round(self.top / DBU)))
+
+    def devices(self):
+        return self.row.devices()
 
 
 TAP_HEIGHT = CONTACT + 2 * rule("licon.7")

@@ -35,6 +35,18 @@ class Canvas:
         trans = db.Trans(round(snap(x) / DBU), round(snap(y) / DBU))
         self.cell.shapes(self.layer(LABEL_LAYER[metal])).insert(db.Text(text, trans))
 
+    def scratch(self):
+        """A cell of the same layout to draw in before it is pasted here, moved or turned."""
+        return Canvas(self.layout, f"{self.cell.name}__scratch{self.layout.cells()}")
+
+    def paste(self, other, trans):
+        """Copy every shape of another canvas here through trans, and delete that canvas's cell."""
+        for index in self.layout.layer_indexes():
+            for shape in other.cell.shapes(index).each():
+                self.cell.shapes(index).insert(shape, trans)
+        self._layers.update(other._layers)
+        self.layout.delete_cell(other.cell.cell_index())
+
     def region(self, layer):
         return db.Region(self.cell.begin_shapes_rec(self.layer(layer)))
 

@@ -1,4 +1,4 @@
-"""The tap of the bitcell row: n+ tap in the n-well and p+ tap in the substrate, with the rails."""
+"""The tap of the bitcell row: n+ tap in the n-well band on VDD and p+ tap on VSS, with the lines the row carries."""
 
 from ..block import new_block
 from ..device import TAP_HEIGHT, tap_strip
@@ -7,7 +7,11 @@ from ..tech import rule, snap
 PORTS = ["VDD", "VSS"]
 
 
-def bitcell_tap(height, y_well, rail, name="bitcell_tap"):
+def bitcell_tap(cell, name="bitcell_tap"):
+    """A tap the height of the row cell, reading its rails, well band and word lines from the cell's facts."""
+    facts = cell.facts
+    height = cell.height
+    well_top, vss_y, rail = facts["well_top"], facts["vss_y"], facts["vdd_rail"]
     block = new_block(name, PORTS)
     canvas = block.canvas
     margin = rule("difftap.10")
@@ -17,29 +21,36 @@ def bitcell_tap(height, y_well, rail, name="bitcell_tap"):
     block.row = True
     half_contact = rule("licon.1") / 2
     implant = rule("nsd.enclosure")
-
-    # the p+ tap straddles the bottom edge and coincides with the copy of the row below
     x1, x2 = margin, width - margin
-    for x in tap_strip(canvas, "p", x1, x2, 0):
-        canvas.centred("mcon", x, 0, rule("ct.1"), rule("ct.1"))
 
-    # the n+ tap stays inside the cell so that the well encloses it without the row above
-    y_ntap = snap(height - rule("difftap.10") - TAP_HEIGHT / 2)
-    if y_ntap - TAP_HEIGHT / 2 - rule("difftap.10") < y_well - 1e-9:
-        raise ValueError(f"{name}: no room for the n+ tap above the well edge at {y_well}")
+    # n+ tap in the well band, down to the VDD rail
+    y_ntap = snap(well_top - rule("difftap.10") - TAP_HEIGHT / 2)
+    if y_ntap - TAP_HEIGHT / 2 < rule("difftap.10") - 1e-9:
+        raise ValueError(f"{name}: the well band under {well_top} um has no room for an n+ tap")
     for x in tap_strip(canvas, "n", x1, x2, y_ntap):
-        canvas.rect("li", x - half_contact, y_ntap, x + half_contact, height + half_contact)
-        canvas.centred("mcon", x, height, rule("ct.1"), rule("ct.1"))
+        canvas.rect("li", x - half_contact, 0, x + half_contact, y_ntap)
+        canvas.centred("mcon", x, rail / 2, rule("ct.1"), rule("ct.1"))
 
-    canvas.rect("met1", 0, -rail / 2, width, rail / 2)
-    canvas.rect("met1", 0, height - rail / 2, width, height + rail / 2)
-    canvas.rect("nwell", 0, y_well, width, height)
-    # implants match the bitcell's on both sides, so only the p+ tap has psdm
-    p_implant = TAP_HEIGHT / 2 + implant
-    canvas.rect("psdm", 0, -p_implant, width, p_implant)
-    canvas.rect("nsdm", 0, p_implant, width, height)
-    block.port("VSS", "met1", width / 2, 0, use="ground")
-    block.port("VDD", "met1", width / 2, height, use="power")
-    block.facts = {"p_tap": (x1, -TAP_HEIGHT / 2, x2, TAP_HEIGHT / 2),
+    # p+ tap joined to the VSS line, its implant nsd.1 clear of the cell's p+ band at the side edges
+    y_ptap = snap(max(vss_y, well_top + rule("nsd.1") + implant + TAP_HEIGHT / 2))
+    for x in tap_strip(canvas, "p", x1, x2, y_ptap):
+        canvas.rect("li", x - half_contact, vss_y - half_contact, x + half_contact, y_ptap)
+        canvas.centred("mcon", x, vss_y, rule("ct.1"), rule("ct.1"))
+
+    line = rule("ct.1") + 2 * rule("m1.4")
+    canvas.rect("met1", 0, 0, width, rail)
+    canvas.rect("met1", 0, vss_y - line / 2, width, vss_y + line / 2)
+    for y in (facts["wl_y"], facts["rwl_y"]):
+        canvas.rect("met3", 0, y - facts["met3_line"] / 2, width, y + facts["met3_line"] / 2)
+    canvas.rect("nwell", 0, 0, width, well_top)
+    # n+ implant up to the p+ tap's, so that no corner at a side edge has the implants crossed
+    p_low = snap(y_ptap - TAP_HEIGHT / 2 - implant)
+    p_top = snap(y_ptap + TAP_HEIGHT / 2 + implant)
+    canvas.rect("nsdm", 0, 0, width, p_low)
+    canvas.rect("psdm", 0, p_low, width, p_top)
+    canvas.rect("nsdm", 0, p_top, width, height)
+    block.port("VSS", "met1", width / 2, vss_y, use="ground")
+    block.port("VDD", "met1", width / 2, rail / 2, use="power")
+    block.facts = {"p_tap": (x1, y_ptap - TAP_HEIGHT / 2, x2, y_ptap + TAP_HEIGHT / 2),
                    "n_tap": (x1, y_ntap - TAP_HEIGHT / 2, x2, y_ntap + TAP_HEIGHT / 2)}
     return block

@@ -95,6 +95,26 @@ def gate_nets(gates, count):
     return gates
 
 
+def stack_items(gates, w, l, drain, source, names, inner, drain_end="left", drain_edge=False, drain_length=0.0):
+    """The strip of a series stack: drain node, gate, inner node, ... gate, source node.
+
+    gates, names and inner (the nets between devices) are listed from the drain end. drain_end
+    puts the drain at the strip's left or right end, and drain_edge shares its contact with a
+    neighbour mirrored about that end, drain_length being the node's least length.
+    """
+    if not (len(gates) == len(names) == len(inner) + 1):
+        raise ValueError(f"{len(gates)} gates, {len(names)} names and {len(inner)} inner nets do not make one stack")
+    if drain_end not in ("left", "right"):
+        raise ValueError(f"the drain ends a stack on the left or right, not {drain_end!r}")
+    right = drain_end == "right"
+    items = [Node(drain, edge=drain_edge, length=drain_length)]
+    for index, (name, net) in enumerate(zip(names, gates)):
+        items.append(Gate(name, net, w, l, drain_right=right))
+        last = index == len(gates) - 1
+        items.append(Node(source) if last else Node(inner[index], contacted=False))
+    return items[::-1] if right else items
+
+
 def series_stack(kind, w, l, count, gates, drain="D", source="S", name="series_stack"):
     """count devices from drain to source, each w by l, with one tap tying their body.
 
@@ -119,11 +139,7 @@ def series_stack(kind, w, l, count, gates, drain="D", source="S", name="series_s
     ports = [drain] + list(dict.fromkeys(nets)) + [source, body]
     block = new_block(name, ports)
     canvas = block.canvas
-    items = [Node(drain)]
-    for index, net in enumerate(nets):
-        last = index == count - 1
-        items.append(Gate(f"stack{index + 1}", net, w, l, drain_right=False))
-        items.append(Node(source if last else inner[index], contacted=last))
+    items = stack_items(nets, w, l, drain, source, [f"stack{index + 1}" for index in range(count)], inner)
     row = DiffRow(kind, items, 0, 0)
     li_low, li_high = li_reach(row)
     cap = rule("poly.8")
