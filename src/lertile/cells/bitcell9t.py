@@ -154,7 +154,7 @@ def bitcell9t(sizes, name="bitcell9t"):
     qb.draw(canvas, extend={"access_qb": (CAP, gap), "pd_qb": (CAP, q_down[1] - qb_right)},
             li_along={2: "along"})
     # pd_q and the read gate each reach only the line coming down between them, which joins them
-    q.draw(canvas, extend={"access_q": (gap, CAP), "pd_q": (CAP, qb_down[1] - q_right)},
+    q.draw(canvas, extend={"access_q": (gap, CAP), "pd_q": (CAP, qb_down[1] - q.gate_x(1)[1])},
            li_along={2: "along"})
     read_column.draw(canvas, extend={"read": (read_left - qb_down[0], CAP)}, li_along={1: "along"})
     canvas.rect("poly", q_down[0], bar_low, q_down[1], q_line_high)
