@@ -20,7 +20,7 @@ The study drives the read device from a node that is high when Q is low. QB is u
 | access_qb | nfet_01v8 | BLB | WL | QB | VSS | 0.42/0.15 |
 | read | nfet_01v8 | RBL | QB | RWL | VSS | 0.42/0.15 |
 
-The sizes live in `cells/bitcell9t.toml`. The generator takes any sizes, the study's first trial included, so the sizing step can read areas from it.
+The sizes live in `cells/bitcell9t.toml`. The generator takes any sizes in which the access or the pull-down device is at least 0.55 um wide, the study's first trial included, so the sizing step can read areas from it (the Layout section says why).
 
 ## Operation
 
@@ -38,22 +38,27 @@ WL may be high only while the write drivers hold the bit lines with the data. Wh
 
 ## Layout
 
-The n devices sit in one row at the bottom and the p devices in one row at the top, with vertical poly gates. The n row runs `BL`, access_q, Q, pd_q, VSS, pd_qb, QB, access_qb, `BLB`, and the read device has its own diffusion at the right end. The p row runs Q, pu_q_bottom, xq, pu_q_top, VDD, pu_qb_top, xqb, pu_qb_bottom, QB. The pd_q and pu_q_top gates share one poly column, as do pd_qb and pu_qb_top.
+The n devices stand in three columns that run along the bit lines, and the four pull-ups lie in two strips along the bottom edge, inside an n-well band that reaches both side edges. From left to right the columns hold `BLB`, access_qb, QB, pd_qb and VSS, then `BL`, access_q, Q, pd_q and VSS, then `RBL`, read and `RWL`, each from the top edge down. The left strip holds the Q-gated pull-ups from VDD to QB and the right strip the QB-gated pull-ups from Q to VDD.
 
-Between the rows, Q reaches the gate of pd_qb on li and QB reaches the gates of pd_q and the read device on met1. The two access gates are joined by a poly strap under the n row, contacted once to the `WL` line. The rails run along the top and bottom edges and are shared with the row mirrored above or below.
+The bit-line contacts sit on the top edge. Each is drawn whole and coincides with the copy of the row mirrored above. One poly word line crosses both access gates and is contacted once, in the gap between the first two columns. The gate of pd_qb (the Q line) comes down beside its column to a poly bar that joins the Q-gated pull-ups. The QB line crosses pd_q and the read device and comes down between their columns to the bar of the QB-gated pull-ups. Each bar has one poly contact in the gap over the n-well band. Q runs on li down the left side of its column to its strip and its poly contact. QB runs on li down the right side of its column to its strip, and on met1 across the cell to its poly contact.
 
 | Port | Layer | Runs |
 |---|---|---|
 | BL, BLB, RBL | met2 | vertically, full height |
-| WL | met1 | horizontally, full width |
-| RWL | met3 | horizontally, full width |
-| VDD, VSS | met1 | along the top and bottom edges, full width |
-| Q | li1 | inside the cell |
-| QB | met1 | inside the cell |
+| WL, RWL | met3 | horizontally, full width |
+| VDD | met1 | along the bottom edge, full width, merging with the row mirrored below |
+| VSS | met1 | horizontally over the lower ends of the columns, full width |
+| Q, QB | li1 | inside the cell |
 
 Q and QB are ports so that a bench can force one storage node and read the other. In an array they connect to nothing outside the cell.
 
-The lone cell is extracted with wiring capacitance but without wire resistance (`parasitics = "c"`). Magic's resistance extraction splits the cell's untied n-well into resistor pieces that signoff's mapping of untied wells to the body net does not reach. The wires inside one cell are under 3.4 um long.
+The cell is composed of the library's parts. Each column is a `Column`, the device strip of `lertile.device` turned to run down from the top edge. The pull-up strips are series-stack strips, made by the same `stack_items` as the series stack primitive. The read port is a one-device series-stack strip whose drain contact is shared on the top edge, and the 8T cell's two-device read port is the same part with two gates. The cross-coupled pair primitive is not used, since its rows lie across the bit lines. The cell draws these shapes itself, because no part draws them: the poly lines that join gates, the lines that come down to the bars, the bars, the three poly contacts, and the li, met1, met2 and met3 wiring.
+
+`bitcell_tap` is drawn at the cell's height from the cell's own figures. Its n+ tap sits in the well band on the VDD rail and its p+ tap on the VSS line, and it carries both met3 word lines through. Its implants meet the cell's at the side edges with no crossed corner, so its p+ implant starts nsd.1 above the well band.
+
+The drawing needs each of the first two columns to be at least 0.55 um wide, the wider of the access and pull-down devices, because the column's VSS contact and the storage node's li pass side by side at its lower end. The generator refuses narrower columns and draws every other size. `tests/cases/bitcell_sizes/sweep.sh` drew ten size sets in copies of the project, among them the study's first trial and the write fault's 1.8 um access length, and signoff's drc and lvs passed on all ten (`tests/cases/bitcell_sizes/sweep.txt`, at commit 2e2d786). The eleventh set in that file, every device 0.42 um wide, was refused.
+
+The lone cell is extracted with wiring capacitance but without wire resistance (`parasitics = "c"`). Magic's resistance extraction splits the cell's untied n-well into resistor pieces that signoff's mapping of untied wells to the body net does not reach, and a pex run with `"rc"` on this drawing, at commit 2e2d786, failed the same way. The wires inside one cell are under 2.9 um long.
 
 ## Sizes
 
@@ -73,7 +78,87 @@ Leakage. In hold with Q = 0 three paths from the supplies to ground are off: the
 
 Reading. The read device, 0.42/0.15 with VDD on its gate, sinks on the order of 100 uA from `RBL`, which needs only a few hundred nanoamperes to swing 200 mV in 2 ns on about 5 fF. A minimum read device is enough.
 
-Area. In this drawing the width is set by the chain of contacted columns, 3.36 um at these sizes (3.27 um when pull-down and access widths are equal, because a step in a shared diffusion needs 0.045 um more on each side). The height is 2.98 um for any pull-down up to 0.6 um wide with 0.42 um access and pull-up devices. Past that it grows one for one with the widest n device, and it always grows one for one with the pull-up width. At every device at its minimum width the cell is 9.74 um2, so the stretch row's 6.75 um2 cannot be met by sizes alone in this drawing. The study's first trial, with 0.84 um access and 5.25 um pull-down devices, draws 3.36 by 7.63 um, 25.6 um2.
+Area. The columns are as narrow as the drawing allows at these sizes, and the next section gives the chains that set the area. The study's first trial, with 0.84 um access and 5.25 um pull-down devices, draws 12.255 by 2.30 um, 28.2 um2.
+
+## Area
+
+signoff reports two areas. Its `area_um2` figure reads the LEF outline, which is the array pitch. Its `cell_area` row, the specification's 6.75 um2 stretch row, reads the bounding box of the cell's GDS, which counts every shape past the outline, a shared contact's diffusion and implant included (DR11).
+
+### First drawing
+
+The first drawing put the n devices in one row and the p devices in another, both across the bit lines. It measured 3.36 by 2.98 um, 10.01 um2 by its outline. Its met1 rails, 0.3 um wide and centred on the top and bottom edges, made the bounding box 3.36 by 3.28 um, 11.02 um2.
+
+| Width term | um | Set by |
+|---|---|---|
+| to the mirrored cell's diffusion | 0.135 | half of difftap.3 |
+| `BL` end node | 0.285 | licon.5c, licon.1, licon.11 |
+| access_q | 0.15 | gate length |
+| Q node, stepped from 0.42 to 0.55 um | 0.325 | poly.7, poly.4 |
+| pd_q | 0.15 | gate length |
+| VSS node | 0.28 | licon.11, licon.1, licon.11 |
+| pd_qb | 0.15 | gate length |
+| QB node, stepped | 0.325 | poly.7, poly.4 |
+| access_qb | 0.15 | gate length |
+| `BLB` end node | 0.285 | licon.11, licon.1, licon.5c |
+| to the read device's diffusion | 0.27 | difftap.3 |
+| `RBL` end node, read gate, `RWL` end node | 0.72 | licon.5c, licon.1, licon.11 twice, gate length |
+| to the mirrored cell's diffusion | 0.135 | half of difftap.3 |
+
+| Height term | um | Set by |
+|---|---|---|
+| to the mirrored row's word-line strap | 0.105 | half of poly.2 |
+| word-line strap, a poly contact pad | 0.27 | licon.1, licon.8 on both sides |
+| strap to the pull-downs' end caps | 0.34 | poly.2, poly.8 |
+| n row | 0.55 | pull-down width |
+| up to the Q pad's centre | 0.345 | poly.2 over the access gates' end caps, half a pad |
+| Q pad to QB pad | 0.395 | a pad, and poly.2 taken diagonally between pads 0.17 um apart |
+| QB pad to the p row | 0.32 | half of licon.1, licon.9 |
+| p row | 0.42 | pull-up width |
+| end caps facing the mirrored row's | 0.235 | poly.8, half of poly.2 |
+
+The waste shows in four terms. The end nodes of the n row and the read device, 0.285 um each, sit on side edges where no neighbour shares them. The read device in line costs 0.99 um of width. The word-line strap takes 0.715 um of height, and the two cross-coupling pads stacked between the rows take 1.06 um, twice the 0.52 um that the well spacing needs there.
+
+### Arrangements tried
+
+| Attempt | Arrangement | Outline | Outline area | Bounding box | Source |
+|---|---|---|---|---|---|
+| 1 | rows across the bit lines, as before, with the levers below | 3.08 by 2.78 um | 8.56 um2 | 9.26 um2 | chains, not drawn |
+| 2 | every device in columns along the bit lines, n-well in a column | 4.61 by 1.07 um | 4.93 um2 | at least 7.49 um2 | chains, not drawn |
+| 3 | n columns along the bit lines, pull-up strips in a well band | 2.855 by 2.345 um | 6.695 um2 | 7.466 um2 | drawn, signed off in a working copy |
+| 4 | the same, with its gap and overhang trimmed | 2.855 by 2.30 um | 6.5665 um2 | 7.28 um2 | drawn, this drawing |
+
+Attempt 1 shares the `RWL` contact with the neighbour mirrored across the right edge (0.28 um of width less), draws the rails inside the outline, and replaces the strap by a contact under each access gate (0.2 um of height less). The shared contact's diffusion and n+ implant reach 0.25 um past the edge, so the box is 3.33 um wide. The bit-line contacts stay on side edges, where no neighbour can share them, and the two cross-coupling pads still stand between the rows. It was not drawn.
+
+Attempt 2 is the thin cell: two n columns outside, two p columns in one n-well column between them, the read column beside. Its width is 0.235 um of gate end cap at each edge, two 0.55 um n columns, twice 0.52 um from n diffusion into the well (difftap.9, difftap.8), two 0.42 um p columns 0.47 um apart (end caps of gate lines that cross them at the same heights), and 0.27 plus 0.42 um for the read column. Its height is set by a p column: half of difftap.3 to the mirrored copy at the Q end, a 0.285 um end node, two 0.15 um gates 0.21 um apart, and 0.14 um for a VDD contact shared on the other edge. The box then carries the bit-line contacts' diffusion and implant past one edge (0.25 um) and the n-well past the VDD contacts on the other (0.305 um). On top of that, the lone cell's n-well touches no tap, and Magic's full rules (nwell.4) ask a metal-connected n+ tap inside every n-well, so each cell would carry its own well tap. It was not drawn.
+
+Attempts 3 and 4 are this drawing. In attempt 3 the QB poly contact sat in the middle of its line's descent and the `RWL` contact in the middle of its column, so the contact's li had to clear the Q column's VSS li diagonally, and the shared contacts kept licon.5c (0.06 um) at the edge. Its run of `signoff run signoff/sram9t.toml` in that working copy, which was not committed, passed drc, lvs, pex and every bitcell row. Attempt 4 moves both contacts to the right and keeps licon.5a (0.04 um) at the shared end, since licon.5c's 0.06 um is met across the column.
+
+### This drawing
+
+| Width term | um | Set by |
+|---|---|---|
+| end cap of the Q line, facing the mirrored cell's | 0.235 | poly.8, half of poly.2 |
+| `BLB` column | 0.55 | the wider of access and pull-down |
+| the Q line comes down, then the QB line's end cap | 0.565 | poly.4, 0.15 of poly, poly.2, poly.8 |
+| `BL` column | 0.55 | the wider of access and pull-down |
+| the QB line comes down | 0.30 | poly.4 on both sides of 0.15 of poly |
+| `RBL` column | 0.42 | read width |
+| end cap of the QB line, facing the mirrored cell's | 0.235 | poly.8, half of poly.2 |
+
+| Height term | um | Set by |
+|---|---|---|
+| end caps of the pull-ups, facing the mirrored row's | 0.235 | poly.8, half of poly.2 |
+| pull-up strips | 0.42 | pull-up width |
+| gap over the well band | 0.595 | licon.9 over the strips, licon.1, licon.14 under the columns |
+| VSS end node | 0.285 | licon.11, licon.1, licon.5c |
+| pull-down | 0.15 | gate length |
+| storage node, stepped from 0.42 to 0.55 um | 0.325 | poly.7, poly.4 |
+| access | 0.15 | gate length |
+| shared bit-line contact | 0.14 | licon.11, half of licon.1 |
+
+Past the top edge the box adds 0.25 um: the shared contacts' diffusion reaches 0.125 um past the edge (licon.5a and half of licon.1), and the n+ implant encloses it by 0.125 um. Nothing else leaves the outline. The box is therefore 2.855 by 2.55 um, 7.28 um2, and the outline 6.5665 um2.
+
+At this width the box meets 6.75 um2 only if the height falls by 0.186 um. The column and the strips are at their rule floors for these sizes. The gap over the well band could give up at most 0.075 um, down to the 0.52 um of difftap.9 and difftap.8, and only if both poly contacts left it. Every width term is a rule floor or a device. This arrangement therefore misses the stretch row by its box, and the row stays printed as missed. By its outline, the array pitch, it is under 6.75 um2 by 0.18 um2. That leaves almost no room for wider pull-downs: a pull-down widens both columns, so the outline reaches 6.75 um2 at a pull-down of 0.59 um.
 
 ## Benches
 
@@ -97,7 +182,7 @@ The read delay runs from the falling 50% point of RWL to RBL 100 mV below VDD. R
 
 ## Results
 
-From `make` (`signoff run signoff/sram9t.toml`) on a clean clone at commit 39ec6d2, on the extracted cell.
+From `make` (`signoff run signoff/sram9t.toml`) on a clean clone at commit d469cf4, on the extracted cell of this drawing. The figures at the five corners that come from DC sweeps equal those of the first drawing to the printed digit, as expected of a cell extracted with capacitance only. The delays are shorter by 3.7 to 15%. The mismatch figures moved from 619 to 605 mV and from 473 to 484 mV, and why the 40 samples differ between the two drawings was not traced.
 
 | Figure | tt | ss | ff | sf | fs | Limit |
 |---|---|---|---|---|---|---|
@@ -106,18 +191,18 @@ From `make` (`signoff run signoff/sram9t.toml`) on a clean clone at commit 39ec6
 | Write trip (mV) | 772 | 597 | 943 | 777 | 529 | at least 250 |
 | WL disturb margin (mV) | 582 | 536 | 639 | 532 | 605 | at least 100, the project's |
 | Write SNM (mV) | 799 | 698 | 890 | 744 | 747 | none, a stretch row |
-| Read delay (ps) | 5.9 | 8.9 | 4.3 | 5.9 | 8.5 | none, a stretch row |
-| Write delay (ps) | 41.6 | 72.0 | 28.0 | 33.5 | 71.1 | none, a stretch row |
+| Read delay (ps) | 5.1 | 7.6 | 3.7 | 5.2 | 7.3 | none, a stretch row |
+| Write delay (ps) | 40.0 | 69.2 | 26.9 | 32.1 | 68.5 | none, a stretch row |
 
 | Figure | Value | Limit |
 |---|---|---|
-| Hold SNM, mean minus three sigma, 40 samples at tt (mV) | 619 | at least 250 |
-| WL disturb margin, mean minus three sigma, 40 samples at tt (mV) | 473 | at least 100, the project's |
+| Hold SNM, mean minus three sigma, 40 samples at tt (mV) | 605 | at least 250 |
+| WL disturb margin, mean minus three sigma, 40 samples at tt (mV) | 484 | at least 100, the project's |
 | Hold leakage at tt, the greater state (pA) | 3.08 | at most 50, a stretch row, met |
-| Area from the LEF outline (um2) | 10.01 (3.36 by 2.98 um) | |
-| Area as signoff's cell_area row reads it, the bounding box with the rails (um2) | 11.02 | 6.75, a stretch row, missed |
+| Area from the LEF outline (um2) | 6.57 (2.855 by 2.30 um) | |
+| Area as signoff's cell_area row reads it, the bounding box (um2) | 7.28 | 6.75, a stretch row, missed |
 
-The read SNM equals the hold SNM at every corner, because a read moves only RWL, which reaches no storage node. The write trip is least at fs, at 1.62 V and 125 C, and it still has 279 mV over the specification's limit, as the hand calculation expected. Writing 1 is the slower write at every corner (35.9 ps for a 0 and 41.6 ps for a 1 at tt), since QB, which falls when a 1 is written, also carries the read device's gate. At 5 fF the read delay is comparable with the 10 ps edge of RWL. Both data states leak alike.
+The read SNM equals the hold SNM at every corner, because a read moves only RWL, which reaches no storage node. The write trip is least at fs, at 1.62 V and 125 C, and it still has 279 mV over the specification's limit, as the hand calculation expected. Writing 1 is the slower write at every corner (35.6 ps for a 0 and 40.0 ps for a 1 at tt), since QB, which falls when a 1 is written, also carries the read device's gate. At 5 fF the read delay is comparable with the 10 ps edge of RWL. Both data states leak alike.
 
 The hold SNM of the butterfly agrees with a noise-source simulation of a loop-broken copy of the cell to within a few microvolts at tt (the test of the second method). The disturb bench confirms the hand calculation's direction but not its value: at tt the low node sits at 0.26 V against the 0.33 V estimated, and the opposite inverter's threshold, with its access device pulling up, is 0.84 V.
 
