@@ -48,11 +48,12 @@ def test_column_runs_down_from_its_top():
     assert left.contact_centres(0)[0][1] == 3.0
     assert left.gate_y(0) == (3.0 - 0.29, 3.0 - 0.14)
     assert left.gate_x(1) == (1.0, 1.55) and right.gate_x(1) == (0.45, 1.0)
-    assert left.bottom < left.gate_y(1)[0] < left.gate_y(0)[0]
+    bottom = 3.0 - left.row.x_right
+    assert bottom < left.gate_y(1)[0] < left.gate_y(0)[0]
     block = new_block("column", ["BL", "WL", "Q", "G", "VSS"])
     right.draw(block.canvas)
     x1, y1, x2, y2 = block.canvas.bbox("diff")
-    assert (x1, x2) == (0.45, 1.0) and y2 == pytest.approx(3.0 + 0.125) and y1 == pytest.approx(right.bottom)
+    assert (x1, x2) == (0.45, 1.0) and y2 == pytest.approx(3.0 + 0.125) and y1 == pytest.approx(bottom)
     assert len(block.canvas.layout.top_cells()) == 1
 
 

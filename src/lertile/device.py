@@ -233,10 +233,6 @@ class Column:
     def x(self, across):
         return snap(self.side + across)
 
-    @property
-    def bottom(self):
-        return self.y(self.row.x_right)
-
     def gate_y(self, index):
         start, end = self.row.gate_x[index]
         return self.y(end), self.y(start)
@@ -244,9 +240,6 @@ class Column:
     def gate_x(self, index):
         low, high = self.row.gate_span(index)
         return self.x(low), self.x(high)
-
-    def node_y(self, index):
-        return self.y(self.row.node_x[index])
 
     def contact_centres(self, index):
         return [(self.x(across), self.y(along)) for along, across in self.row.contact_centres(index)]

@@ -266,5 +266,5 @@ def bitcell9t(sizes, name="bitcell9t"):
         block.twin.add(*devices[key])
     block.facts = {"area_um2": round(width * height, 4), "well_top": well_top,
                    "n_bottom": n_bottom, "vss_y": y_vss, "vdd_rail": rail,
-                   "wl_y": y_wl3, "rwl_y": y_rwl3, "met3_line": MET3_LINE}
+                   "wl_y": y_wl3, "rwl_y": y_rwl3, "met1_line": MET1_LINE, "met3_line": MET3_LINE}
     return block

@@ -37,7 +37,7 @@ def bitcell_tap(cell, name="bitcell_tap"):
         canvas.rect("li", x - half_contact, vss_y - half_contact, x + half_contact, y_ptap)
         canvas.centred("mcon", x, vss_y, rule("ct.1"), rule("ct.1"))
 
-    line = rule("ct.1") + 2 * rule("m1.4")
+    line = facts["met1_line"]
     canvas.rect("met1", 0, 0, width, rail)
     canvas.rect("met1", 0, vss_y - line / 2, width, vss_y + line / 2)
     for y in (facts["wl_y"], facts["rwl_y"]):
