@@ -1,6 +1,9 @@
 import klayout.db as db
 import pytest
 
+from lertile.build import load_sizes
+from lertile.cells.bitcell9t import bitcell9t
+from lertile.cells.bitcell_tap import bitcell_tap
 from lertile.checks.ties import TieError, tap_ties
 from lertile.tech import LAYERS
 
@@ -63,3 +66,12 @@ def test_n_tap_outside_the_well_fails(built, tmp_path):
     gds = _copy(built("gds", "bitcell_tap.gds"), tmp_path / "nowell.gds", drop)
     with pytest.raises(TieError, match="no n\\+ tap"):
         tap_ties(gds, "bitcell_tap")
+
+
+def test_well_band_without_room_for_the_n_tap_fails():
+    cell = bitcell9t(load_sizes("cells/bitcell9t.toml"))
+    cell.facts = dict(cell.facts, well_top=0.765)
+    with pytest.raises(ValueError, match="no room for an n\\+ tap"):
+        bitcell_tap(cell)
+    cell.facts = dict(cell.facts, well_top=0.77)
+    assert bitcell_tap(cell).facts["n_tap"][1] == pytest.approx(0.18)
