@@ -54,7 +54,7 @@ Q and QB are ports so that a bench can force one storage node and read the other
 
 The cell is composed of the library's parts. Each column is a `Column`, the device strip of `lertile.device` turned to run down from the top edge. The pull-up strips are series-stack strips, made by the same `stack_items` as the series stack primitive. The read port is a one-device series-stack strip whose drain contact is shared on the top edge, and the 8T cell's two-device read port is the same part with two gates. The cross-coupled pair primitive is not used, since its rows lie across the bit lines. The cell draws these shapes itself, because no part draws them: the poly lines that join gates, the lines that come down to the bars, the bars, the three poly contacts, and the li, met1, met2 and met3 wiring.
 
-`bitcell_tap` is drawn at the cell's height from the cell's own figures. Its n+ tap sits in the well band on the VDD rail and its p+ tap on the VSS line, and it carries both met3 word lines through. Its implants meet the cell's at the side edges with no crossed corner, so its p+ implant starts nsd.1 above the well band.
+`bitcell_tap` is drawn at the cell's height from the cell's own figures. Its n+ tap sits in the well band and its p+ tap above it, each joined by li to the VDD rail or the VSS line, and it carries both met3 word lines through. Its implants meet the cell's at the side edges with no crossed corner, so its p+ implant starts nsd.1 above the well band.
 
 The drawing needs each of the first two columns to be at least 0.55 um wide, the wider of the access and pull-down devices, because the column's VSS contact and the storage node's li pass side by side at its lower end. The generator refuses narrower columns and draws every other size. `tests/cases/bitcell_sizes/sweep.sh` drew ten size sets in copies of the project, among them the study's first trial and the write fault's 1.8 um access length, and signoff's drc and lvs passed on all ten (`tests/cases/bitcell_sizes/sweep.txt`, at commit 2e2d786). The eleventh set in that file, every device 0.42 um wide, was refused.
 
