@@ -111,7 +111,7 @@ The plan was revised after the first cell was measured. The revision brought a d
      - A thin cell cannot run its rails along the edges that carry the shared bitline contacts, and a well tie inside the lone cell must then be in every arrayed cell too.
      - not rated
      - The dense drawing counts its rails and well ties in the width and height chains on which the arrangement is chosen (the plan's Bitcell9t section).
-     - Built in the dense drawing. Its rails do not run along the edge of the shared bit-line contacts: VDD runs along the other edge and VSS across the lower ends of the columns. Its n-well is a band along the VDD edge that reaches both sides, so the row's taps tie it and no cell carries a well tie. Both chains, with these terms, are in the Area section of the bitcell9t description. The stretch row ``cell_area`` stays missed at 7.28 um2, and the array's tap columns are open under ``lertile:primitive:mirrored_arrayer``.
+     - Built in the dense drawing. Its rails do not run along the edge of the shared bit-line contacts. VDD runs along the other edge, and VSS across the lower ends of the columns. Its n-well is a band along the VDD edge that reaches both sides, so the row's taps tie it and no cell carries a well tie. Both chains, with these terms, are in the Area section of the bitcell9t description. The stretch row ``cell_area`` stays missed at 7.28 um2, and the array's tap columns are open under ``lertile:primitive:mirrored_arrayer``.
    * - DR15c
      - An ``RWL`` pin sinks the read current of every column that reads a 0, up to 2.4 mA at the fast cold corner.
      - not rated

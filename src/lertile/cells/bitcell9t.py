@@ -149,7 +149,7 @@ def bitcell9t(sizes, name="bitcell9t"):
     canvas.rect("poly", min(qb_down[0], strip_q.gate_x[0][0]), bar_low,
                 max(qb_down[1], strip_q.gate_x[1][1]), bar_high)
 
-    # n columns; the WL line joins the access gates across the gap
+    # n columns, the WL line joining the access gates across the gap
     gap = q_left - qb_right
     qb.draw(canvas, extend={"access_qb": (CAP, gap), "pd_qb": (CAP, q_down[1] - qb_right)},
             li_along={2: "along"})
@@ -168,7 +168,7 @@ def bitcell9t(sizes, name="bitcell9t"):
     mcon_met1(canvas, x_wl, y_wl)
     via1_pads(canvas, x_wl, y_wl)
 
-    # Q and QB poly contacts; QB's clears the q column's VSS li by li.3
+    # Q and QB poly contacts, QB's kept li.3 from the q column's VSS li
     x_q, y_q = x_wl, contact_floor
     x_qb = snap_up(q_right - rule("licon.5a") + rule("li.3") + HALF)
     y_qb = contact_floor
@@ -177,7 +177,7 @@ def bitcell9t(sizes, name="bitcell9t"):
     poly_contact(canvas, x_qb, y_qb, along="v", li_along="v")
     canvas.rect("poly", qb_down[0], y_qb - PAD_NARROW / 2, x_qb, y_qb + PAD_NARROW / 2)
 
-    # bit lines: the top-edge contacts up to met2
+    # bit-line contacts on the top edge, up to met2
     bit_lines = {}
     for net, column in (("BLB", qb), ("BL", q), ("RBL", read_column)):
         x, y = column.contact_centres(0)[0]
@@ -205,7 +205,7 @@ def bitcell9t(sizes, name="bitcell9t"):
     canvas.rect("met1", 0, 0, width, rail)
     block.port("VDD", "met1", width / 2, rail / 2, use="power")
 
-    # QB: node down the right of its column to its strip's end, then over on met1 to its poly contact
+    # QB down the right of its column to its strip's end, then over on met1 to its poly contact
     qb_node_x, qb_node_y = qb.contact_centres(1)[0]
     qb_end_x, qb_end_y = strip_qb.contact_centres(2)[0]
     run_y = snap(y_q - LI_PAD / 2 - rule("li.3") - HALF)
@@ -221,7 +221,7 @@ def bitcell9t(sizes, name="bitcell9t"):
     canvas.rect("met1", x_qb - MET1_LINE / 2, run_y, x_qb + MET1_LINE / 2, y_qb)
     block.port("QB", "li", x_mid, (run_y + qb_node_y) / 2)
 
-    # Q: node down the left of its column to its strip's end, with a branch to its poly contact
+    # Q down the left of its column to its strip's end, with a branch to its poly contact
     q_node_x, q_node_y = q.contact_centres(1)[0]
     q_end_x, q_end_y = strip_q.contact_centres(0)[0]
     canvas.rect("li", q_li[0], q_node_y - HALF, q_node_x + HALF, q_node_y + HALF)
@@ -230,19 +230,19 @@ def bitcell9t(sizes, name="bitcell9t"):
     canvas.rect("li", q_li[0], q_end_y - LI_PAD / 2, max(q_li[1], q_end_x + HALF), q_end_y + LI_PAD / 2)
     block.port("Q", "li", q_li[0] + HALF, (y_q + q_node_y) / 2)
 
-    # RWL: up the read column, over on met1, down a met2 jumper to its met3 line
+    # RWL up the read column, over on met1, down a met2 jumper to its met3 line
     x_rwl, y_rwl = read_column.contact_centres(1)[0]
     via_pad = rule("via.1a") / 2 + rule("via.4a")
     y_stack = snap(y_vss + MET1_LINE / 2 + rule("m1.2") + via_pad)
     canvas.rect("li", x_rwl - HALF, y_rwl, x_rwl + HALF, y_stack + HALF)
     mcon_met1(canvas, x_rwl, y_stack, along="h")
     x_jumper = snap(bit_lines["RBL"] - rule("m2.1") / 2 - rule("m2.2") - JUMPER / 2)
-    # met1 is held low here by the VSS line, met2 by the RBL line: each pad takes its wide side the free way
+    # met1 is held low here by the VSS line and met2 by the RBL line, so each pad takes its wide side the free way
     canvas.centred("via1", x_jumper, y_stack, rule("via.1a"), rule("via.1a"))
     canvas.rect("met1", x_jumper - rule("via.1a") / 2 - rule("via.5a"), y_stack - via_pad, x_rwl, y_stack + via_pad)
     jumper_end = rule("via.1a") / 2 + rule("m2.5")
 
-    # met3 lines: WL a via pitch under its contact, RWL below it
+    # met3 lines, WL a via pitch under its contact and RWL below it
     y_wl3 = snap(y_wl - rule("via.1a") / 2 - rule("via2.2") - rule("via2.1a") / 2)
     y_rwl3 = snap(y_wl3 - MET3_LINE - rule("m3.2"))
     for x, y_from, y_to, net in ((x_wl, y_wl, y_wl3, "WL"), (x_jumper, y_stack, y_rwl3, "RWL")):
@@ -252,7 +252,7 @@ def bitcell9t(sizes, name="bitcell9t"):
         canvas.rect("met3", 0, y_to - MET3_LINE / 2, width, y_to + MET3_LINE / 2)
         block.port(net, "met3", width / 2, y_to)
 
-    # wells and implants; nsdm encloses the shared contacts' diffusion past the top edge
+    # wells and implants, nsdm enclosing the shared contacts' diffusion past the top edge
     implant = rule("nsd.enclosure")
     canvas.rect("nwell", 0, 0, width, well_top)
     canvas.rect("psdm", 0, 0, width, well_top)

@@ -52,7 +52,7 @@ The bit-line contacts sit on the top edge. Each is drawn whole and coincides wit
 
 Q and QB are ports so that a bench can force one storage node and read the other. In an array they connect to nothing outside the cell.
 
-The cell is composed of the library's parts. Each column is a `Column`, the device strip of `lertile.device` turned to run down from the top edge. The pull-up strips are series-stack strips, made by the same `stack_items` as the series stack primitive. The read port is a one-device series-stack strip whose drain contact is shared on the top edge, and the 8T cell's two-device read port is the same part with two gates. The cross-coupled pair primitive is not used, since its rows lie across the bit lines. The cell draws these shapes itself, because no part draws them: the poly lines that join gates, the lines that come down to the bars, the bars, the three poly contacts, and the li, met1, met2 and met3 wiring.
+The cell is composed of the library's parts. Each column is a `Column`, the device strip of `lertile.device` turned to run down from the top edge. The pull-up strips are series-stack strips, made by the same `stack_items` as the series stack primitive. The read port is a one-device series-stack strip whose drain contact is shared on the top edge, and the 8T cell's two-device read port is the same part with two gates. The cross-coupled pair primitive is not used, since its rows lie across the bit lines. No part draws the poly lines that join gates, the lines that come down to the bars, the bars, the three poly contacts, or the li, met1, met2 and met3 wiring, so the cell draws them itself.
 
 `bitcell_tap` is drawn at the cell's height from the cell's own figures. Its n+ tap sits in the well band and its p+ tap above it, each joined by li to the VDD rail or the VSS line, and it carries both met3 word lines through. Its implants meet the cell's at the side edges with no crossed corner, so its p+ implant starts nsd.1 above the well band.
 
@@ -156,7 +156,7 @@ Attempts 3 and 4 are this drawing. In attempt 3 the QB poly contact sat in the m
 | access | 0.15 | gate length |
 | shared bit-line contact | 0.14 | licon.11, half of licon.1 |
 
-Past the top edge the box adds 0.25 um: the shared contacts' diffusion reaches 0.125 um past the edge (licon.5a and half of licon.1), and the n+ implant encloses it by 0.125 um. Nothing else leaves the outline. The box is therefore 2.855 by 2.55 um, 7.28 um2, and the outline 6.5665 um2.
+Past the top edge the box adds 0.25 um. The shared contacts' diffusion reaches 0.125 um past the edge (licon.5a and half of licon.1), and the n+ implant encloses it by a further 0.125 um. Nothing else leaves the outline. The box is therefore 2.855 by 2.55 um, 7.28 um2, and the outline 6.5665 um2.
 
 At this width the box meets 6.75 um2 only if the height falls by 0.186 um. The column and the strips are at their rule floors for these sizes. The gap over the well band could give up at most 0.075 um, down to the 0.52 um of difftap.9 and difftap.8, and only if both poly contacts left it. Every width term is a rule floor or a device. This arrangement therefore misses the stretch row by its box, and the row stays printed as missed. By its outline, the array pitch, it is under 6.75 um2 by 0.18 um2. That leaves almost no room for wider pull-downs: a pull-down widens both columns, so the outline reaches 6.75 um2 at a pull-down of 0.59 um.
 
