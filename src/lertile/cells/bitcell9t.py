@@ -7,7 +7,7 @@ and the stacked pull-ups lie in two strips along the bottom edge in an n-well ba
 from ..block import new_block
 from ..device import CONTACT, Column, DiffRow, Gate, Node
 from ..primitives.series_stack import stack_items
-from ..draw import licon_li, mcon_met1, poly_contact, via1_pads, via2_pads
+from ..draw import mcon_met1, poly_contact, via1_pads, via2_pads
 from ..tech import rule, snap, snap_up
 
 PORTS = ["BL", "BLB", "RBL", "WL", "RWL", "Q", "QB", "VDD", "VSS"]
@@ -25,9 +25,8 @@ EDGE_CAP = CAP + POLY_SPACE / 2
 LI_PAD = CONTACT + 2 * rule("li.5")
 MET1_LINE = rule("ct.1") + 2 * rule("m1.4")
 MET3_LINE = rule("via2.1a") + 2 * rule("m3.4")
-# a poly pad is 0.27 across its licon's narrow sides and 0.33 across its wide ones
+# a poly pad is 0.27 across its licon's narrow sides
 PAD_NARROW = CONTACT + 2 * rule("licon.8")
-PAD_WIDE = CONTACT + 2 * rule("licon.8a")
 NPC_HALF = HALF + rule("licon.15")
 STRIP_MARGIN = rule("difftap.3") / 2
 # an end node's contact centre lies this far in from the strip's end
@@ -265,6 +264,6 @@ def bitcell9t(sizes, name="bitcell9t"):
     for key in ORDER:
         block.twin.add(*devices[key])
     block.facts = {"area_um2": round(width * height, 4), "well_top": well_top,
-                   "n_bottom": n_bottom, "vss_y": y_vss, "vdd_rail": rail,
+                   "vss_y": y_vss, "vdd_rail": rail,
                    "wl_y": y_wl3, "rwl_y": y_rwl3, "met1_line": MET1_LINE, "met3_line": MET3_LINE}
     return block

@@ -78,7 +78,7 @@ Leakage. In hold with Q = 0 three paths from the supplies to ground are off: the
 
 Reading. The read device, 0.42/0.15 with VDD on its gate, sinks on the order of 100 uA from `RBL`, which needs only a few hundred nanoamperes to swing 200 mV in 2 ns on about 5 fF. A minimum read device is enough.
 
-Area. The columns are as narrow as the drawing allows at these sizes, and the next section gives the chains that set the area. The study's first trial, with 0.84 um access and 5.25 um pull-down devices, draws 12.255 by 2.30 um, 28.2 um2.
+Area. The columns are as narrow as the drawing allows at these sizes, and the next section gives the chains that set the area. The study's first trial, with 0.84 um access and 5.25 um pull-down devices, draws 12.255 by 2.30 um, 28.2 um2 (the size sweep's record at commit 2e2d786).
 
 ## Area
 
@@ -86,7 +86,7 @@ signoff reports two areas. Its `area_um2` figure reads the LEF outline, which is
 
 ### First drawing
 
-The first drawing put the n devices in one row and the p devices in another, both across the bit lines. It measured 3.36 by 2.98 um, 10.01 um2 by its outline. Its met1 rails, 0.3 um wide and centred on the top and bottom edges, made the bounding box 3.36 by 3.28 um, 11.02 um2.
+The first drawing put the n devices in one row and the p devices in another, both across the bit lines. It measured 3.36 by 2.98 um, 10.01 um2 by its outline. Its met1 rails, 0.3 um wide and centred on the top and bottom edges, made the bounding box 3.36 by 3.28 um, 11.02 um2, as `make` on a clean clone at commit 39ec6d2 reported.
 
 | Width term | um | Set by |
 |---|---|---|
@@ -125,7 +125,7 @@ The waste shows in four terms. The end nodes of the n row and the read device, 0
 | 1 | rows across the bit lines, as before, with the levers below | 3.08 by 2.78 um | 8.56 um2 | 9.26 um2 | chains, not drawn |
 | 2 | every device in columns along the bit lines, n-well in a column | 4.61 by 1.07 um | 4.93 um2 | at least 7.49 um2 | chains, not drawn |
 | 3 | n columns along the bit lines, pull-up strips in a well band | 2.855 by 2.345 um | 6.695 um2 | 7.466 um2 | drawn, signed off in a working copy |
-| 4 | the same, with its gap and overhang trimmed | 2.855 by 2.30 um | 6.5665 um2 | 7.28 um2 | drawn, this drawing |
+| 4 | the same, with its gap and overhang trimmed | 2.855 by 2.30 um | 6.5665 um2 | 7.28 um2 | drawn, this drawing, `make` at d469cf4 |
 
 Attempt 1 shares the `RWL` contact with the neighbour mirrored across the right edge (0.28 um of width less), draws the rails inside the outline, and replaces the strap by a contact under each access gate (0.2 um of height less). The shared contact's diffusion and n+ implant reach 0.25 um past the edge, so the box is 3.33 um wide. The bit-line contacts stay on side edges, where no neighbour can share them, and the two cross-coupling pads still stand between the rows. It was not drawn.
 
@@ -156,7 +156,7 @@ Attempts 3 and 4 are this drawing. In attempt 3 the QB poly contact sat in the m
 | access | 0.15 | gate length |
 | shared bit-line contact | 0.14 | licon.11, half of licon.1 |
 
-Past the top edge the box adds 0.25 um. The shared contacts' diffusion reaches 0.125 um past the edge (licon.5a and half of licon.1), and the n+ implant encloses it by a further 0.125 um. Nothing else leaves the outline. The box is therefore 2.855 by 2.55 um, 7.28 um2, and the outline 6.5665 um2.
+Past the top edge the box adds 0.25 um. The shared contacts' diffusion reaches 0.125 um past the edge (licon.5a and half of licon.1), and the n+ implant encloses it by a further 0.125 um. Nothing else leaves the outline. The box is therefore 2.855 by 2.55 um, 7.28 um2, and the outline 6.5665 um2, the figures that `make` on a clean clone at commit d469cf4 reported.
 
 At this width the box meets 6.75 um2 only if the height falls by 0.186 um. The column and the strips are at their rule floors for these sizes. The gap over the well band could give up at most 0.075 um, down to the 0.52 um of difftap.9 and difftap.8, and only if both poly contacts left it. Every width term is a rule floor or a device. This arrangement therefore misses the stretch row by its box, and the row stays printed as missed. By its outline, the array pitch, it is under 6.75 um2 by 0.18 um2. That leaves almost no room for wider pull-downs: a pull-down widens both columns, so the outline reaches 6.75 um2 at a pull-down of 0.59 um.
 
