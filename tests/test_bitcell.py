@@ -116,9 +116,9 @@ def test_tap_carries_the_cells_lines(built):
         cell = layout.cell(name)
         spans = {}
         for layer in ("nwell", "met1", "met3"):
-            region = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[layer]))).merged()
-            spans[layer] = sorted((p.bbox().bottom, p.bbox().top) for p in region.each()
-                                  if p.bbox().left <= x <= p.bbox().right)
+            region = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[layer])))
+            edge = (region & db.Region(db.Box(x - 1, -10 ** 6, x + 1, 10 ** 6))).merged()
+            spans[layer] = sorted((p.bbox().bottom, p.bbox().top) for p in edge.each())
         return spans, cell.bbox()
 
     cell, _ = edge_spans("bitcell9t", 0)

@@ -7,6 +7,7 @@ import tomllib
 
 from .cells.bitcell9t import bitcell9t
 from .cells.bitcell_tap import bitcell_tap
+from .cells.core import core2x2, core8x8
 from .netlist import write
 from .primitives.samples import samples
 from .tech import GRID
@@ -28,7 +29,7 @@ def load_sizes(path):
 def blocks(root="."):
     cell = bitcell9t(load_sizes(os.path.join(root, "cells", "bitcell9t.toml")))
     tap = bitcell_tap(cell)
-    return [cell, tap, *samples()]
+    return [cell, tap, core2x2(cell, tap), core8x8(cell, tap), *samples()]
 
 
 def build(out, root="."):

@@ -44,6 +44,7 @@ RULES = {
     "difftap.10": 0.18,    # nwell enclosure of n+ tap
     "difftap.11": 0.13,    # p+ tap to nwell spacing
     "nwell.1": 0.84,       # nwell width
+    "nwell.2a": 1.27,      # nwell spacing
     "poly.1a": 0.15,       # poly width, the shortest gate
     "poly.2": 0.21,        # poly spacing
     "poly.4": 0.075,       # poly on field to diff spacing

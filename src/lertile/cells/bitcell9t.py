@@ -33,6 +33,9 @@ STRIP_MARGIN = rule("difftap.3") / 2
 END_CENTRE = rule("licon.5c") + HALF
 # a column's VSS contact and the storage node's li, flush with the column's inner side, pass side by side
 COLUMN_FLOOR = rule("licon.5a") + CONTACT + rule("li.3") + CONTACT
+# the word-line contact's depth under the top edge, where its poly keeps poly.2 and its li li.3
+# from the copies in the row mirrored above
+WL_DROP = snap_up(max(POLY_SPACE / 2 + PAD_NARROW / 2, rule("li.3") / 2 + LI_PAD / 2))
 # a met2 jumper as wide as the via2 pad it ends in, so that no notch is left beside the pads
 JUMPER = rule("via2.1a") + 2 * rule("via2.4")
 
@@ -77,8 +80,8 @@ def _columns(access, pull_down, read, strip_length, n_bottom):
     q_left = snap(qb_right + gap)
     read_left = snap(q_left + wide + 2 * POLY_TO_DIFF + POLY)
 
-    # the word-line pad hangs PAD_NARROW under the mirrored copy's poly.2 and must keep poly.2 from the pd lines
-    node_length = snap_up(POLY_SPACE / 2 + PAD_NARROW + POLY_SPACE - (rule("licon.11") + HALF) - la)
+    # the word-line pad hangs under the mirrored copy's and must keep poly.2 from the pd lines
+    node_length = snap_up(WL_DROP + PAD_NARROW / 2 + POLY_SPACE - (rule("licon.11") + HALF) - la)
 
     def q_items(bit, node, access_name, down_name, gate):
         return _single([
@@ -159,9 +162,9 @@ def bitcell9t(sizes, name="bitcell9t"):
     canvas.rect("poly", q_down[0], bar_low, q_down[1], q_line_high)
     canvas.rect("poly", qb_down[0], bar_low, qb_down[1], max(qb_line_high, read_column.gate_y(0)[1]))
 
-    # word-line contact in the gap, kept poly.2 from the copy mirrored above
+    # word-line contact in the gap, under the copy mirrored above
     x_wl = snap((qb_right + q_left) / 2)
-    y_wl = snap(height - POLY_SPACE / 2 - PAD_NARROW / 2)
+    y_wl = snap(height - WL_DROP)
     poly_contact(canvas, x_wl, y_wl, along="h", li_along="v", npc=False)
     canvas.rect("npc", x_wl - NPC_HALF, y_wl - NPC_HALF, x_wl + NPC_HALF, height)
     mcon_met1(canvas, x_wl, y_wl)
@@ -194,13 +197,15 @@ def bitcell9t(sizes, name="bitcell9t"):
     canvas.rect("met1", 0, y_vss - MET1_LINE / 2, width, y_vss + MET1_LINE / 2)
     block.port("VSS", "met1", width / 2, y_vss, use="ground")
 
-    # VDD contacts down to a rail along the bottom edge, which merges with the row's below
-    rail = MET1_LINE
+    # VDD contacts down to a rail along the bottom edge, which merges with the row's below,
+    # each contact ct.2 clear of its copy in that row
+    y_vdd = snap(rule("ct.2") / 2 + rule("ct.1") / 2)
+    rail = snap(y_vdd + rule("ct.1") / 2 + rule("m1.4"))
     for strip in (strip_qb, strip_q):
         index = [node.net for node in strip.nodes].index("VDD")
         x, y = strip.contact_centres(index)[0]
         canvas.rect("li", x - HALF, 0, x + HALF, y)
-        canvas.centred("mcon", x, rail / 2, rule("ct.1"), rule("ct.1"))
+        canvas.centred("mcon", x, y_vdd, rule("ct.1"), rule("ct.1"))
     canvas.rect("met1", 0, 0, width, rail)
     block.port("VDD", "met1", width / 2, rail / 2, use="power")
 
@@ -264,6 +269,6 @@ def bitcell9t(sizes, name="bitcell9t"):
     for key in ORDER:
         block.twin.add(*devices[key])
     block.facts = {"area_um2": round(width * height, 4), "well_top": well_top,
-                   "vss_y": y_vss, "vdd_rail": rail,
+                   "vss_y": y_vss, "vdd_rail": rail, "vdd_y": y_vdd,
                    "wl_y": y_wl3, "rwl_y": y_rwl3, "met1_line": MET1_LINE, "met3_line": MET3_LINE}
     return block

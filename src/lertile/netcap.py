@@ -1,0 +1,153 @@
+"""The capacitance of a net in an extracted netlist, as Magic wrote its wiring and as an AC run sees its load."""
+
+import argparse
+import math
+import re
+import sys
+import tempfile
+from pathlib import Path
+
+from .simulate import Run, deck
+
+FREQUENCY = 1e6
+NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+
+
+class NetError(Exception):
+    pass
+
+
+def _lines(path, subckt):
+    """The element lines of one subcircuit, continuation lines joined, and its ports."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise NetError(f"{path}: {error.strerror}") from error
+    joined = []
+    for line in text.split("\n"):
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    ports, body = None, []
+    for line in joined:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == subckt:
+            ports, body = words[2:], []
+        elif words[0].lower() == ".ends" and ports is not None:
+            return ports, body
+        elif ports is not None:
+            body.append(words)
+    raise NetError(f"{path}: no whole subcircuit {subckt}")
+
+
+def _value(words, path):
+    if len(words) != 4 or not NUMBER.match(words[3]):
+        raise NetError(f"{path}: unreadable element line: {' '.join(words)}")
+    return float(words[3])
+
+
+def nodes(path, subckt, net):
+    """The nodes that wire resistors join to the net's port node."""
+    ports, body = _lines(path, subckt)
+    if net not in ports:
+        raise NetError(f"{path}: {net} is not a port of {subckt}")
+    joins = {}
+    for words in body:
+        if words[0][0] in "Rr":
+            _value(words, path)
+            joins.setdefault(words[1], set()).add(words[2])
+            joins.setdefault(words[2], set()).add(words[1])
+    found, waiting = {net}, [net]
+    while waiting:
+        for other in joins.get(waiting.pop(), ()):
+            if other not in found:
+                found.add(other)
+                waiting.append(other)
+    return found
+
+
+def wiring_ff(path, subckt, net):
+    """Every wiring capacitor with one side on the net, to ground or to another net, in fF."""
+    members = nodes(path, subckt, net)
+    _, body = _lines(path, subckt)
+    total, count = 0.0, 0
+    for words in body:
+        if words[0][0] in "Cc":
+            value = _value(words, path)
+            if (words[1] in members) != (words[2] in members):
+                total += value
+                count += 1
+    if count == 0:
+        raise NetError(f"{path}: no wiring capacitor touches {net}")
+    return total * 1e15
+
+
+def load_deck(path, subckt, net, bias, nodeset=None, process="tt", vdd=1.8, temp=27):
+    """An AC run that drives the net alone and holds every other port at its bias."""
+    ports, _ = _lines(path, subckt)
+    missing = [port for port in ports if port not in bias]
+    if missing:
+        raise NetError(f"no bias for the ports {' '.join(missing)} of {subckt}")
+    body = [f"xblock {' '.join(ports)} {subckt}"]
+    for port in ports:
+        drive = " ac 1" if port == net else ""
+        body.append(f"vport_{port} {port} 0 dc {bias[port]}{drive}")
+    if nodeset:
+        body.append(".nodeset " + " ".join(f"v(xblock.{node})={value}" for node, value in nodeset.items()))
+    body += [".control", f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
+             f"let load = -imag(i(vport_{net})) / (2 * pi * {FREQUENCY:g})",
+             "print load", ".endc"]
+    return deck(f"load of {net}", body, [str(Path(path).resolve())], process, vdd, temp)
+
+
+def load_ff(path, subckt, net, bias, nodeset=None, folder=None):
+    """The whole capacitance that the net presents, wiring, junctions and gates, in fF."""
+    text = load_deck(path, subckt, net, bias, nodeset)
+    with tempfile.TemporaryDirectory() as scratch:
+        log = Run(folder or scratch, text).finish()
+    found = re.findall(r"^load\s*=\s*(\S+)", log, re.M)
+    if len(found) != 1 or not NUMBER.match(found[0]):
+        raise NetError(f"the AC run printed no single load for {net}")
+    value = float(found[0]) * 1e15
+    if not math.isfinite(value) or value <= 0:
+        raise NetError(f"the AC run gave {value} fF for {net}")
+    return value
+
+
+def core_bias(ports, vdd=1.8):
+    """Hold: word lines low, read word lines and every bit line at VDD."""
+    bias = {}
+    for port in ports:
+        low = port == "VSS" or re.fullmatch(r"WL\d+", port)
+        bias[port] = 0 if low else vdd
+    return bias
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m lertile.netcap")
+    parser.add_argument("netlist")
+    parser.add_argument("subckt")
+    parser.add_argument("nets", nargs="+")
+    parser.add_argument("--rows", type=int, default=8)
+    parser.add_argument("--columns", type=int, default=8)
+    args = parser.parse_args(argv)
+    ports, _ = _lines(args.netlist, args.subckt)
+    bias = core_bias(ports)
+    # every cell holds Q = 0, which turns each read device's gate on
+    nodeset = {}
+    for row in range(args.rows):
+        for column in range(args.columns):
+            nodeset[f"row{row}_column{column}_q"] = 0
+            nodeset[f"row{row}_column{column}_qb"] = 1.8
+    print(f"{'net':8} {'wiring fF':>10} {'load fF':>10}")
+    for net in args.nets:
+        print(f"{net:8} {wiring_ff(args.netlist, args.subckt, net):10.2f} "
+              f"{load_ff(args.netlist, args.subckt, net, bias, nodeset):10.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

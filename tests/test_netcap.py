@@ -1,0 +1,51 @@
+import os
+
+import pytest
+
+from lertile.netcap import NetError, core_bias, load_ff, nodes, wiring_ff
+
+CASES = os.path.join(os.path.dirname(__file__), "cases", "netcap")
+
+
+def _case(name):
+    return os.path.join(CASES, name)
+
+
+def test_nodes_follow_the_wire_resistors():
+    assert nodes(_case("block.spice"), "block", "A") == {"A", "A__n1", "A__t0"}
+    assert nodes(_case("block.spice"), "block", "B") == {"B"}
+
+
+def test_wiring_counts_capacitors_leaving_the_net_only():
+    # C0, C1 and the continued C4 leave A; C2 joins two of A's own nodes
+    assert wiring_ff(_case("block.spice"), "block", "A") == pytest.approx(3.5)
+    assert wiring_ff(_case("block.spice"), "block", "B") == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("name, subckt, net, message", [
+    ("absent.spice", "block", "A", "No such file"),
+    ("block.spice", "other", "A", "no whole subcircuit other"),
+    ("unended.spice", "block", "A", "no whole subcircuit block"),
+    ("block.spice", "block", "C", "C is not a port"),
+    ("garbled.spice", "block", "A", "unreadable element line: C0 A VSS"),
+    ("bare.spice", "block", "A", "no wiring capacitor touches A"),
+])
+def test_bad_input_fails(name, subckt, net, message):
+    with pytest.raises(NetError, match=message):
+        wiring_ff(_case(name), subckt, net)
+
+
+def test_ac_load_equals_the_hand_sum(tmp_path):
+    bias = {"A": 1.8, "B": 1.8, "VSS": 0}
+    assert load_ff(_case("block.spice"), "block", "A", bias, folder=tmp_path) == pytest.approx(3.5, rel=0.01)
+
+
+def test_ac_load_needs_every_port_biased():
+    with pytest.raises(NetError, match="no bias for the ports B"):
+        load_ff(_case("block.spice"), "block", "A", {"A": 1.8, "VSS": 0})
+
+
+def test_core_bias_holds_the_cells():
+    bias = core_bias(["WL0", "RWL0", "WL12", "BL0", "BLB0", "RBL0", "VDD", "VSS"], 1.62)
+    assert bias == {"WL0": 0, "RWL0": 1.62, "WL12": 0, "BL0": 1.62, "BLB0": 1.62, "RBL0": 1.62,
+                    "VDD": 1.62, "VSS": 0}

@@ -42,6 +42,8 @@ The n devices stand in three columns that run along the bit lines, and the four 
 
 The bit-line contacts sit on the top edge. Each is drawn whole and coincides with the copy of the row mirrored above. One poly word line crosses both access gates and is contacted once, in the gap between the first two columns. The gate of pd_qb (the Q line) comes down beside its column to a poly bar that joins the Q-gated pull-ups. The QB line crosses pd_q and the read device and comes down between their columns to the bar of the QB-gated pull-ups. Each bar has one poly contact in the gap over the n-well band. Q runs on li down the left side of its column to its strip and its poly contact. QB runs on li down the right side of its column to its strip, and on met1 across the cell to its poly contact.
 
+The rows above and below are mirrored copies, and two contacts are placed for them. The word-line contact sits 0.25 um under the top edge, so that its li keeps li.3 from the li of the copy above. The VDD contacts sit 0.18 um over the bottom edge, so that they keep ct.2 from the contacts of the copy below, and the VDD rail is 0.295 um wide to enclose them. The earlier drawing broke both rules in a mirrored pair of rows. The row cell's own checks place its neighbours only side by side, so the first DRC of `core8x8` found them.
+
 | Port | Layer | Runs |
 |---|---|---|
 | BL, BLB, RBL | met2 | vertically, full height |
@@ -54,7 +56,7 @@ Q and QB are ports so that a bench can force one storage node and read the other
 
 The cell is composed of the library's parts. Each column is a `Column`, the device strip of `lertile.device` turned to run down from the top edge. The pull-up strips are series-stack strips, made by the same `stack_items` as the series stack primitive. The read port is a one-device series-stack strip whose drain contact is shared on the top edge, and the 8T cell's two-device read port is the same part with two gates. The cross-coupled pair primitive is not used, since its rows lie across the bit lines. No part draws the poly lines that join gates, the lines that come down to the bars, the bars, the three poly contacts, or the li, met1, met2 and met3 wiring, so the cell draws them itself.
 
-`bitcell_tap` is drawn at the cell's height from the cell's own figures. Its n+ tap sits in the well band and its p+ tap above it, each joined by li to the VDD rail or the VSS line, and it carries both met3 word lines through. Its implants meet the cell's at the side edges with no crossed corner, so its p+ implant starts nsd.1 above the well band.
+`bitcell_tap` is drawn at the cell's height from the cell's own figures. Its n+ tap sits in the well band and its p+ tap above it, each joined by li to the VDD rail or the VSS line, and it carries both met3 word lines through. Two met2 straps run down it, VDD on the left and VSS on the right, each joined by a via to its rail or line, so that a column of taps joins the rails of every row in an array. Its implants meet the cell's at the side edges with no crossed corner, so its p+ implant starts nsd.1 above the well band.
 
 The drawing needs each of the first two columns to be at least 0.55 um wide, the wider of the access and pull-down devices, because the column's VSS contact and the storage node's li pass side by side at its lower end. The generator refuses narrower columns and draws every other size. `tests/cases/bitcell_sizes/sweep.sh` drew ten size sets in copies of the project, among them the study's first trial and the write fault's 1.8 um access length, and signoff's drc and lvs passed on all ten (`tests/cases/bitcell_sizes/sweep.txt`, at commit 2e2d786). The eleventh set in that file, every device 0.42 um wide, was refused.
 
