@@ -51,7 +51,7 @@ Three readers with no part in the plan worked through the specification and the 
      - The study's first trial, with 5.25 um pull-downs, needs almost the whole area budget for its gates and contacts alone. The latch-up rules want every diffusion within 15 um of a tap, so taps at the row ends alone allow cells only about 3.7 um wide in a row of eight.
      - serious
      - Sizing states its area budget and width limit and prints the first trial as infeasible with its area. The array places tap columns within reach, and the bitcell is a row cell judged between taps (the plan's Bitcell9t and Sizing sections).
-     - Partly built. The study's first trial draws over the area budget (``test_study_first_trial_draws_over_the_area_budget`` in ``tests/test_bitcell.py``). The bitcell is a row cell judged between two taps in the DRC of signoff. Sizing, tap columns and the array are not built yet and are open under ``lertile:sizing:bitcell9t`` and ``lertile:primitive:mirrored_arrayer``. The stretch row ``cell_area`` is printed as missed.
+     - Partly built. The study's first trial draws over the area budget (``test_study_first_trial_draws_over_the_area_budget`` in ``tests/test_bitcell.py``). The bitcell is a row cell judged between two taps in the DRC of signoff. The mirrored arrayer refuses a tap spacing that leaves any diffusion farther than 15 um from a tap of its well (``test_ten_columns_between_taps_pass_and_eleven_fail`` and the reach tests in ``tests/test_arrayer.py``), and ``core8x8`` with a tap column every four columns passes Magic's LU.2 and LU.3 in the DRC of signoff. Sizing is not built yet and is open under ``lertile:sizing:bitcell9t``. The stretch row ``cell_area`` is printed as missed.
    * - DR8
      - No bench printed a read or write delay, and write margin had no definition. The 9T read bench has no meaning on a 6T cell, which has no ``RWL`` and is disturbed through ``WL`` in a read.
      - minor
@@ -111,7 +111,7 @@ The plan was revised after the first cell was measured. The revision brought a d
      - A thin cell cannot run its rails along the edges that carry the shared bitline contacts, and a well tie inside the lone cell must then be in every arrayed cell too.
      - not rated
      - The dense drawing counts its rails and well ties in the width and height chains on which the arrangement is chosen (the plan's Bitcell9t section).
-     - Built in the dense drawing. Its rails do not run along the edge of the shared bit-line contacts. VDD runs along the other edge, and VSS across the lower ends of the columns. Its n-well is a band along the VDD edge that reaches both sides, so the row's taps tie it and no cell carries a well tie. Both chains, with these terms, are in the Area section of the bitcell9t description. The stretch row ``cell_area`` stays missed at 7.28 um2, and the array's tap columns are open under ``lertile:primitive:mirrored_arrayer``.
+     - Built in the dense drawing. Its rails do not run along the edge of the shared bit-line contacts. VDD runs along the other edge, and VSS across the lower ends of the columns. Its n-well is a band along the VDD edge that reaches both sides, so the row's taps tie it and no cell carries a well tie. Both chains, with these terms, are in the Area section of the bitcell9t description. The stretch row ``cell_area`` stays missed at 7.28 um2. In ``core2x2`` and ``core8x8`` the tap columns tie every row's well and substrate, and LVS matches those ties in place (the planted fault ``tap_well_untied``).
    * - DR15c
      - An ``RWL`` pin sinks the read current of every column that reads a 0, up to 2.4 mA at the fast cold corner.
      - not rated

@@ -43,18 +43,16 @@ def bitcell_tap(cell, name="bitcell_tap"):
     for y in (facts["wl_y"], facts["rwl_y"]):
         canvas.rect("met3", 0, y - facts["met3_line"] / 2, width, y + facts["met3_line"] / 2)
 
-    # VDD and VSS straps on met2 down the tap column, joining the rails of every row in an array;
-    # the VDD via sits m2.5 over the edge, which keeps it via.2 from its copy in the row below
+    # VDD strap on the left and VSS strap on the right, which join the rails of every row in an array.
+    # The VDD via sits m2.5 over the edge, which keeps it via.2 from its copy in the row below.
     via = rule("via.1a")
     strap = via + 2 * rule("m2.4")
     pitch = strap + rule("m2.2")
-    straps = {}
-    for net, x, y in (("VDD", snap(width / 2 - pitch / 2), snap(rule("m2.5") + via / 2)),
-                      ("VSS", snap(width / 2 + pitch / 2), vss_y)):
+    for x, y in ((snap(width / 2 - pitch / 2), snap(rule("m2.5") + via / 2)),
+                 (snap(width / 2 + pitch / 2), vss_y)):
         canvas.centred("via1", x, y, via, via)
         canvas.centred("met1", x, y, via + 2 * rule("via.5a"), via + 2 * rule("via.4a"))
         canvas.rect("met2", x - strap / 2, 0, x + strap / 2, height)
-        straps[net] = x
     canvas.rect("nwell", 0, 0, width, well_top)
     # n+ implant up to the p+ tap's, so that no corner at a side edge has the implants crossed
     p_low = snap(y_ptap - TAP_HEIGHT / 2 - implant)
@@ -65,6 +63,5 @@ def bitcell_tap(cell, name="bitcell_tap"):
     block.port("VSS", "met1", width / 2, vss_y, use="ground")
     block.port("VDD", "met1", width / 2, rail / 2, use="power")
     block.facts = {"p_tap": (x1, y_ptap - TAP_HEIGHT / 2, x2, y_ptap + TAP_HEIGHT / 2),
-                   "n_tap": (x1, y_ntap - TAP_HEIGHT / 2, x2, y_ntap + TAP_HEIGHT / 2),
-                   "straps": straps}
+                   "n_tap": (x1, y_ntap - TAP_HEIGHT / 2, x2, y_ntap + TAP_HEIGHT / 2)}
     return block

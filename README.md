@@ -1,6 +1,6 @@
 # lertile
 
-lertile is a Python library of SKY130 layout primitives drawn with `klayout.db`, each returned together with the SPICE subcircuit of the same devices. Its first product is a 9T read-decoupled SRAM bitcell under the ordinary sky130A logic rules, with its row tap. A latch-type sense amplifier, an 8x8 array and hand-over views follow.
+lertile is a Python library of SKY130 layout primitives drawn with `klayout.db`, each returned together with the SPICE subcircuit of the same devices. Its first product is a 9T read-decoupled SRAM bitcell under the ordinary sky130A logic rules, with its row tap and its cores of 2x2 and 8x8 cells between tap columns. A latch-type sense amplifier, the 8x8 array and hand-over views follow.
 
 ## Use
 

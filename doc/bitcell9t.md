@@ -127,7 +127,7 @@ The waste shows in four terms. The end nodes of the n row and the read device, 0
 | 1 | rows across the bit lines, as before, with the levers below | 3.08 by 2.78 um | 8.56 um2 | 9.26 um2 | chains, not drawn |
 | 2 | every device in columns along the bit lines, n-well in a column | 4.61 by 1.07 um | 4.93 um2 | at least 7.49 um2 | chains, not drawn |
 | 3 | n columns along the bit lines, pull-up strips in a well band | 2.855 by 2.345 um | 6.695 um2 | 7.466 um2 | drawn, signed off in a working copy |
-| 4 | the same, with its gap and overhang trimmed | 2.855 by 2.30 um | 6.5665 um2 | 7.28 um2 | drawn, this drawing, `make` at d469cf4 |
+| 4 | the same, with its gap and overhang trimmed | 2.855 by 2.30 um | 6.5665 um2 | 7.28 um2 | drawn, this drawing, `make` at d469cf4 and 6f0bfd0 |
 
 Attempt 1 shares the `RWL` contact with the neighbour mirrored across the right edge (0.28 um of width less), draws the rails inside the outline, and replaces the strap by a contact under each access gate (0.2 um of height less). The shared contact's diffusion and n+ implant reach 0.25 um past the edge, so the box is 3.33 um wide. The bit-line contacts stay on side edges, where no neighbour can share them, and the two cross-coupling pads still stand between the rows. It was not drawn.
 
@@ -158,7 +158,7 @@ Attempts 3 and 4 are this drawing. In attempt 3 the QB poly contact sat in the m
 | access | 0.15 | gate length |
 | shared bit-line contact | 0.14 | licon.11, half of licon.1 |
 
-Past the top edge the box adds 0.25 um. The shared contacts' diffusion reaches 0.125 um past the edge (licon.5a and half of licon.1), and the n+ implant encloses it by a further 0.125 um. Nothing else leaves the outline. The box is therefore 2.855 by 2.55 um, 7.28 um2, and the outline 6.5665 um2, the figures that `make` on a clean clone at commit d469cf4 reported.
+Past the top edge the box adds 0.25 um. The shared contacts' diffusion reaches 0.125 um past the edge (licon.5a and half of licon.1), and the n+ implant encloses it by a further 0.125 um. Nothing else leaves the outline. The box is therefore 2.855 by 2.55 um, 7.28 um2, and the outline 6.5665 um2, the figures that `make` on a clean clone reported at commits d469cf4 and 6f0bfd0.
 
 At this width the box meets 6.75 um2 only if the height falls by 0.186 um. The column and the strips are at their rule floors for these sizes. The gap over the well band could give up at most 0.075 um, down to the 0.52 um of difftap.9 and difftap.8, and only if both poly contacts left it. Every width term is a rule floor or a device. This arrangement therefore misses the stretch row by its box, and the row stays printed as missed. By its outline, the array pitch, it is under 6.75 um2 by 0.18 um2. That leaves almost no room for wider pull-downs: a pull-down widens both columns, so the outline reaches 6.75 um2 at a pull-down of 0.59 um.
 
@@ -184,7 +184,7 @@ The read delay runs from the falling 50% point of RWL to RBL 100 mV below VDD. R
 
 ## Results
 
-From `make` (`signoff run signoff/sram9t.toml`) on a clean clone at commit d469cf4, on the extracted cell of this drawing. The figures at the five corners that come from DC sweeps equal those of the first drawing to the printed digit, as expected of a cell extracted with capacitance only. The delays are shorter by 3.7 to 15%. The mismatch figures moved from 619 to 605 mV and from 473 to 484 mV, and why the 40 samples differ between the two drawings was not traced.
+From `make` (`signoff run signoff/sram9t.toml`) on a clean clone at commit 6f0bfd0, on the extracted cell of this drawing. Against the run at commit d469cf4, before the VDD contacts and the word-line contact moved clear of the mirrored rows, every DC and mismatch figure is the same to the printed digit and the delays moved by at most 0.3 ps. The figures at the five corners that come from DC sweeps equal those of the first drawing to the printed digit, as expected of a cell extracted with capacitance only. The delays are shorter by 3.7 to 15%. The mismatch figures moved from 619 to 605 mV and from 473 to 484 mV, and why the 40 samples differ between the two drawings was not traced.
 
 | Figure | tt | ss | ff | sf | fs | Limit |
 |---|---|---|---|---|---|---|
@@ -193,8 +193,8 @@ From `make` (`signoff run signoff/sram9t.toml`) on a clean clone at commit d469c
 | Write trip (mV) | 772 | 597 | 943 | 777 | 529 | at least 250 |
 | WL disturb margin (mV) | 582 | 536 | 639 | 532 | 605 | at least 100, the project's |
 | Write SNM (mV) | 799 | 698 | 890 | 744 | 747 | none, a stretch row |
-| Read delay (ps) | 5.1 | 7.6 | 3.7 | 5.2 | 7.3 | none, a stretch row |
-| Write delay (ps) | 40.0 | 69.2 | 26.9 | 32.1 | 68.5 | none, a stretch row |
+| Read delay (ps) | 5.1 | 7.5 | 3.7 | 5.2 | 7.3 | none, a stretch row |
+| Write delay (ps) | 40.1 | 69.5 | 27.0 | 32.2 | 68.8 | none, a stretch row |
 
 | Figure | Value | Limit |
 |---|---|---|
@@ -204,7 +204,7 @@ From `make` (`signoff run signoff/sram9t.toml`) on a clean clone at commit d469c
 | Area from the LEF outline (um2) | 6.57 (2.855 by 2.30 um) | |
 | Area as signoff's cell_area row reads it, the bounding box (um2) | 7.28 | 6.75, a stretch row, missed |
 
-The read SNM equals the hold SNM at every corner, because a read moves only RWL, which reaches no storage node. The write trip is least at fs, at 1.62 V and 125 C, and it still has 279 mV over the specification's limit, as the hand calculation expected. Writing 1 is the slower write at every corner (35.6 ps for a 0 and 40.0 ps for a 1 at tt), since QB, which falls when a 1 is written, also carries the read device's gate. At 5 fF the read delay is comparable with the 10 ps edge of RWL. Both data states leak alike.
+The read SNM equals the hold SNM at every corner, because a read moves only RWL, which reaches no storage node. The write trip is least at fs, at 1.62 V and 125 C, and it still has 279 mV over the specification's limit, as the hand calculation expected. Writing 1 is the slower write at every corner (35.6 ps for a 0 and 40.1 ps for a 1 at tt), since QB, which falls when a 1 is written, also carries the read device's gate. At 5 fF the read delay is comparable with the 10 ps edge of RWL. Both data states leak alike.
 
 The hold SNM of the butterfly agrees with a noise-source simulation of a loop-broken copy of the cell to within a few microvolts at tt (the test of the second method). The disturb bench confirms the hand calculation's direction but not its value: at tt the low node sits at 0.26 V against the 0.33 V estimated, and the opposite inverter's threshold, with its access device pulling up, is 0.84 V.
 
