@@ -171,7 +171,7 @@ def check_reach(top):
         if not missing.is_empty():
             box = missing.bbox()
             raise ArrayError(f"{top.name}: {kind} at ({box.left * DBU:.3f}, {box.bottom * DBU:.3f}) is more "
-                             f"than {rule('lu.2'):g} um from a contacted tap of its well; place tap columns closer")
+                             f"than {rule('lu.2'):g} um from a contacted tap of its well, so the tap columns must stand closer")
 
 
 def _placement(flip_x, flip_y, x, y, width, height):
