@@ -143,3 +143,17 @@ def test_tap_without_the_word_lines_fails(cell):
     tap.cell.shapes(tap.canvas.layer("met3")).clear()
     with pytest.raises(ArrayError, match="bitcell_tap: no met3 at its left edge"):
         _array(cell, tap)
+
+
+def test_label_off_its_metal_fails(cell):
+    moved = bitcell9t(load_sizes("cells/bitcell9t.toml"))
+    next(port for port in moved.ports if port.name == "WL").y = 0.5
+    with pytest.raises(ArrayError, match="no met3 under the label of WL"):
+        _array(moved, bitcell_tap(cell))
+
+
+def test_tap_of_another_height_fails(cell):
+    tap = bitcell_tap(cell)
+    tap.height = cell.height + 0.1
+    with pytest.raises(ArrayError, match="bitcell_tap is 2.4 um high"):
+        _array(cell, tap)

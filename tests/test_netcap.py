@@ -2,6 +2,7 @@ import os
 
 import pytest
 
+from lertile import netcap
 from lertile.netcap import NetError, core_bias, load_ff, nodes, wiring_ff
 
 CASES = os.path.join(os.path.dirname(__file__), "cases", "netcap")
@@ -38,6 +39,20 @@ def test_bad_input_fails(name, subckt, net, message):
 def test_ac_load_equals_the_hand_sum(tmp_path):
     bias = {"A": 1.8, "B": 1.8, "VSS": 0}
     assert load_ff(_case("block.spice"), "block", "A", bias, folder=tmp_path) == pytest.approx(3.5, rel=0.01)
+
+
+@pytest.mark.parametrize("log", ["", "load = nan\n", "load = -1e-15\n", "load = 1e-15\nload = 2e-15\n"])
+def test_ac_run_without_one_positive_load_fails(monkeypatch, log):
+    class Printed:
+        def __init__(self, folder, text):
+            pass
+
+        def finish(self):
+            return log
+
+    monkeypatch.setattr(netcap, "Run", Printed)
+    with pytest.raises(NetError, match="for A"):
+        load_ff(_case("block.spice"), "block", "A", {"A": 1.8, "B": 1.8, "VSS": 0})
 
 
 def test_ac_load_needs_every_port_biased():

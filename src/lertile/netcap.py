@@ -51,7 +51,10 @@ def _value(words, path):
 
 def nodes(path, subckt, net):
     """The nodes that wire resistors join to the net's port node."""
-    ports, body = _lines(path, subckt)
+    return _members(*_lines(path, subckt), net, path, subckt)
+
+
+def _members(ports, body, net, path, subckt):
     if net not in ports:
         raise NetError(f"{path}: {net} is not a port of {subckt}")
     joins = {}
@@ -71,8 +74,8 @@ def nodes(path, subckt, net):
 
 def wiring_ff(path, subckt, net):
     """Every wiring capacitor with one side on the net, to ground or to another net, in fF."""
-    members = nodes(path, subckt, net)
-    _, body = _lines(path, subckt)
+    ports, body = _lines(path, subckt)
+    members = _members(ports, body, net, path, subckt)
     total, count = 0.0, 0
     for words in body:
         if words[0][0] in "Cc":
@@ -85,8 +88,8 @@ def wiring_ff(path, subckt, net):
     return total * 1e15
 
 
-def load_deck(path, subckt, net, bias, nodeset=None, process="tt", vdd=1.8, temp=27):
-    """An AC run that drives the net alone and holds every other port at its bias."""
+def load_deck(path, subckt, net, bias, nodeset=None):
+    """An AC run at tt, 1.8 V and 27 C that drives the net alone and holds every other port at its bias."""
     ports, _ = _lines(path, subckt)
     missing = [port for port in ports if port not in bias]
     if missing:
@@ -100,7 +103,7 @@ def load_deck(path, subckt, net, bias, nodeset=None, process="tt", vdd=1.8, temp
     body += [".control", f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
              f"let load = -imag(i(vport_{net})) / (2 * pi * {FREQUENCY:g})",
              "print load", ".endc"]
-    return deck(f"load of {net}", body, [str(Path(path).resolve())], process, vdd, temp)
+    return deck(f"load of {net}", body, [str(Path(path).resolve())], "tt", 1.8, 27)
 
 
 def load_ff(path, subckt, net, bias, nodeset=None, folder=None):
