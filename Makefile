@@ -3,7 +3,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/sram9t.toml
 
-.PHONY: all build signoff test clean
+.PHONY: all build signoff test sizing clean
 
 all: signoff
 
@@ -21,6 +21,10 @@ signoff: build
 # the layout checks read built GDS, so the tests follow the build
 test: build
 	$(PY) -m pytest -q
+
+# the study runs outside CI; it rewrites cells/bitcell9t.toml and doc/sizing.md
+sizing: $(VENV)/installed
+	$(PY) -m lertile.sizing $(SIZING_ARGS)
 
 clean:
 	rm -rf build

@@ -5,6 +5,9 @@ import re
 import subprocess
 from pathlib import Path
 
+from spicelib.sim.simulator import SpiceSimulatorError
+from spicelib.simulators.ngspice_simulator import NGspiceSimulator
+
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
 ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|"
                     r"undefined parameter|unable to open|warning from checkvalid|too (few|many) (parameters|args)|"
@@ -65,8 +68,32 @@ class Run:
         except subprocess.TimeoutExpired:
             self.process.kill()
             raise SimulationError(f"{self.log}: ngspice ran past {HANG_MINUTES} minutes") from None
-        text = self.log.read_text(errors="replace")
-        errors = [match.group(0).strip() for match in ERRORS.finditer(text)]
-        if code != 0 or errors:
-            raise SimulationError(f"{self.log}: ngspice exited with {code}: {errors[:3]}")
-        return text
+        return _checked(self.log, code)
+
+
+def _checked(log, code):
+    """The log's text, or the failure that its exit code or its lines show."""
+    try:
+        text = Path(log).read_text(errors="replace")
+    except OSError as error:
+        raise SimulationError(f"{log}: no log ({error.strerror or error})") from None
+    errors = [match.group(0).strip() for match in ERRORS.finditer(text)]
+    if code != 0 or errors:
+        raise SimulationError(f"{log}: ngspice exited with {code}: {errors[:3]}")
+    return text
+
+
+def batch(folder, text, name="run.sp", hang_minutes=HANG_MINUTES):
+    """One ngspice run through spicelib in its own folder, waited for; returns the log's text."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / name).write_text(text)
+    NGspiceSimulator.set_compatibility_mode("hsa")
+    try:
+        code = NGspiceSimulator.run(name, timeout=hang_minutes * 60, cwd=folder, exe_log=True)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{folder / name}: ngspice ran past {hang_minutes:g} minutes") from None
+    except SpiceSimulatorError as error:
+        raise SimulationError(f"{folder / name}: {error}") from None
+    return _checked(folder / Path(name).with_suffix(".log"), code)
