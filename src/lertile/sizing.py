@@ -34,6 +34,7 @@ AREA = "cell_area"
 MIN_LENGTH = rule("poly.1a")
 # the comparative study's PR 0.5 and CR 6.25 with its 0.84/0.15 access device (Results and Discussion)
 FIRST = {"pr": 0.5, "cr": 6.25, "access_w": 0.84, "access_l": 0.15}
+# the second trial is the cell's present sizes, where they lie inside the space
 # PR and CR on a log scale, the access device on the drawing grid
 SPACE = {"pr": (0.25, 2.5), "cr": (0.5, 8.0), "access_w": (0.42, 1.0), "access_l": (0.15, 0.3)}
 LABELS = {"pr": "PR", "cr": "CR", "access_w": "access width", "access_l": "access length"}
@@ -429,7 +430,8 @@ def document(path, run):
         f"document down to the heading \"{KEPT[3:]}\", and keeps what follows that heading when it writes again.", "",
         "## Study", "",
         f"An Optuna study with Optuna's TPE sampler, seed {run['seed']}, ran {run['trials']} trials over PR, CR and "
-        f"the access device's width and length. PR and CR are the pull-up's and the pull-down's W/L over the access "
+        f"the access device's width and length. The first trial is the comparative study's, and the second the "
+        f"sizes that `cells/bitcell9t.toml` held when the study began. PR and CR are the pull-up's and the pull-down's W/L over the access "
         f"device's. Each device takes the least length for its W/L, or the least width of "
         f"{MIN_DEVICE_WIDTH:g} um and a longer channel where that would be narrower. The read device stays at "
         f"{shown(chosen.sizes['read'])}.", "",
@@ -504,6 +506,9 @@ def run(args):
     stored = len(study.trials)
     if not stored:
         study.enqueue_trial(FIRST)
+        present = point_of(base)
+        if present != FIRST and all(low <= present[name] <= high for name, (low, high) in SPACE.items()):
+            study.enqueue_trial(present)
     remaining = args.trials - stored
     print(f"sizing: study {args.study} in {storage}, {stored} trials stored, {max(remaining, 0)} to run, "
           f"budget {setting.budget:g} um2 on the outline", flush=True)

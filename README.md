@@ -13,6 +13,8 @@ Two commands do all set-up on a fresh machine.
 
 `.ci/run` runs both, prints the open items of `signoff/pending`, and fails when either command fails.
 
+`make sizing` runs the sizing study of `bitcell9t` (`python -m lertile.sizing`), which rewrites `cells/bitcell9t.toml` and `doc/sizing.md`. It takes about an hour and is not part of CI. `SIZING_ARGS` passes options to it, such as `--trials`, `--budget` or `--storage` with an Optuna storage URL shared by several machines. An interrupted study resumes from its storage, a SQLite file under `build/sizing/` unless given.
+
 ## Tools the project needs
 
 | Tool | Used for |
@@ -22,7 +24,7 @@ Two commands do all set-up on a fresh machine.
 | Netgen, KLayout | LVS and DRC inside `signoff` |
 | ngspice | Benches |
 | sky130A under `$PDK_ROOT` | Device models, rule decks and Magic's technology |
-| Python 3.11 | Generators, measures and tests |
+| Python 3.11 | Generators, measures, the sizing study (Optuna, spicelib) and tests |
 
 The last line of `signoff run` is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, so the design is not signed off yet.
 
@@ -30,7 +32,7 @@ The last line of `signoff run` is the verdict. Only `SIGNOFF PASS` is signed off
 
 | Path | Contents |
 |---|---|
-| `src/lertile/` | Rules and layers, the drawing layer, transistors and taps, the SPICE writer, primitives and cells, measures and checks, and the runner with which tests simulate a bench outside signoff |
+| `src/lertile/` | Rules and layers, the drawing layer, transistors and taps, the SPICE writer, primitives and cells, measures and checks, the sizing study, and the runner with which tests and the sizing simulate a bench outside signoff |
 | `cells/` | Chosen sizes, one TOML file a cell |
 | `benches/` | ngspice decks, one a family of figures, and `post.py`, which prints the figures that `meas` cannot |
 | `signoff/` | The sign-off configuration, the locked specification and the open items |
