@@ -16,14 +16,18 @@ from .views.lef import write_lef, write_site
 ROW_SITE = "bitcell9t_site"
 
 
-def load_sizes(path):
+def read_toml(path, what):
     try:
         with open(path, "rb") as handle:
             return tomllib.load(handle)
     except OSError as error:
-        raise SystemExit(f"cannot read the sizes file {path}: {error.strerror}")
+        raise SystemExit(f"cannot read {what} {path}: {error.strerror}")
     except tomllib.TOMLDecodeError as error:
-        raise SystemExit(f"the sizes file {path} is not valid TOML: {error}")
+        raise SystemExit(f"{what} {path} is not valid TOML: {error}")
+
+
+def load_sizes(path):
+    return read_toml(path, "the sizes file")
 
 
 def blocks(root="."):

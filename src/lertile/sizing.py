@@ -6,14 +6,13 @@ import os
 import re
 import subprocess
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 import optuna
 
-from .build import load_sizes
+from .build import load_sizes, read_toml
 from .cells.bitcell9t import ROLES, bitcell9t
 from .cells.bitcell_tap import bitcell_tap
 from .cells.core import core8x8
@@ -39,7 +38,7 @@ FIRST = {"pr": 0.5, "cr": 6.25, "access_w": 0.84, "access_l": 0.15}
 SPACE = {"pr": (0.25, 2.5), "cr": (0.5, 8.0), "access_w": (0.42, 1.0), "access_l": (0.15, 0.3)}
 LABELS = {"pr": "PR", "cr": "CR", "access_w": "access width", "access_l": "access length"}
 STEP = 0.005
-CONSTRAINTS = ("outline", "disturb", "reach")
+CONSTRAINTS = ("outline", "disturb", "reach", "drawn")
 # random trials before the sampler models the space
 STARTUP = 20
 # the document's own part ends at this heading; what follows it is kept when the script writes again
@@ -48,6 +47,10 @@ KEPT = "## Sign-off of the sized cell"
 
 class TrialFailed(Exception):
     """A trial whose cell could not be drawn or whose benches gave no figure."""
+
+
+class Refused(Exception):
+    """Sizes that the generator does not draw."""
 
 
 class Unmet(Exception):
@@ -79,17 +82,8 @@ class Setting:
 
 def load_setting(root=ROOT, config=CONFIG):
     """The scored rows, the disturb bound, the corners and the area budget, from the sign-off configuration."""
-    def read(path):
-        try:
-            with open(path, "rb") as handle:
-                return tomllib.load(handle)
-        except OSError as error:
-            raise SystemExit(f"sizing: cannot read {path}: {error.strerror}")
-        except tomllib.TOMLDecodeError as error:
-            raise SystemExit(f"sizing: {path} is not valid TOML: {error}")
-
-    top = read(Path(root, config))
-    included = read(Path(root, top["include"])) if "include" in top else {}
+    top = read_toml(Path(root, config), "the sign-off configuration")
+    included = read_toml(Path(root, top["include"]), "the specification") if "include" in top else {}
     specs = {spec.get("name"): spec for spec in included.get("spec", []) + top.get("spec", [])}
     corners = tuple(included.get("corner", []) + top.get("corner", []))
 
@@ -143,11 +137,11 @@ class Drawn:
 
 
 def draw(sizes):
-    """The cell drawn at these sizes, and whether core8x8's tap columns reach it; a refused drawing fails."""
+    """The cell drawn at these sizes, and whether core8x8's tap columns reach it."""
     try:
         cell = bitcell9t(sizes)
     except ValueError as error:
-        raise TrialFailed(f"the generator refuses these sizes: {error}") from None
+        raise Refused(f"the generator refuses these sizes: {error}") from None
     box = cell.cell.dbbox()
     try:
         core8x8(cell, bitcell_tap(cell))
@@ -306,12 +300,19 @@ class Study:
         trial.set_user_attr("sizes", sizes)
         try:
             outcome = self.outcome(sizes, f"trial_{trial.number}")
+        except Refused as error:
+            # the sampler skips failed trials but ranks infeasible ones by their violations, so a refused drawing
+            # ends pruned with a violated constraint of its own, and the sampler learns to leave such sizes
+            for key in CONSTRAINTS:
+                trial.set_constraint(key, 1.0 if key == "drawn" else 0.0)
+            print(f"trial {trial.number}: refused, {error}", flush=True)
+            raise optuna.TrialPruned(str(error)) from None
         except TrialFailed as error:
             print(f"trial {trial.number}: failed, {error}", flush=True)
             raise
         for key, value in attributes(outcome).items():
             trial.set_user_attr(key, value)
-        for key, value in zip(CONSTRAINTS, outcome.constraints):
+        for key, value in zip(CONSTRAINTS, outcome.constraints + [0.0]):
             trial.set_constraint(key, value)
         print(f"trial {trial.number}: {described(outcome)}", flush=True)
         return outcome.score[0]
@@ -339,9 +340,10 @@ def conclude(trials, setting):
         return max(feasible, key=lambda item: (item[1].score[0], -item[0]))
     drawn = [(trial.user_attrs["width"] * trial.user_attrs["height"], trial.number, trial.user_attrs["box"])
              for trial in trials if "width" in trial.user_attrs]
-    failed = len(trials) - len(complete)
-    said = f"no trial of {len(trials)} ({failed} failed) is inside the {setting.budget:g} um2 budget " \
-           f"with {setting.bound.name} at least {setting.bound.limit:g} mV and core8x8's tap reach"
+    refused = sum(trial.state == optuna.trial.TrialState.PRUNED for trial in trials)
+    failed = len(trials) - len(complete) - refused
+    said = f"no trial of {len(trials)} ({refused} refused, {failed} failed) is inside the " \
+           f"{setting.budget:g} um2 budget with {setting.bound.name} at least {setting.bound.limit:g} mV and core8x8's tap reach"
     if not drawn:
         raise Unmet(f"{said}; no trial was drawn")
     outline, number, box = min(drawn)
@@ -369,7 +371,7 @@ def changes(study, first, chosen, known):
             if key not in known:
                 known[key] = study.outcome(sizes, f"without_{name}")
             back = known[key]
-        except TrialFailed as error:
+        except (Refused, TrialFailed) as error:
             said.append(f"{line}: taken back alone, the point fails ({error})")
             continue
         area = back.drawn.outline - chosen.drawn.outline
@@ -446,7 +448,8 @@ def document(path, run):
         f"{setting.bound.limit:g} mV at a corner, or when core8x8's tap columns do not reach it. "
         f"The box that signoff's {AREA} row reads is printed beside the outline.", "",
         f"The run was `{run['command']}` at commit {run['commit']}, on {run['workers']} ngspice runs at once. "
-        f"{run['complete']} trials completed and {run['failed']} failed. The trials took "
+        f"{run['complete']} trials completed, the generator refused {run['refused']} sizes and {run['failed']} "
+        f"trials failed. The trials took "
         f"{run['minutes']:.1f} minutes in all, {run['per_minute']:.2f} trials a minute.", "",
         "## Chosen sizes", "",
         f"Trial {run['number']} has the greatest least margin of the feasible trials.", "",
@@ -533,13 +536,14 @@ def run(args):
                  if trial.datetime_complete and trial.datetime_start]
     minutes = sum(durations) / 60
     complete = sum(trial.state == optuna.trial.TrialState.COMPLETE for trial in trials)
+    refused = sum(trial.state == optuna.trial.TrialState.PRUNED for trial in trials)
     command = "python -m lertile.sizing " + " ".join(args.given)
     write_sizes(args.sizes or root / SIZES, chosen.sizes,
                 f"written by python -m lertile.sizing, trial {number} of the study {args.study}; doc/sizing.md "
                 f"gives the study")
     document(args.document or root / DOCUMENT, {
         "chosen": chosen, "first": first, "number": number, "seed": args.seed, "trials": len(trials),
-        "complete": complete, "failed": len(trials) - complete, "minutes": minutes,
+        "complete": complete, "refused": refused, "failed": len(trials) - complete - refused, "minutes": minutes,
         "per_minute": len(durations) / minutes if minutes else 0.0, "changes": said, "command": command.strip(),
         "commit": commit(root), "workers": args.workers})
     return 0
