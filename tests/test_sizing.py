@@ -237,6 +237,7 @@ def test_two_trial_study_at_one_corner(tmp_path):
     text = (tmp_path / "sizing.md").read_text()
     assert "| Row | Limit | tt | Least normalised |" in text
     assert "2 trials completed, the generator refused 0 sizes and 0 trials failed" in text
+    assert "with 0 trials stored before it and 2 ngspice runs at once" in text
     again = run_sizing(tmp_path, "--budget", "6.75")
     assert again.returncode != 0 and "was run with a budget of" in again.stderr
 
@@ -248,8 +249,8 @@ def test_kept_part_of_the_document_survives(tmp_path):
     first = Outcome(sizes_at(FIRST, READ_DEVICE), Drawn(2.0, 2.0, 5.0, ""), figures(),
                     Setting(SETTING.rows, SETTING.bound, two, SETTING.budget))
     sizing.document(path, {"chosen": first, "first": first, "number": 0, "seed": 1, "trials": 1, "complete": 1,
-                           "refused": 0, "failed": 0, "minutes": 1.0, "per_minute": 1.0, "changes": [], "command": "c",
-                           "commit": "x", "workers": 1})
+                           "refused": 0, "failed": 0, "minutes": 1.0, "per_minute": 1.0, "changes": [],
+                           "runs": [{"command": "c", "commit": "x", "stored": 0, "workers": 1, "cores": 2}]})
     text = path.read_text()
     assert "old study" not in text
     assert text.endswith(f"{sizing.KEPT}\n\nextracted figures\n")

@@ -447,7 +447,10 @@ def document(path, run):
         f"specification's {AREA} figure, when {setting.bound.name} falls under the project's "
         f"{setting.bound.limit:g} mV at a corner, or when core8x8's tap columns do not reach it. "
         f"The box that signoff's {AREA} row reads is printed beside the outline.", "",
-        f"The run was `{run['command']}` at commit {run['commit']}, on {run['workers']} ngspice runs at once. "
+        "The study's storage records each run of the script on it.", "",
+        *(f"- `{given['command']}` at commit {given['commit']}, with {given['stored']} trials stored before it and "
+          f"{given['workers']} ngspice runs at once on a machine of {given['cores']} cores."
+          for given in run["runs"]), "",
         f"{run['complete']} trials completed, the generator refused {run['refused']} sizes and {run['failed']} "
         f"trials failed. The trials took "
         f"{run['minutes']:.1f} minutes in all, {run['per_minute']:.2f} trials a minute.", "",
@@ -507,6 +510,10 @@ def run(args):
     optuna.logging.set_verbosity(optuna.logging.ERROR)
     study = open_study(storage, args.study, setting.budget, args.seed)
     stored = len(study.trials)
+    # each invocation is recorded, since a study may be resumed or shared
+    study.set_user_attr("runs", study.user_attrs.get("runs", []) + [{
+        "command": " ".join(["python -m lertile.sizing", *args.given]), "commit": commit(root), "stored": stored,
+        "workers": args.workers, "cores": os.cpu_count()}])
     if not stored:
         study.enqueue_trial(FIRST)
         present = point_of(base)
@@ -537,15 +544,14 @@ def run(args):
     minutes = sum(durations) / 60
     complete = sum(trial.state == optuna.trial.TrialState.COMPLETE for trial in trials)
     refused = sum(trial.state == optuna.trial.TrialState.PRUNED for trial in trials)
-    command = "python -m lertile.sizing " + " ".join(args.given)
     write_sizes(args.sizes or root / SIZES, chosen.sizes,
                 f"written by python -m lertile.sizing, trial {number} of the study {args.study}; doc/sizing.md "
                 f"gives the study")
     document(args.document or root / DOCUMENT, {
         "chosen": chosen, "first": first, "number": number, "seed": args.seed, "trials": len(trials),
         "complete": complete, "refused": refused, "failed": len(trials) - complete - refused, "minutes": minutes,
-        "per_minute": len(durations) / minutes if minutes else 0.0, "changes": said, "command": command.strip(),
-        "commit": commit(root), "workers": args.workers})
+        "per_minute": len(durations) / minutes if minutes else 0.0, "changes": said,
+        "runs": study.user_attrs["runs"]})
     return 0
 
 
