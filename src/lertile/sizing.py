@@ -343,7 +343,8 @@ def conclude(trials, setting):
     refused = sum(trial.state == optuna.trial.TrialState.PRUNED for trial in trials)
     failed = len(trials) - len(complete) - refused
     said = f"no trial of {len(trials)} ({refused} refused, {failed} failed) is inside the " \
-           f"{setting.budget:g} um2 budget with {setting.bound.name} at least {setting.bound.limit:g} mV and core8x8's tap reach"
+           f"{setting.budget:g} um2 budget with {setting.bound.name} at least {setting.bound.limit:g} mV " \
+           f"and core8x8's tap reach"
     if not drawn:
         raise Unmet(f"{said}; no trial was drawn")
     outline, number, box = min(drawn)
@@ -381,9 +382,10 @@ def changes(study, first, chosen, known):
         else:
             bought = [f"{'saves' if area > 0 else 'costs'} {abs(area):.3f} um2 of outline"]
         bought.append(f"{'gains' if margin >= 0 else 'gives up'} {abs(margin):.3f} of the least normalised margin")
+        text = f"{line}: it {' and '.join(bought)}"
         if back.reasons():
-            bought.append("without it the point is " + " and ".join(back.reasons()))
-        said.append(f"{line}: it {', '.join(bought)}")
+            text += f", and without it the point is infeasible ({' and '.join(back.reasons())})"
+        said.append(text)
     return said
 
 
@@ -433,7 +435,8 @@ def document(path, run):
         "## Study", "",
         f"An Optuna study with Optuna's TPE sampler, seed {run['seed']}, ran {run['trials']} trials over PR, CR and "
         f"the access device's width and length. The first trial is the comparative study's, and the second the "
-        f"sizes that `cells/bitcell9t.toml` held when the study began. PR and CR are the pull-up's and the pull-down's W/L over the access "
+        f"sizes that `cells/bitcell9t.toml` held when the study began. PR and CR are the pull-up's and the "
+        f"pull-down's W/L over the access "
         f"device's. Each device takes the least length for its W/L, or the least width of "
         f"{MIN_DEVICE_WIDTH:g} um and a longer channel where that would be narrower. The read device stays at "
         f"{shown(chosen.sizes['read'])}.", "",
@@ -442,9 +445,10 @@ def document(path, run):
           for name, (low, high) in SPACE.items()), "",
         f"Each trial draws the cell with its generator, writes its twin and runs the hold, read, write and disturb "
         f"benches on that schematic at {corners}. The score is the least margin over the rows "
-        f"{', '.join(row.name for row in setting.rows)} and the corners, each as a share of its limit above the "
-        f"limit. A trial is infeasible when its outline is over the budget of {setting.budget:g} um2, the "
-        f"specification's {AREA} figure, when {setting.bound.name} falls under the project's "
+        f"{', '.join(row.name for row in setting.rows)} and the corners, each the figure less its limit over the "
+        f"limit, so that 0 is a figure at its limit. A trial is infeasible when its outline is over the budget of "
+        f"{setting.budget:g} um2, the specification's {AREA} figure, when {setting.bound.name} falls under the "
+        f"project's "
         f"{setting.bound.limit:g} mV at a corner, or when core8x8's tap columns do not reach it. "
         f"The box that signoff's {AREA} row reads is printed beside the outline.", "",
         "The study's storage records each run of the script on it.", "",
@@ -559,7 +563,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m lertile.sizing")
     parser.add_argument("--trials", type=int, default=120, help="trials the study holds when it ends")
     parser.add_argument("--seed", type=int, default=1)
-    parser.add_argument("--budget", type=float, help="outline budget in um2; the specification's cell_area if not given")
+    parser.add_argument("--budget", type=float,
+                        help="outline budget in um2; the specification's cell_area if not given")
     parser.add_argument("--storage", help="Optuna storage URL; a SQLite file under build/sizing if not given")
     parser.add_argument("--study", default="bitcell9t")
     parser.add_argument("--corners", help="corner names, comma-separated; all of the specification's if not given")
