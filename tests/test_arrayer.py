@@ -155,5 +155,5 @@ def test_label_off_its_metal_fails(cell):
 def test_tap_of_another_height_fails(cell):
     tap = bitcell_tap(cell)
     tap.height = cell.height + 0.1
-    with pytest.raises(ArrayError, match="bitcell_tap is 2.4 um high"):
+    with pytest.raises(ArrayError, match=f"bitcell_tap is {tap.height:g} um high and bitcell9t {cell.height:g} um"):
         _array(cell, tap)

@@ -549,8 +549,8 @@ def run(args):
     complete = sum(trial.state == optuna.trial.TrialState.COMPLETE for trial in trials)
     refused = sum(trial.state == optuna.trial.TrialState.PRUNED for trial in trials)
     write_sizes(args.sizes or root / SIZES, chosen.sizes,
-                f"written by python -m lertile.sizing, trial {number} of the study {args.study}; doc/sizing.md "
-                f"gives the study")
+                f"written by python -m lertile.sizing, trial {number} of the study {args.study}; the Sizing "
+                f"document gives the study")
     document(args.document or root / DOCUMENT, {
         "chosen": chosen, "first": first, "number": number, "seed": args.seed, "trials": len(trials),
         "complete": complete, "refused": refused, "failed": len(trials) - complete - refused, "minutes": minutes,

@@ -18,6 +18,7 @@ from lertile.measure import MeasureError, write_trip  # noqa: E402
 from lertile.netlist import write  # noqa: E402
 from lertile.simulate import Run, bench_deck  # noqa: E402
 
+# the sweep starts at the cell's own access length and goes on through these
 LENGTHS = [0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.2, 1.4, 1.6, 1.8, 2.0]
 # one ngspice run a core, each on one thread
 WORKERS = 4
@@ -32,11 +33,12 @@ def corner(name):
 def main():
     fs = corner("fs")
     sizes = load_sizes(ROOT / "cells" / "bitcell9t.toml")
-    width = sizes["access"]["w"]
+    width, own = sizes["access"]["w"], sizes["access"]["l"]
+    lengths = [own] + [length for length in LENGTHS if length > own + 1e-9]
     rows = []
     with tempfile.TemporaryDirectory() as scratch:
         runs = []
-        for length in LENGTHS:
+        for length in lengths:
             folder = Path(scratch, f"l{length:g}")
             folder.mkdir()
             block = bitcell9t(dict(sizes, access={"w": width, "l": length}))
