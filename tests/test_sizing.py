@@ -216,30 +216,37 @@ def run_sizing(tmp_path, *given):
     return subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
 
 
-def test_budget_under_the_first_trial_ends_with_the_stated_failure(tmp_path):
-    outline = draw(sizes_at(FIRST, READ_DEVICE))[1].outline
-    done = run_sizing(tmp_path, "--trials", "1", "--budget", f"{outline - 0.005:.3f}")
+PRESENT = load_sizes(ROOT / "cells" / "bitcell9t.toml")
+
+
+def test_budget_just_under_the_drawn_outlines_ends_with_the_stated_failure(tmp_path):
+    outline = draw(PRESENT)[1].outline
+    done = run_sizing(tmp_path, "--budget", f"{outline - 0.005:.4f}")
     assert done.returncode == 1, done.stderr
     assert "Traceback" not in done.stderr
-    assert f"the smallest outline drawn is {outline:.3f} um2 (trial 0" in done.stderr
+    assert "no trial of 2 (0 refused, 0 failed)" in done.stderr
+    assert f"the smallest outline drawn is {outline:.3f} um2 (trial 1," in done.stderr
     assert not (tmp_path / "bitcell9t.toml").exists()
 
 
 def test_two_trial_study_at_one_corner(tmp_path):
-    outline = draw(sizes_at(FIRST, READ_DEVICE))[1].outline
-    done = run_sizing(tmp_path, "--budget", f"{outline:.4f}")
+    done = run_sizing(tmp_path)
     assert done.returncode == 0, done.stderr
     assert "trial 0: PR 0.5 CR 6.25, access 0.84/0.15, pull-up 0.42/0.15, pull-down 5.25/0.15" in done.stdout
     assert "core8x8's tap columns do not reach it" in done.stdout
+    assert "chosen, trial 1:" in done.stdout
     sizes = load_sizes(tmp_path / "bitcell9t.toml")
     assert (tmp_path / "bitcell9t.toml").read_text().startswith("# written by python -m lertile.sizing")
-    assert sizes["read"] == READ_DEVICE
+    assert sizes == PRESENT
     text = (tmp_path / "sizing.md").read_text()
     assert "| Row | Limit | tt | Least normalised |" in text
     assert "2 trials completed, the generator refused 0 sizes and 0 trials failed" in text
     assert "with 0 trials stored before it and 2 ngspice runs at once" in text
-    again = run_sizing(tmp_path, "--budget", "6.75")
-    assert again.returncode != 0 and "was run with a budget of" in again.stderr
+    listed = text[text.index("## Changes from the first trial"):text.index("## Margins")]
+    moved = [name for name in FIRST if abs(FIRST[name] - sizing.point_of(PRESENT)[name]) > 1e-6]
+    assert listed.count("\n- ") == len(moved)
+    again = run_sizing(tmp_path, "--budget", "7")
+    assert again.returncode != 0 and "was run with a budget of 6.75 um2, not 7" in again.stderr
 
 
 def test_kept_part_of_the_document_survives(tmp_path):

@@ -31,14 +31,15 @@ SCORED = ("hold_snm", "read_snm", "write_trip")
 BOUND = "wl_disturb_margin"
 AREA = "cell_area"
 MIN_LENGTH = rule("poly.1a")
-# the comparative study's PR 0.5 and CR 6.25 with its 0.84/0.15 access device (Results and Discussion)
-FIRST = {"pr": 0.5, "cr": 6.25, "access_w": 0.84, "access_l": 0.15}
+# the comparative study's PR 0.5 and CR 6.25 with its 0.84/0.15 access device (Results and Discussion);
 # the second trial is the cell's present sizes, where they lie inside the space
+FIRST = {"pr": 0.5, "cr": 6.25, "access_w": 0.84, "access_l": 0.15}
 # PR and CR on a log scale, the access device on the drawing grid
 SPACE = {"pr": (0.25, 2.5), "cr": (0.5, 8.0), "access_w": (0.42, 1.0), "access_l": (0.15, 0.3)}
 LABELS = {"pr": "PR", "cr": "CR", "access_w": "access width", "access_l": "access length"}
 STEP = 0.005
 CONSTRAINTS = ("outline", "disturb", "reach", "drawn")
+FINISHED = (optuna.trial.TrialState.COMPLETE, optuna.trial.TrialState.PRUNED, optuna.trial.TrialState.FAIL)
 # random trials before the sampler models the space
 STARTUP = 20
 # the document's own part ends at this heading; what follows it is kept when the script writes again
@@ -46,7 +47,7 @@ KEPT = "## Sign-off of the sized cell"
 
 
 class TrialFailed(Exception):
-    """A trial whose cell could not be drawn or whose benches gave no figure."""
+    """A trial whose benches gave no figure."""
 
 
 class Refused(Exception):
@@ -341,8 +342,9 @@ def conclude(trials, setting):
     drawn = [(trial.user_attrs["width"] * trial.user_attrs["height"], trial.number, trial.user_attrs["box"])
              for trial in trials if "width" in trial.user_attrs]
     refused = sum(trial.state == optuna.trial.TrialState.PRUNED for trial in trials)
-    failed = len(trials) - len(complete) - refused
-    said = f"no trial of {len(trials)} ({refused} refused, {failed} failed) is inside the " \
+    failed = sum(trial.state == optuna.trial.TrialState.FAIL for trial in trials)
+    finished = sum(trial.state in FINISHED for trial in trials)
+    said = f"no trial of {finished} ({refused} refused, {failed} failed) is inside the " \
            f"{setting.budget:g} um2 budget with {setting.bound.name} at least {setting.bound.limit:g} mV " \
            f"and core8x8's tap reach"
     if not drawn:
@@ -527,9 +529,10 @@ def run(args):
     print(f"sizing: study {args.study} in {storage}, {stored} trials stored, {max(remaining, 0)} to run, "
           f"budget {setting.budget:g} um2 on the outline", flush=True)
     if remaining > 0:
-        # the callback stops every machine that shares the storage once the study holds its count
+        # the callback stops every machine that shares the storage once the study holds its count of finished
+        # trials; a trial still waiting in the queue is not one of them
         study.optimize(sizing.objective, n_trials=remaining, catch=(TrialFailed,),
-                       callbacks=[optuna.study.MaxTrialsCallback(args.trials, states=None)])
+                       callbacks=[optuna.study.MaxTrialsCallback(args.trials, states=FINISHED)])
     trials = study.trials
     number, chosen = conclude(trials, setting)
     first_trial = trials[0]
@@ -546,14 +549,14 @@ def run(args):
     durations = [(trial.datetime_complete - trial.datetime_start).total_seconds() for trial in trials
                  if trial.datetime_complete and trial.datetime_start]
     minutes = sum(durations) / 60
-    complete = sum(trial.state == optuna.trial.TrialState.COMPLETE for trial in trials)
-    refused = sum(trial.state == optuna.trial.TrialState.PRUNED for trial in trials)
+    count = {state: sum(trial.state == state for trial in trials) for state in FINISHED}
     write_sizes(args.sizes or root / SIZES, chosen.sizes,
                 f"written by python -m lertile.sizing, trial {number} of the study {args.study}; the Sizing "
                 f"document gives the study")
     document(args.document or root / DOCUMENT, {
-        "chosen": chosen, "first": first, "number": number, "seed": args.seed, "trials": len(trials),
-        "complete": complete, "refused": refused, "failed": len(trials) - complete - refused, "minutes": minutes,
+        "chosen": chosen, "first": first, "number": number, "seed": args.seed, "trials": sum(count.values()),
+        "complete": count[optuna.trial.TrialState.COMPLETE], "refused": count[optuna.trial.TrialState.PRUNED],
+        "failed": count[optuna.trial.TrialState.FAIL], "minutes": minutes,
         "per_minute": len(durations) / minutes if minutes else 0.0, "changes": said,
         "runs": study.user_attrs["runs"]})
     return 0
