@@ -38,10 +38,10 @@ The reach is found on the placed core as Magic's rules find it. Each contact on 
 
 | Block | Outline | Area | Area per bit |
 |---|---|---|---|
-| `core8x8` | 25.15 by 18.40 um | 462.76 um2 | 7.23 um2 |
-| `core2x2` | 7.25 by 4.60 um | 33.35 um2 | 8.34 um2 |
+| `core8x8` | 25.39 by 18.68 um | 474.29 um2 | 7.41 um2 |
+| `core2x2` | 7.31 by 4.67 um | 34.14 um2 | 8.53 um2 |
 
-The areas are signoff's `area_um2` figures in `make` on a clean clone at commit 6f0bfd0. In `core8x8` the 64 cells take 420.26 um2 and the 24 taps 42.50 um2.
+The areas are signoff's `area_um2` figures in `make` on a clean clone at commit 7f54a1d, with the cell at the sizing study's sizes. In `core8x8` the 64 cells take 431.13 um2 and the 24 taps 43.15 um2.
 
 ![core2x2](pictures/core2x2.png)
 
@@ -53,15 +53,17 @@ The lower left corner of `core8x8`, 7.5 by 5.0 um. Both pictures are drawn by KL
 
 ### Capacitance of the lines
 
-The figures below come from the extracted `core8x8` of `make` on a clean clone at commit 6f0bfd0, read by `python -m lertile.netcap build/signoff/sram9t/netlists/core8x8.spice core8x8 RBL0 BL0 WL0 RBL4`. The wiring is the sum of the capacitors that Magic wrote between the net's nodes and any other node. The load is the whole capacitance that an AC run at 1 MHz sees on the net driven alone, at tt, 27 C and 1.8 V, with the `WL` lines and `VSS` at 0, every other port at VDD and every cell holding Q = 0. It adds the junctions, overlaps and channels of the devices on the net.
+The figures below come from the extracted `core8x8` of `make` on a clean clone at commit 7f54a1d, read by `python -m lertile.netcap build/signoff/sram9t/netlists/core8x8.spice core8x8 RBL0 BL0 WL0 RBL4`. The wiring is the sum of the capacitors that Magic wrote between the net's nodes and any other node. The load is the whole capacitance that an AC run at 1 MHz sees on the net driven alone, at tt, 27 C and 1.8 V, with the `WL` lines and `VSS` at 0, every other port at VDD and every cell holding Q = 0. It adds the junctions, overlaps and channels of the devices on the net.
 
 | Net | Wiring (fF) | Hand estimate of the wiring (fF) | Devices, load minus wiring (fF) | Hand estimate of the devices (fF) | Load (fF) |
 |---|---|---|---|---|---|
-| `RBL0` | 4.56 | 4.68 | 3.14 | 3.13, eight read drains | 7.70 |
-| `BL0` | 4.50 | 4.51 | 1.62 | 1.61, eight access drains | 6.12 |
-| `WL0` | 9.72 | 10.0 | 5.89 | 3.3 to 11.7, sixteen access gates | 15.61 |
+| `RBL0` | 4.61 | 4.68 | 3.14 | 3.13, eight read drains | 7.75 |
+| `BL0` | 4.54 | 4.51 | 1.98 | 1.99, eight access drains | 6.52 |
+| `WL0` | 9.72 | 10.0 | 7.28 | 4.1 to 14.5, sixteen access gates | 17.00 |
 
 `RBL4`, in the first column after the middle tap column, gave the figures of `RBL0` to the printed digit. The `rbl` bench drives the extracted array itself, so it carries this load without being told. The bitcell's `delay` bench still puts the 5 fF of the plan's estimate on `RBL`.
+
+The hand estimate was worked on the drawing at commit 6f0bfd0, whose rows were 2.3 um high and whose access devices were 0.42 um wide. The same run of `netcap` on that drawing gave 4.56, 4.50 and 9.72 fF of wiring and 3.14, 1.62 and 5.89 fF of devices. The sized cell's rows are 1.5% taller, and its wiring moved by about 1%. The access drains and gates grow with the access width, so their estimates below are scaled by 0.52 / 0.42.
 
 The hand estimate of the wiring takes the drawn lengths and crossings with the area, perimeter and overlap capacitances of the kit's Magic technology file. Lines beside each other couple as parallel plates of the metal's thickness (0.36 um of met2, 0.845 um of met3) in a dielectric of 3.9. One row of `RBL`, 2.3 um, adds up as follows.
 
@@ -76,7 +78,7 @@ The hand estimate of the wiring takes the drawn lengths and crossings with the a
 
 Eight rows give 4.68 fF. `BL` has the same terms but its neighbours, `RBL` 0.71 um and `BLB` 0.845 um away and the two jumpers 0.28 and 0.29 um away along 0.72 and 1.08 um, which give 152 aF a row and 4.51 fF in all. `WL` is a met3 line 25.15 by 0.33 um, with 2.16 fF to the substrate, 1.71 fF over 24 bit lines and six straps, 3.24 fF beside `RWL` 0.30 um away and `WL1` 0.92 um away, and 2.92 fF in the cells' own jumpers, pads and about 0.8 um of field poly each, 10.0 fF in all.
 
-The devices are taken at 1.8 V of reverse bias with the tt model's parameters. The junction's 1.34 fF/um2 falls to 0.775, the gate-edge sidewall's 0.238 fF/um falls to 0.102, and the overlap adds 0.245 fF/um. A read drain of 0.2583 um2, as extracted (half of the diffusion it shares with the row above), is then 0.39 fF and an access drain of 0.0588 um2 is 0.20 fF. An access gate held off has its two overlaps, 0.21 fF, and at most its whole oxide of 8.3 fF/um2 over 0.063 um2, a further 0.52 fF, so sixteen gates lie between 3.3 and 11.7 fF. The run's 5.89 fF lies inside that range, and each of the other figures is within 4% of its hand estimate.
+The devices are taken at 1.8 V of reverse bias with the tt model's parameters. The junction's 1.34 fF/um2 falls to 0.775, the gate-edge sidewall's 0.238 fF/um falls to 0.102, and the overlap adds 0.245 fF/um. A read drain of 0.2583 um2, as extracted (half of the diffusion it shares with the row above), is then 0.39 fF and a 0.42 um access drain of 0.0588 um2 is 0.20 fF. A 0.42 um access gate held off has its two overlaps, 0.21 fF, and at most its whole oxide of 8.3 fF/um2 over 0.063 um2, a further 0.52 fF, so sixteen gates lie between 3.3 and 11.7 fF. Scaled to 0.52 um, eight access drains give 1.99 fF and sixteen gates 4.1 to 14.5 fF. The run's 7.28 fF lies inside that range, and each of the other figures is within 4% of its hand estimate.
 
 ## Timing of a write
 

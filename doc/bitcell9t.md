@@ -10,17 +10,17 @@ The study drives the read device from a node that is high when Q is low. QB is u
 
 | Device | Type | Drain | Gate | Source | Body | W/L (um) |
 |---|---|---|---|---|---|---|
-| pu_q_top | pfet_01v8 | xq | QB | VDD | VDD | 0.42/0.15 |
-| pu_q_bottom | pfet_01v8 | Q | QB | xq | VDD | 0.42/0.15 |
-| pd_q | nfet_01v8 | Q | QB | VSS | VSS | 0.55/0.15 |
-| pu_qb_top | pfet_01v8 | xqb | Q | VDD | VDD | 0.42/0.15 |
-| pu_qb_bottom | pfet_01v8 | QB | Q | xqb | VDD | 0.42/0.15 |
-| pd_qb | nfet_01v8 | QB | Q | VSS | VSS | 0.55/0.15 |
-| access_q | nfet_01v8 | BL | WL | Q | VSS | 0.42/0.15 |
-| access_qb | nfet_01v8 | BLB | WL | QB | VSS | 0.42/0.15 |
+| pu_q_top | pfet_01v8 | xq | QB | VDD | VDD | 0.455/0.15 |
+| pu_q_bottom | pfet_01v8 | Q | QB | xq | VDD | 0.455/0.15 |
+| pd_q | nfet_01v8 | Q | QB | VSS | VSS | 0.565/0.15 |
+| pu_qb_top | pfet_01v8 | xqb | Q | VDD | VDD | 0.455/0.15 |
+| pu_qb_bottom | pfet_01v8 | QB | Q | xqb | VDD | 0.455/0.15 |
+| pd_qb | nfet_01v8 | QB | Q | VSS | VSS | 0.565/0.15 |
+| access_q | nfet_01v8 | BL | WL | Q | VSS | 0.52/0.15 |
+| access_qb | nfet_01v8 | BLB | WL | QB | VSS | 0.52/0.15 |
 | read | nfet_01v8 | RBL | QB | RWL | VSS | 0.42/0.15 |
 
-The sizes live in `cells/bitcell9t.toml`. The generator takes any sizes in which the access or the pull-down device is at least 0.55 um wide, the study's first trial included, so the sizing step can read areas from it (the Layout section says why).
+The sizes live in `cells/bitcell9t.toml`. The sizing study chose them, at PR 0.875 and CR 1.09, as the Sizing document describes. The generator takes any sizes in which the access or the pull-down device is at least 0.55 um wide, the study's first trial included, so the sizing step can read areas from it (the Layout section says why).
 
 ## Operation
 
@@ -64,6 +64,8 @@ The lone cell is extracted with wiring capacitance but without wire resistance (
 
 ## Sizes
 
+The hand calculation in this section set the sizes that the cell had before the sizing study, 0.42/0.15 access and pull-up devices and 0.55/0.15 pull-downs, which became the study's second trial. The study kept its read device and its directions, and moved the other devices by at most 0.1 um, as the last paragraph says.
+
 Every width adds to the drawn area, so each device stays at the 0.42 um width of the model bins unless a margin needs more. The hand calculation below takes square-law devices with a threshold of about 0.45 V at 1.8 V, and an electron mobility about three times that of holes.
 
 Writing. With BL at 0 and WL high, access_q (W/L 2.8) pulls Q down against the stacked pull-up, two 0.42/0.15 devices in series, which act as one device of W/L 1.4. With the mobility ratio the access device is about six times stronger, so Q falls well past the opposite inverter's threshold while BL is still far above the specification's 250 mV. A minimum access device is enough.
@@ -81,6 +83,8 @@ Leakage. In hold with Q = 0 three paths from the supplies to ground are off: the
 Reading. The read device, 0.42/0.15 with VDD on its gate, sinks on the order of 100 uA from `RBL`, which needs only a few hundred nanoamperes to swing 200 mV in 2 ns on about 5 fF. A minimum read device is enough.
 
 Area. The columns are as narrow as the drawing allows at these sizes, and the next section gives the chains that set the area. The study's first trial, with 0.84 um access and 5.25 um pull-down devices, draws 12.255 by 2.30 um, 28.2 um2 (the size sweep's record at commit 2e2d786).
+
+The study. Its score is the least margin over the hold, read and write rows at the five corners, each over its limit, and the hold SNM at sf sets it at these sizes. The study widened the pull-ups from 0.42 to 0.455 um, which raises each inverter's threshold, the pull-downs from 0.55 to 0.565 um and the access devices from 0.42 to 0.52 um, and spent 0.17 um2 of the 0.18 um2 left under the 6.75 um2 budget. The least hold SNM rose from 567.8 to 572.9 mV and the least write trip from 528.7 to 571.7 mV. With CR down from 1.31 to 1.09 the disturb margin fell from 532.3 to 508.0 mV. These figures come from `make` on a clean clone at commits 6f0bfd0 and 7f54a1d.
 
 ## Area
 
@@ -160,7 +164,9 @@ Attempts 3 and 4 are this drawing. In attempt 3 the QB poly contact sat in the m
 
 Past the top edge the box adds 0.25 um. The shared contacts' diffusion reaches 0.125 um past the edge (licon.5a and half of licon.1), and the n+ implant encloses it by a further 0.125 um. Nothing else leaves the outline. The box is therefore 2.855 by 2.55 um, 7.28 um2, and the outline 6.5665 um2, the figures that `make` on a clean clone reported at commits d469cf4 and 6f0bfd0.
 
-At this width the box meets 6.75 um2 only if the height falls by 0.186 um. The column and the strips are at their rule floors for these sizes. The gap over the well band could give up at most 0.075 um, down to the 0.52 um of difftap.9 and difftap.8, and only if both poly contacts left it. Every width term is a rule floor or a device. This arrangement therefore misses the stretch row by its box, and the row stays printed as missed. By its outline, the array pitch, it is under 6.75 um2 by 0.18 um2. That leaves almost no room for wider pull-downs: a pull-down widens both columns, so the outline reaches 6.75 um2 at a pull-down of 0.59 um.
+The chains above are at the hand-calculated sizes. At the study's sizes both n columns are 0.565 um wide and the strips 0.455 um high, so the cell is 2.885 by 2.335 um, 6.7365 um2 by its outline, and its box 2.885 by 2.585 um, 7.458 um2 (`make` on a clean clone at commit 7f54a1d).
+
+At the hand-calculated sizes the box meets 6.75 um2 only if the height falls by 0.186 um. The column and the strips are at their rule floors for these sizes. The gap over the well band could give up at most 0.075 um, down to the 0.52 um of difftap.9 and difftap.8, and only if both poly contacts left it. Every width term is a rule floor or a device. This arrangement therefore misses the stretch row by its box, and the row stays printed as missed. By its outline, the array pitch, it is under 6.75 um2 by 0.18 um2. That leaves almost no room for wider pull-downs: a pull-down widens both columns, so the outline reaches 6.75 um2 at a pull-down of 0.59 um.
 
 ## Benches
 
@@ -184,29 +190,29 @@ The read delay runs from the falling 50% point of RWL to RBL 100 mV below VDD. R
 
 ## Results
 
-From `make` (`signoff run signoff/sram9t.toml`) on a clean clone at commit 6f0bfd0, on the extracted cell of this drawing. Against the run at commit d469cf4, before the VDD contacts and the word-line contact moved clear of the mirrored rows, every DC and mismatch figure is the same to the printed digit and the delays moved by at most 0.3 ps. The figures at the five corners that come from DC sweeps equal those of the first drawing to the printed digit, as expected of a cell extracted with capacitance only. The delays are shorter by 3.7 to 15%. The mismatch figures moved from 619 to 605 mV and from 473 to 484 mV, and why the 40 samples differ between the two drawings was not traced.
+From `make` (`signoff run signoff/sram9t.toml`) on a clean clone at commit 7f54a1d, on the extracted cell at the study's sizes. Its DC figures at the five corners equal the study's schematic figures to within 0.001 mV, and the Sizing document sets them beside those of the hand-calculated sizes.
 
 | Figure | tt | ss | ff | sf | fs | Limit |
 |---|---|---|---|---|---|---|
-| Hold SNM (mV) | 704 | 647 | 731 | 568 | 647 | at least 400 |
-| Read SNM (mV) | 704 | 647 | 731 | 568 | 647 | at least 350 |
-| Write trip (mV) | 772 | 597 | 943 | 777 | 529 | at least 250 |
-| WL disturb margin (mV) | 582 | 536 | 639 | 532 | 605 | at least 100, the project's |
-| Write SNM (mV) | 799 | 698 | 890 | 744 | 747 | none, a stretch row |
-| Read delay (ps) | 5.1 | 7.5 | 3.7 | 5.2 | 7.3 | none, a stretch row |
-| Write delay (ps) | 40.1 | 69.5 | 27.0 | 32.2 | 68.8 | none, a stretch row |
+| Hold SNM (mV) | 704 | 647 | 731 | 573 | 645 | at least 400 |
+| Read SNM (mV) | 704 | 647 | 731 | 573 | 645 | at least 350 |
+| Write trip (mV) | 803 | 651 | 964 | 786 | 572 | at least 250 |
+| WL disturb margin (mV) | 556 | 508 | 603 | 508 | 575 | at least 100, the project's |
+| Write SNM (mV) | 816 | 723 | 907 | 749 | 753 | none, a stretch row |
+| Read delay (ps) | 5.0 | 7.5 | 3.7 | 5.2 | 7.3 | none, a stretch row |
+| Write delay (ps) | 33.9 | 54.4 | 23.1 | 28.2 | 56.3 | none, a stretch row |
 
 | Figure | Value | Limit |
 |---|---|---|
-| Hold SNM, mean minus three sigma, 40 samples at tt (mV) | 605 | at least 250 |
-| WL disturb margin, mean minus three sigma, 40 samples at tt (mV) | 484 | at least 100, the project's |
-| Hold leakage at tt, the greater state (pA) | 3.08 | at most 50, a stretch row, met |
-| Area from the LEF outline (um2) | 6.57 (2.855 by 2.30 um) | |
-| Area as signoff's cell_area row reads it, the bounding box (um2) | 7.28 | 6.75, a stretch row, missed |
+| Hold SNM, mean minus three sigma, 40 samples at tt (mV) | 617 | at least 250 |
+| WL disturb margin, mean minus three sigma, 40 samples at tt (mV) | 459 | at least 100, the project's |
+| Hold leakage at tt, the greater state (pA) | 3.58 | at most 50, a stretch row, met |
+| Area from the LEF outline (um2) | 6.74 (2.885 by 2.335 um) | |
+| Area as signoff's cell_area row reads it, the bounding box (um2) | 7.46 | 6.75, a stretch row, missed |
 
-The read SNM equals the hold SNM at every corner, because a read moves only RWL, which reaches no storage node. The write trip is least at fs, at 1.62 V and 125 C, and it still has 279 mV over the specification's limit, as the hand calculation expected. Writing 1 is the slower write at every corner (35.6 ps for a 0 and 40.1 ps for a 1 at tt), since QB, which falls when a 1 is written, also carries the read device's gate. At 5 fF the read delay is comparable with the 10 ps edge of RWL. Both data states leak alike.
+The read SNM equals the hold SNM at every corner, because a read moves only RWL, which reaches no storage node. The write trip is least at fs, at 1.62 V and 125 C, and it still has 322 mV over the specification's limit, as the hand calculation expected. Writing 1 is the slower write at every corner (30.4 ps for a 0 and 33.9 ps for a 1 at tt), since QB, which falls when a 1 is written, also carries the read device's gate. At 5 fF the read delay is comparable with the 10 ps edge of RWL. Both data states leak alike.
 
-The hold SNM of the butterfly agrees with a noise-source simulation of a loop-broken copy of the cell to within a few microvolts at tt (the test of the second method). The disturb bench confirms the hand calculation's direction but not its value: at tt the low node sits at 0.26 V against the 0.33 V estimated, and the opposite inverter's threshold, with its access device pulling up, is 0.84 V.
+The hold SNM of the butterfly agrees with a noise-source simulation of a loop-broken copy of the cell to within a few microvolts at tt (the test of the second method). The disturb bench confirms the hand calculation's direction but not its value. At tt the low node sits at 0.30 V against the 0.38 V that the hand calculation gives at CR 1.09, and the opposite inverter's threshold, with its access device pulling up, is 0.85 V.
 
 The other figures are each compared once with a second method in `tests/test_benches.py`, on the schematic at tt, and at fs for the write trip.
 
@@ -219,4 +225,4 @@ The other figures are each compared once with a second method in `tests/test_ben
 | Read and write delays | the same bench at a tenth of the time step, delays found by ngspice's `meas` | 3% |
 | Write SNM | the square standing on the point where QB is forced to 0 V, solved on the other sweep | 1 mV |
 
-The write fault `write_access_cut` comes from a sweep of the access channel length at fs on the present sizes, recorded in `tests/cases/write_access/sweep_fs.txt` by the script beside it. The trip crosses 250 mV between 0.8 and 0.9 um, near a W/L of 0.50, and the patch lengthens both access devices to 1.8 um, a W/L of 0.233. In the same sign-off run the cut cell's trip fell to -181 mV at fs, and the fault check caught it.
+The write fault `write_access_cut` comes from a sweep of the access channel length at fs on the present sizes, recorded in `tests/cases/write_access/sweep_fs.txt` by the script beside it. With the study's 0.52 um access devices the trip crosses 250 mV between 0.9 and 1.0 um, near a W/L of 0.54, and the patch lengthens both access devices to 2.0 um, a W/L of 0.26. In the same sign-off run the cut cell's trip fell to -126 mV at fs, and the fault check caught it.

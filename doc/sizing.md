@@ -66,3 +66,50 @@ The first trial, in mV on the schematic.
 | read_snm | 350 mV | 603.9 | 554.1 | 614.6 | 527.7 | 569.2 | +0.508 |
 | write_trip | 250 mV | 771.7 | 644.7 | 836.9 | 728.6 | 580.7 | +1.323 |
 | wl_disturb_margin | 100 mV | 694.7 | 630.7 | 732.6 | 656.7 | 635.0 | +5.307 |
+
+## Sign-off of the sized cell
+
+The figures in this section come from `make` (`signoff run signoff/sram9t.toml`) on a clean clone at commit 7f54a1d, which holds the chosen sizes. The sized `bitcell9t` passes drc, lvs and pex, and so do `core2x2` and `core8x8` built from it. Every row of the specification and of the project that reads the bitcell is met, and the faults check caught all four faults.
+
+### Schematic against extraction
+
+At every corner the extracted cell's hold SNM, read SNM, write trip and disturb margin equal the study's schematic figures of trial 155 to within 0.001 mV, the rounding of the printed figures. The lone cell is extracted with capacitance only (`parasitics = "c"`), and all four benches are DC sweeps, in which capacitance carries no current. The comparison therefore shows that the extracted devices match the twin's sizes, and says nothing of wire resistance.
+
+| Figure | Sizing | Sign-off |
+|---|---|---|
+| Outline | 2.885 by 2.335 um, 6.736 um2 | 6.7365 um2, `area_um2` from the LEF |
+| Bounding box | 7.458 um2 | 7.4577 um2, the `cell_area` row |
+
+The stretch row `cell_area` reads the box, and it stays printed as missed. The budget of the study is held on the outline, as the plan's Sizing section asks.
+
+### Before and after the study
+
+The cell before the study had the hand-calculated sizes of the bitcell9t description, which were the study's second trial. Its figures come from `make` on a clean clone at commit 6f0bfd0.
+
+| Figure | Before | After | Limit |
+|---|---|---|---|
+| Hold SNM, least, at sf (mV) | 567.8 | 572.9 | at least 400 |
+| Read SNM, least, at sf (mV) | 567.8 | 572.9 | at least 350 |
+| Write trip, least, at fs (mV) | 528.7 | 571.7 | at least 250 |
+| WL disturb margin, least (mV) | 532.3 at sf | 508.0 at ss | at least 100, the project's |
+| Hold SNM, mean minus three sigma, 40 samples at tt (mV) | 605.2 | 617.0 | at least 250 |
+| WL disturb margin, mean minus three sigma, 40 samples at tt (mV) | 484.0 | 458.6 | at least 100, the project's |
+| Least normalised margin | +0.419 | +0.432 | |
+| Outline (um2) | 6.566 | 6.736 | 6.75, the study's budget |
+| Hold leakage at tt (pA) | 3.08 | 3.58 | at most 50, a stretch row |
+
+By the hand calculation of the bitcell9t description each inverter's threshold lies well under VDD / 2, and a wider pull-up raises it. The hold margin at sf rose with the wider pull-up. The lower cell ratio costs disturb margin, which keeps more than 400 mV over its bound.
+
+### The write-access fault
+
+The sweep of the access channel length at fs was recorded again on the sized cell, with 0.52 um access devices (`tests/cases/write_access/sweep_fs.txt`). The trip crosses 250 mV between 0.9 and 1.0 um, near a W/L of 0.54. The patch of `write_access_cut` now lengthens both access devices to 2.0 um, a W/L of 0.26, under half of that. The sweep gives -126.4 mV there, and in the sign-off run the cut cell's trip was -126.4 mV at fs, so the fault check caught it on `spec:write_trip`.
+
+### How the study ran
+
+The storage records the two runs listed above. The first took the study from 150 to 250 trials, and the second drew the conclusion again at a later commit with no trial left to run, for the wording of this document. Trials 0 to 149 came from an earlier run, `python -m lertile.sizing --trials 150 --seed 1 --workers 7` at commit 0f14a58, made before the script recorded its runs. Its tree held a sizes file written by an earlier, discarded run of the script, with the same sizes and another comment line.
+
+The generator refused 67 of the 250 trials, whose access and pull-down devices were both under the 0.55 um column floor of the drawing. Those trials end pruned with a violated constraint, so that the sampler learns to leave them, and they carry no figure. No simulation failed.
+
+### Left open
+
+A probe outside the study, at sf alone, drew PR 1.14 with a 0.42/0.15 access device, a 0.48/0.15 pull-up and a 0.55/0.15 pull-down in 6.738 um2 and gave a least normalised margin of +0.441, above the chosen +0.432. Its other corners were not run. The access device there is at both its least width and its least length, a corner of the space that no trial but the second drew. A longer study or a space that reaches the least access device more often may find it.
