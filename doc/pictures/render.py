@@ -1,4 +1,4 @@
-"""Pictures of the built cores for doc/array8x8.md, rendered by KLayout from build/gds.
+"""Pictures of the built cores and sample cells for the documents, rendered by KLayout from build/gds.
 
 Run from the project's root after make build: .venv/bin/python doc/pictures/render.py
 """
@@ -16,6 +16,7 @@ SHOWN = ["64/20", "65/20", "65/44", "66/20", "66/44", "67/20", "67/44", "68/20",
 PICTURES = [
     ("core2x2", None, "core2x2.png", 1000, 640),
     ("core8x8", (0.0, 0.0, 7.5, 5.0), "core8x8_corner.png", 1000, 667),
+    ("sample_guard_ring", None, "sample_guard_ring.png", 1000, 519),
 ]
 
 

@@ -1,33 +1,18 @@
 """The tap's ties read from its GDS: a contacted p+ tap on VSS and a contacted n+ tap in the n-well on VDD."""
 
-import os
-
 import klayout.db as db
 
-from ..tech import LAYERS
+from .gds import layer as _layer
+from .gds import read_cell
 
 
 class TieError(Exception):
     pass
 
 
-def _layer(layout, name):
-    number, datatype = LAYERS[name]
-    return layout.layer(number, datatype)
-
-
 def tap_ties(gds, cell):
     """Return the net names that the p+ and n+ taps reach; raise TieError when a tie is missing."""
-    if not os.path.isfile(gds):
-        raise TieError(f"{gds}: no such GDS")
-    layout = db.Layout()
-    try:
-        layout.read(gds)
-    except RuntimeError as error:
-        raise TieError(f"{gds}: unreadable GDS ({error})") from error
-    if not layout.has_cell(cell):
-        raise TieError(f"{gds}: no cell {cell}")
-    top = layout.cell(cell)
+    layout, top = read_cell(gds, cell, TieError)
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
     shapes = {name: l2n.make_layer(_layer(layout, name), name)
               for name in ("tap", "psdm", "nsdm", "nwell", "licon", "li", "mcon", "met1")}

@@ -1,7 +1,17 @@
 """The sample cells of the primitives, each a block that ties its own well and substrate."""
 
+from ..block import new_block
+from ..device import DiffRow, Gate, Node
+from ..draw import poly_contact
+from ..tech import rule, snap
 from .cross_coupled import cross_coupled
-from .series_stack import series_stack
+from .guard_ring import guard_ring
+from .series_stack import series_stack, settle
+
+# room between a device and its ring, past difftap.3 with both implants' enclosures
+RING_ROOM = 0.4
+# from the n ring's p+ neighbour to the ring, past nwell spacing to the nfet's diffusion
+RING_GAP = 1.5
 
 
 def sample_series_stack():
@@ -13,5 +23,43 @@ def sample_cross_coupled():
     return cross_coupled((0.42, 0.15), (0.55, 0.15), depth=2, name="sample_cross_coupled")
 
 
+def sample_guard_ring():
+    """An nfet in a p+ ring tied to VSS beside a pfet in an n+ ring and n-well tied to VDD."""
+    block = new_block("sample_guard_ring", ["D", "G", "S", "VSS", "PD", "PG", "PS", "VDD"])
+    canvas = block.canvas
+    cap = rule("poly.8")
+    labels, rings = [], []
+    x0 = 0.0
+    for kind, device, (drain, gate, source), body in (("p", "nfet", ("D", "G", "S"), "VSS"),
+                                                      ("n", "pfet", ("PD", "PG", "PS"), "VDD")):
+        name = f"{device[0]}0"
+        w = 0.84
+        row = DiffRow(device, [Node(drain), Gate(name, gate, w, 0.15), Node(source)], x0, 0)
+        x_gate = snap(sum(row.gate_x[0]) / 2)
+        y_pad = snap(w + RING_ROOM)
+        row.draw(canvas, extend={name: (cap, y_pad - w)})
+        implant = rule("nsd.enclosure")
+        canvas.rect("nsdm" if device == "nfet" else "psdm", row.x_left - implant, -implant, row.x_right + implant,
+                    w + implant)
+        poly_contact(canvas, x_gate, y_pad, along="h", li_along="h")
+        ring = guard_ring(canvas, kind, row.x_left - RING_ROOM, -RING_ROOM, row.x_right + RING_ROOM,
+                          y_pad + RING_ROOM)
+        row.add_to(block.twin)
+        rings.append(ring)
+        labels += [(drain, row.node_x[0], w / 2), (gate, x_gate, y_pad), (source, row.node_x[1], w / 2),
+                   (body, (ring["outer"][0] + ring["outer"][2]) / 2, ring["middle"]["bottom"])]
+        x0 = snap(ring["outer"][2] + RING_GAP + RING_ROOM + 0.13)
+    dx, dy = settle(block)
+    for net, x, y in labels:
+        block.port(net, "li", x + dx, y + dy, use={"VSS": "ground", "VDD": "power"}.get(net, "signal"))
+
+    def moved(box):
+        return tuple(snap(value + (dx if index % 2 == 0 else dy)) for index, value in enumerate(box))
+
+    block.facts = {"rings": [{"kind": ring["kind"], "inner": moved(ring["inner"]), "outer": moved(ring["outer"])}
+                             for ring in rings]}
+    return block
+
+
 def samples():
-    return [sample_series_stack(), sample_cross_coupled()]
+    return [sample_series_stack(), sample_cross_coupled(), sample_guard_ring()]

@@ -1,0 +1,117 @@
+"""The matched-layout check, read from a built GDS and the block's facts: every guard ring closed and contacted all
+round."""
+
+import argparse
+import os
+import sys
+
+import klayout.db as db
+
+from ..device import CONTACT_PITCH
+from ..tech import DBU
+from .gds import layer, read_cell
+
+# a ring contacted all round has a contact at least every two pitches along its middle line
+MAX_GAP = 2 * CONTACT_PITCH
+
+
+class MatchedError(Exception):
+    """A block that cannot be read or judged."""
+
+
+def _box(values):
+    x1, y1, x2, y2 = (round(value / DBU) for value in values)
+    return db.Box(x1, y1, x2, y2)
+
+
+def _along(point, middle):
+    """The distance along the ring's middle line, counter-clockwise from its lower left corner, of the point
+    nearest to a contact."""
+    left, bottom, right, top = middle
+    width, height = right - left, top - bottom
+    x = min(max(point.x, left), right)
+    y = min(max(point.y, bottom), top)
+    # the side the point lies nearest to
+    side = min((y - bottom, "bottom"), (right - x, "right"), (top - y, "top"), (x - left, "left"))[1]
+    if side == "bottom":
+        return x - left
+    if side == "right":
+        return width + y - bottom
+    if side == "top":
+        return width + height + right - x
+    return 2 * width + height + top - y
+
+
+def ring_faults(layout, cell, ring):
+    """What is wrong with one ring of the facts: a tap that is not closed round the inner box, or a stretch of
+    the ring longer than MAX_GAP without a contact under li."""
+    inner, outer = _box(ring["inner"]), _box(ring["outer"])
+    within = db.Region(outer)
+    tap = (db.Region(cell.begin_shapes_rec(layer(layout, "tap"))) & within).merged()
+    faults = []
+    # the space that holds the inner box's centre must stay clear of the outer box's edges
+    space = [polygon.bbox() for polygon in (db.Region(outer) - tap).merged().each() if polygon.inside(inner.center())]
+    closed = bool(space) and all(outer.left < box.left and outer.bottom < box.bottom and box.right < outer.right
+                                 and box.top < outer.top for box in space)
+    if not closed:
+        faults.append(f"the {ring['kind']}+ ring's tap is not closed round {ring['inner']}")
+    licons = db.Region(cell.begin_shapes_rec(layer(layout, "licon"))) & tap
+    li = db.Region(cell.begin_shapes_rec(layer(layout, "li")))
+    covered = licons.inside(li)
+    if covered.count() < licons.count():
+        faults.append(f"the {ring['kind']}+ ring has {licons.count() - covered.count()} contacts without li")
+    half = (inner.left - outer.left) / 2
+    middle = (outer.left + half, outer.bottom + half, outer.right - half, outer.top - half)
+    length = 2 * (middle[2] - middle[0] + middle[3] - middle[1])
+    spots = sorted(_along(polygon.bbox().center(), middle) for polygon in covered.each())
+    if not spots:
+        faults.append(f"the {ring['kind']}+ ring has no contact")
+        return faults
+    gaps = [(later - earlier, earlier) for earlier, later in zip(spots, spots[1:])]
+    gaps.append((spots[0] + length - spots[-1], spots[-1]))
+    gap, start = max(gaps)
+    if gap * DBU > MAX_GAP + 1e-9:
+        faults.append(f"the {ring['kind']}+ ring runs {gap * DBU:.3f} um without a contact from {start * DBU:.3f} um "
+                      f"along its middle line, more than {MAX_GAP:.3f} um")
+    return faults
+
+
+def check(gds, name, facts):
+    """Every fault of a built block's matched layout, as sentences; an unreadable block raises MatchedError."""
+    rings = facts.get("rings")
+    if not rings:
+        raise MatchedError(f"{name}: its facts name no guard ring")
+    layout, cell = read_cell(gds, name, MatchedError)
+    return [f"{name}: {fault}" for ring in rings for fault in ring_faults(layout, cell, ring)]
+
+
+def matched_blocks(blocks):
+    return [block for block in blocks if "rings" in block.facts]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m lertile.checks.matched")
+    parser.add_argument("--root", default=".", help="the project, whose cells/ holds the sizes")
+    parser.add_argument("--build", default="build", help="the build folder that holds gds/")
+    args = parser.parse_args(argv)
+    from ..build import blocks
+    found = matched_blocks(blocks(args.root))
+    if not found:
+        print("matched: no block has a guard ring", file=sys.stderr)
+        return 1
+    faults = []
+    for block in found:
+        try:
+            faults += check(os.path.join(args.build, "gds", f"{block.name}.gds"), block.name, block.facts)
+        except MatchedError as error:
+            faults.append(str(error))
+    for fault in faults:
+        print(f"matched: {fault}", file=sys.stderr)
+    if faults:
+        return 1
+    print(f"matched: {len(found)} blocks pass: {' '.join(block.name for block in found)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,133 @@
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from lertile.block import new_block
+from lertile.checks.matched import MAX_GAP, MatchedError, check, main
+from lertile.primitives.guard_ring import guard_ring
+from lertile.primitives.samples import sample_guard_ring
+from lertile.tech import DBU
+
+ROOT = Path(__file__).resolve().parent.parent
+FAULTS = ["guard_ring_gap", "guard_ring_side_uncontacted"]
+
+
+def ring_gds(tmp_path, edit=None):
+    """A lone p+ ring written to GDS, after edit has changed its drawing."""
+    block = new_block("ring", ["VSS"])
+    facts = {"rings": [guard_ring(block.canvas, "p", 0, 0, 3.0, 2.0)]}
+    if edit:
+        edit(block)
+    path = tmp_path / "ring.gds"
+    layout = db.Layout()
+    layout.dbu = DBU
+    layout.create_cell("ring").copy_tree(block.cell)
+    layout.write(str(path))
+    return str(path), facts
+
+
+def bottom_contacts(block):
+    shapes = block.cell.shapes(block.canvas.layer("licon"))
+    found = [shape for shape in shapes.each() if shape.box.center().y < 0]
+    return sorted(found, key=lambda shape: shape.box.center().x)
+
+
+def gap_of(moved):
+    """Drop the third contact of the bottom side and move the fourth by moved um."""
+    def edit(block):
+        contacts = bottom_contacts(block)
+        contacts[2].delete()
+        contacts[3].transform(db.Trans(round(moved / DBU), 0))
+    return edit
+
+
+def test_built_matched_blocks_pass(built):
+    block = sample_guard_ring()
+    assert check(built("gds", "sample_guard_ring.gds"), block.name, block.facts) == []
+    assert main(["--root", str(ROOT), "--build", str(ROOT / "build")]) == 0
+
+
+def test_whole_ring_passes(tmp_path):
+    gds, facts = ring_gds(tmp_path)
+    assert check(gds, "ring", facts) == []
+
+
+def test_gap_at_and_just_past_the_limit(tmp_path):
+    gds, facts = ring_gds(tmp_path, gap_of(0.0))
+    assert check(gds, "ring", facts) == [], f"one missing contact leaves {MAX_GAP:.3f} um, the limit"
+    gds, facts = ring_gds(tmp_path, gap_of(0.005))
+    faults = check(gds, "ring", facts)
+    assert len(faults) == 1 and f"runs {MAX_GAP + 0.005:.3f} um without a contact" in faults[0]
+
+
+def test_larger_gap_is_named_in_both_orders(tmp_path):
+    def two_gaps(first, second):
+        def edit(block):
+            contacts = bottom_contacts(block)
+            for index in first:
+                contacts[index].delete()
+            for index in second:
+                contacts[index].delete()
+        return edit
+    # two contacts out near the left end and one near the right, then the other way round
+    for removed, start in (([1, 2], [6]), ([6, 7], [1])):
+        gds, facts = ring_gds(tmp_path, two_gaps(removed, start))
+        faults = check(gds, "ring", facts)
+        assert len(faults) == 1 and f"runs {3 * 0.34:.3f} um" in faults[0]
+
+
+def test_open_ring_fails(tmp_path):
+    def cut(block):
+        tap = block.canvas.region("tap") - db.Region(db.Box(round(2.9 / DBU), round(0.8 / DBU), round(3.6 / DBU),
+                                                            round(1.1 / DBU)))
+        block.cell.shapes(block.canvas.layer("tap")).clear()
+        block.cell.shapes(block.canvas.layer("tap")).insert(tap)
+    gds, facts = ring_gds(tmp_path, cut)
+    assert any("is not closed" in fault for fault in check(gds, "ring", facts))
+
+
+def test_contact_without_li_fails(tmp_path):
+    def bare(block):
+        block.cell.shapes(block.canvas.layer("li")).clear()
+    gds, facts = ring_gds(tmp_path, bare)
+    faults = check(gds, "ring", facts)
+    assert any("contacts without li" in fault for fault in faults)
+    assert any("has no contact" in fault for fault in faults)
+
+
+def test_missing_garbled_or_ringless_input_fails(tmp_path):
+    gds, facts = ring_gds(tmp_path)
+    with pytest.raises(MatchedError, match="no such GDS"):
+        check(str(tmp_path / "absent.gds"), "ring", facts)
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"not a gds file at all")
+    with pytest.raises(MatchedError, match="unreadable GDS"):
+        check(str(garbled), "ring", facts)
+    with pytest.raises(MatchedError, match="no cell other"):
+        check(gds, "other", facts)
+    with pytest.raises(MatchedError, match="name no guard ring"):
+        check(gds, "ring", {})
+
+
+@pytest.mark.parametrize("fault", FAULTS)
+def test_planted_case_fails_the_check(tmp_path, fault):
+    patch = ROOT / "tests" / "faults" / f"{fault}.patch"
+    assert "deliberate test bug" in patch.read_text().split("\n")[0]
+    shutil.copytree(ROOT / "src", tmp_path / "src")
+    subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, check=True, capture_output=True)
+    script = ("import sys\n"
+              "from lertile.checks.matched import check\n"
+              "from lertile.primitives.samples import sample_guard_ring\n"
+              "block = sample_guard_ring()\n"
+              "block.write_gds('sample_guard_ring.gds')\n"
+              "faults = check('sample_guard_ring.gds', block.name, block.facts)\n"
+              "print('\\n'.join(faults))\n"
+              "sys.exit(1 if faults else 0)\n")
+    done = subprocess.run([sys.executable, "-c", script], cwd=tmp_path, capture_output=True, text=True,
+                          env={"PYTHONPATH": str(tmp_path / "src"), "PATH": "/usr/bin:/bin"})
+    assert done.returncode == 1, done.stdout + done.stderr
+    assert "sample_guard_ring: the p+ ring" in done.stdout and "sample_guard_ring: the n+ ring" in done.stdout

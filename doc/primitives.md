@@ -1,0 +1,60 @@
+# Primitives
+
+This page describes the guard ring and the matched-layout check. The interdigitated pair, the common-centroid pair and the current mirror are not drawn yet, and their rows stay in `signoff/pending`.
+
+## Guard ring
+
+`lertile.primitives.guard_ring(canvas, kind, x1, y1, x2, y2)` draws a closed ring of tap whose inner edge is the box from (x1, y1) to (x2, y2). It returns the ring's facts, which the matched-layout check reads.
+
+| Parameter | Meaning |
+|---|---|
+| `kind` | `"p"`, p+ tap in the substrate, or `"n"`, n+ tap in an n-well that covers the ring and the box |
+| `x1`, `y1`, `x2`, `y2` | the inner edge, in um, at least one contact wide and high |
+
+The ring is 0.41 um wide, a contact with licon.7 on both sides. The bottom and top sides run the full width and hold the corners, and the left and right sides run between them. Each side has a line of contacts along its middle, spread as in every tap strip of the library, and one li line along the middle of all four sides joins them, so the ring is contacted all round. The implant of its kind encloses the tap by 0.125 um, and an n ring's n-well encloses it by difftap.10.
+
+The ring has no twin of its own. It is the body connection of the devices inside it, and the block that draws it labels its li with the body net.
+
+| Fact | Meaning |
+|---|---|
+| `kind` | `"p"` or `"n"` |
+| `inner` | the inner box |
+| `outer` | the outer box of the tap |
+
+The caller keeps its devices clear of the ring. The sample keeps 0.4 um, which covers difftap.3 between diffusion and tap with both implants' enclosures, licon.9 from the gate's poly contact to a p+ tap, and li.3 between the li lines.
+
+## Sample cell
+
+`sample_guard_ring` holds an nfet inside a p+ ring on `VSS` and, 1.5 um to the right, a pfet inside an n+ ring and n-well on `VDD`. Both devices are 0.84/0.15, with the gate contacted over the diffusion.
+
+| Port | Layer | Net |
+|---|---|---|
+| `D`, `G`, `S` | li | the nfet's drain, gate and source |
+| `VSS` | li | the p+ ring, the nfet's body |
+| `PD`, `PG`, `PS` | li | the pfet's drain, gate and source |
+| `VDD` | li | the n+ ring, the pfet's body |
+
+Its twin is the two devices, `n0` with its body on `VSS` and `p0` with its body on `VDD`. The cell is in the sign-off configuration, and it passes drc, lvs and pex in `signoff run signoff/sram9t.toml`.
+
+![sample_guard_ring](pictures/sample_guard_ring.png)
+
+`sample_guard_ring`, drawn by KLayout from the built GDS with `.venv/bin/python doc/pictures/render.py` after `make build`, with implants, labels and the outline hidden.
+
+## Matched-layout check
+
+`lertile.checks.matched` reads a built GDS and the block's facts. For each guard ring it fails the block when:
+
+- the tap does not close round the inner box, so that the space holding the box's centre reaches the ring's outer edge;
+- a contact on the ring has no li over it;
+- a stretch of the ring's middle line longer than 0.68 um, two contact pitches, holds no contact under li.
+
+A ring drawn by the primitive has a contact every 0.34 um along each side and about 0.41 um across each corner. A missing or unreadable GDS, a missing cell, or facts that name no ring fail the check as well. `python -m lertile.checks.matched` runs it on every built block whose facts hold a ring, and `tests/test_matched.py` runs it in `make test`.
+
+The planted cases are patches in `tests/faults/`, each applied by the tests to a copy of the sources.
+
+| Case | Patch | Fails as |
+|---|---|---|
+| a gap in the ring | `guard_ring_gap.patch`, 0.3 um of the right side's tap left out | the tap is not closed |
+| one side without contacts | `guard_ring_side_uncontacted.patch`, the left side's contacts left out | a stretch of about 2 um without a contact |
+
+The check of dummy fingers and of the common-centroid pair's centroids comes with those primitives.
