@@ -9,11 +9,17 @@ import pytest
 from lertile.block import new_block
 from lertile.checks.matched import MAX_GAP, MatchedError, check, main
 from lertile.primitives.guard_ring import guard_ring
-from lertile.primitives.samples import sample_guard_ring
+from lertile.primitives.samples import sample_guard_ring, sample_interdigitated_pair
 from lertile.tech import DBU
 
 ROOT = Path(__file__).resolve().parent.parent
-FAULTS = ["guard_ring_gap", "guard_ring_side_uncontacted"]
+# each planted case, the sample it breaks and what the check must say of it
+FAULTS = {
+    "guard_ring_gap": ("sample_guard_ring", ["the p+ ring's tap is not closed", "the n+ ring's tap is not closed"]),
+    "guard_ring_side_uncontacted": ("sample_guard_ring", ["the p+ ring runs", "the n+ ring runs"]),
+    "dummy_left_removed": ("sample_interdigitated_pair", ["no dummy finger at its left end"]),
+    "dummy_right_removed": ("sample_interdigitated_pair", ["no dummy finger at its right end"]),
+}
 
 
 def ring_gds(tmp_path, edit=None):
@@ -46,8 +52,8 @@ def gap_of(moved):
 
 
 def test_built_matched_blocks_pass(built):
-    block = sample_guard_ring()
-    assert check(built("gds", "sample_guard_ring.gds"), block.name, block.facts) == []
+    for block in (sample_guard_ring(), sample_interdigitated_pair()):
+        assert check(built("gds", f"{block.name}.gds"), block.name, block.facts) == []
     assert main(["--root", str(ROOT), "--build", str(ROOT / "build")]) == 0
 
 
@@ -113,21 +119,31 @@ def test_missing_garbled_or_ringless_input_fails(tmp_path):
         check(gds, "ring", {})
 
 
+def test_row_without_fingers_fails(built):
+    block = sample_interdigitated_pair()
+    left, bottom, _, top = block.facts["rows"][0]["box"]
+    facts = dict(block.facts, rows=[{"box": (left - 0.3, bottom, left - 0.1, top)}])
+    faults = check(built("gds", f"{block.name}.gds"), block.name, facts)
+    assert len(faults) == 1 and "holds 0 gates, fewer than two dummies and a finger" in faults[0]
+
+
 @pytest.mark.parametrize("fault", FAULTS)
 def test_planted_case_fails_the_check(tmp_path, fault):
+    sample, said = FAULTS[fault]
     patch = ROOT / "tests" / "faults" / f"{fault}.patch"
     assert "deliberate test bug" in patch.read_text().split("\n")[0]
     shutil.copytree(ROOT / "src", tmp_path / "src")
     subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, check=True, capture_output=True)
     script = ("import sys\n"
               "from lertile.checks.matched import check\n"
-              "from lertile.primitives.samples import sample_guard_ring\n"
-              "block = sample_guard_ring()\n"
-              "block.write_gds('sample_guard_ring.gds')\n"
-              "faults = check('sample_guard_ring.gds', block.name, block.facts)\n"
+              f"from lertile.primitives.samples import {sample}\n"
+              f"block = {sample}()\n"
+              "block.write_gds('block.gds')\n"
+              "faults = check('block.gds', block.name, block.facts)\n"
               "print('\\n'.join(faults))\n"
               "sys.exit(1 if faults else 0)\n")
     done = subprocess.run([sys.executable, "-c", script], cwd=tmp_path, capture_output=True, text=True,
                           env={"PYTHONPATH": str(tmp_path / "src"), "PATH": "/usr/bin:/bin"})
     assert done.returncode == 1, done.stdout + done.stderr
-    assert "sample_guard_ring: the p+ ring" in done.stdout and "sample_guard_ring: the n+ ring" in done.stdout
+    for words in said:
+        assert f"{sample}: " in done.stdout and words in done.stdout, done.stdout

@@ -1,5 +1,5 @@
 """The matched-layout check, read from a built GDS and the block's facts: every guard ring closed and contacted all
-round."""
+round, and every matched row with a dummy finger tied to its ring at each end."""
 
 import argparse
 import os
@@ -76,13 +76,55 @@ def ring_faults(layout, cell, ring):
     return faults
 
 
+def _nets(layout, cell):
+    """Gate poly joined through its contacts and li to the tap, as a netlist to probe."""
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    shapes = {name: l2n.make_layer(layer(layout, name), name) for name in ("poly", "licon", "li", "tap")}
+    for name in shapes:
+        l2n.connect(shapes[name])
+    for lower in ("poly", "tap"):
+        l2n.connect(shapes[lower], shapes["licon"])
+    l2n.connect(shapes["licon"], shapes["li"])
+    l2n.extract_netlist()
+    return l2n, shapes
+
+
+def row_faults(layout, cell, row, ring, nets):
+    """What is wrong with one matched row of the facts: an end finger that is not a dummy tied to the ring."""
+    l2n, shapes = nets
+    box = _box(row["box"])
+    gates = (db.Region(cell.begin_shapes_rec(layer(layout, "poly"))) &
+             db.Region(cell.begin_shapes_rec(layer(layout, "diff"))) & db.Region(box)).merged()
+    fingers = sorted((polygon.bbox().center() for polygon in gates.each()), key=lambda point: point.x)
+    if len(fingers) < 3:
+        return [f"the row at {row['box']} holds {len(fingers)} gates, fewer than two dummies and a finger"]
+    outer, inner = _box(ring["outer"]), _box(ring["inner"])
+    tied = l2n.probe_net(shapes["tap"], db.Point(outer.center().x, (outer.bottom + inner.bottom) // 2))
+    if tied is None:
+        return [f"the ring round the row at {row['box']} has no tap to probe"]
+
+    def on_ring(point):
+        net = l2n.probe_net(shapes["poly"], point)
+        return net is not None and net.cluster_id == tied.cluster_id
+
+    faults = [f"the row at {row['box']} has no dummy finger at its {end} end"
+              for end, point in (("left", fingers[0]), ("right", fingers[-1])) if not on_ring(point)]
+    if all(on_ring(point) for point in fingers):
+        faults.append(f"every finger of the row at {row['box']} is tied to the ring")
+    return faults
+
+
 def check(gds, name, facts):
     """Every fault of a built block's matched layout, as sentences; an unreadable block raises MatchedError."""
     rings = facts.get("rings")
     if not rings:
         raise MatchedError(f"{name}: its facts name no guard ring")
     layout, cell = read_cell(gds, name, MatchedError)
-    return [f"{name}: {fault}" for ring in rings for fault in ring_faults(layout, cell, ring)]
+    faults = [fault for ring in rings for fault in ring_faults(layout, cell, ring)]
+    if facts.get("rows"):
+        nets = _nets(layout, cell)
+        faults += [fault for row in facts["rows"] for fault in row_faults(layout, cell, row, rings[0], nets)]
+    return [f"{name}: {fault}" for fault in faults]
 
 
 def matched_blocks(blocks):

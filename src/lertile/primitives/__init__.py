@@ -2,6 +2,8 @@
 
 from .arrayer import mirrored_array
 from .cross_coupled import cross_coupled
+from .guard_ring import guard_ring
+from .interdigitated import interdigitated_pair
 from .series_stack import series_stack
 
-__all__ = ["cross_coupled", "mirrored_array", "series_stack"]
+__all__ = ["cross_coupled", "guard_ring", "interdigitated_pair", "mirrored_array", "series_stack"]

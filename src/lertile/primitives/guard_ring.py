@@ -48,8 +48,10 @@ def guard_ring(canvas, kind, x1, y1, x2, y2):
     half = CONTACT / 2
     middle = {"bottom": bottom + HALF_RING, "top": top - HALF_RING, "left": left + HALF_RING,
               "right": right - HALF_RING}
+    # a corner contact may sit on the middle line's corner, so the bottom and top lines reach li.5 past it
+    reach = half + rule("li.5")
     for side in ("bottom", "top"):
-        canvas.rect("li", left + HALF_RING - half, middle[side] - half, right - HALF_RING + half, middle[side] + half)
+        canvas.rect("li", left + HALF_RING - reach, middle[side] - half, right - HALF_RING + reach, middle[side] + half)
     canvas.rect("li", middle["left"] - half, bottom + HALF_RING, middle["left"] + half, top - HALF_RING)
     canvas.rect("li", middle["right"] - half, bottom + HALF_RING, middle["right"] + half, top - HALF_RING)
     margin = rule("nsd.enclosure")

@@ -6,6 +6,7 @@ from ..draw import poly_contact
 from ..tech import rule, snap
 from .cross_coupled import cross_coupled
 from .guard_ring import guard_ring
+from .interdigitated import interdigitated_pair
 from .series_stack import series_stack, settle
 
 # room between a device and its ring, past difftap.3 with both implants' enclosures
@@ -61,5 +62,9 @@ def sample_guard_ring():
     return block
 
 
+def sample_interdigitated_pair():
+    return interdigitated_pair("nfet", 1.0, 0.5, units=4, name="sample_interdigitated_pair")
+
+
 def samples():
-    return [sample_series_stack(), sample_cross_coupled(), sample_guard_ring()]
+    return [sample_series_stack(), sample_cross_coupled(), sample_guard_ring(), sample_interdigitated_pair()]

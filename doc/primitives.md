@@ -1,6 +1,6 @@
 # Primitives
 
-This page describes the guard ring and the matched-layout check. The interdigitated pair, the common-centroid pair and the current mirror are not drawn yet, and their rows stay in `signoff/pending`.
+This page describes the guard ring, the interdigitated pair and the matched-layout check. The common-centroid pair and the current mirror are not drawn yet, and their rows stay in `signoff/pending`.
 
 ## Guard ring
 
@@ -23,7 +23,7 @@ The ring has no twin of its own. It is the body connection of the devices inside
 
 The caller keeps its devices clear of the ring. The sample keeps 0.4 um, which covers difftap.3 between diffusion and tap with both implants' enclosures, licon.9 from the gate's poly contact to a p+ tap, and li.3 between the li lines.
 
-## Sample cell
+### Sample cell
 
 `sample_guard_ring` holds an nfet inside a p+ ring on `VSS` and, 1.5 um to the right, a pfet inside an n+ ring and n-well on `VDD`. Both devices are 0.84/0.15, with the gate contacted over the diffusion.
 
@@ -40,6 +40,37 @@ Its twin is the two devices, `n0` with its body on `VSS` and `p0` with its body 
 
 `sample_guard_ring`, drawn by KLayout from the built GDS with `.venv/bin/python doc/pictures/render.py` after `make build`, with implants, labels and the outline hidden.
 
+## Interdigitated pair
+
+`lertile.primitives.interdigitated_pair(kind, w, l, units=2, name)` lays two devices A and B of one type in one strip of diffusion, finger by finger, between a dummy finger at each end, inside a guard ring of the body's tap.
+
+| Parameter | Meaning |
+|---|---|
+| `kind` | `"nfet"` in a p+ ring on `VSS`, or `"pfet"` in an n+ ring and n-well on `VDD` |
+| `w`, `l` | the width and length of every finger, dummies included, in um |
+| `units` | the number of two-finger units of A and B together, even and at least 2 |
+
+A unit is two fingers of one device about its drain, and the units alternate A, B, A, B. The sources lie between the units, so each source node is shared by an A finger and a B finger, and A and B see the same gradient along the strip. The strip runs body, left dummy, source, A, drain of A, A, source, B, drain of B, B, source and so on, then the right dummy and body. Each dummy is a device of the same size whose gate and outer node are on the body net and whose inner node is the shared source, so it is off and gives the end fingers the same neighbours as the inner ones.
+
+A's gates run up to a poly bar above the strip and B's down to a bar below it, each bar 0.21 um (poly.2) past the other device's end caps, with one poly contact in its middle. The drains of A join on a met1 line above the strip and those of B on a met1 line below it, and the sources join on a met2 line along the strip. The dummies' gates and the body nodes at the strip's ends join the ring on li.
+
+| Port | Layer | Net |
+|---|---|---|
+| `GA`, `GB` | li | the gates of A and of B, at their bars' contacts |
+| `DA`, `DB` | met1 | the drains of A and of B |
+| `S` | met2 | the shared source |
+| `VSS` or `VDD` | li | the ring, the body of every finger |
+
+The twin holds every finger as a device, `dummy_left`, `a0`, `a1`, `b0`, `b1`, `a2` and so on, and `dummy_right`, in the order of the strip. Its facts give the ring and the strip's box, which the matched-layout check reads.
+
+### Sample cell
+
+`sample_interdigitated_pair` is an nfet pair of 0.5 um fingers 1.0 um wide in four units, so A and B have four fingers each, between two dummies. It is in the sign-off configuration and passes drc, lvs and pex in `signoff run signoff/sram9t.toml`.
+
+![sample_interdigitated_pair](pictures/sample_interdigitated_pair.png)
+
+`sample_interdigitated_pair`, drawn like the guard ring's picture.
+
 ## Matched-layout check
 
 `lertile.checks.matched` reads a built GDS and the block's facts. For each guard ring it fails the block when:
@@ -47,6 +78,8 @@ Its twin is the two devices, `n0` with its body on `VSS` and `p0` with its body 
 - the tap does not close round the inner box, so that the space holding the box's centre reaches the ring's outer edge;
 - a contact on the ring has no li over it;
 - a stretch of the ring's middle line longer than 0.68 um, two contact pitches, holds no contact under li.
+
+For each matched strip that the facts name it finds the gates, the poly over the diffusion inside the strip's box, and follows poly, licon, li and tap from each. It fails the block when the leftmost or the rightmost gate does not reach the block's first ring, which is a missing dummy at that end, when every gate reaches the ring, or when the strip holds fewer than three gates.
 
 A ring drawn by the primitive has a contact every 0.34 um along each side and about 0.41 um across each corner. A missing or unreadable GDS, a missing cell, or facts that name no ring fail the check as well. `python -m lertile.checks.matched` runs it on every built block whose facts hold a ring, and `tests/test_matched.py` runs it in `make test`.
 
@@ -56,5 +89,8 @@ The planted cases are patches in `tests/faults/`, each applied by the tests to a
 |---|---|---|
 | a gap in the ring | `guard_ring_gap.patch`, 0.3 um of the right side's tap left out | the tap is not closed |
 | one side without contacts | `guard_ring_side_uncontacted.patch`, the left side's contacts left out | a stretch of about 2 um without a contact |
+| left dummy removed | `dummy_left_removed.patch`, the left dummy and its ties left out of the pair | no dummy finger at the left end |
+| right dummy removed | `dummy_right_removed.patch`, the same at the right end | no dummy finger at the right end |
 
-The check of dummy fingers and of the common-centroid pair's centroids comes with those primitives.
+With a dummy left out, the pair's twin loses the same device, so LVS still matches, and only this check finds it.
+
