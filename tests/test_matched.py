@@ -7,10 +7,11 @@ import klayout.db as db
 import pytest
 
 from lertile.block import new_block
-from lertile.checks.matched import MAX_GAP, MatchedError, check, main
+from lertile.checks.gds import read_cell
+from lertile.checks.matched import GRID, MAX_GAP, MatchedError, _nets, centroid_faults, check, main
 from lertile.primitives.guard_ring import guard_ring
-from lertile.primitives.samples import sample_guard_ring, sample_interdigitated_pair
-from lertile.tech import DBU
+from lertile.primitives.samples import sample_common_centroid_pair, sample_guard_ring, sample_interdigitated_pair
+from lertile.tech import DBU, LAYERS
 
 ROOT = Path(__file__).resolve().parent.parent
 # each planted case, the sample it breaks and what the check must say of it
@@ -19,6 +20,7 @@ FAULTS = {
     "guard_ring_side_uncontacted": ("sample_guard_ring", ["the p+ ring runs", "the n+ ring runs"]),
     "dummy_left_removed": ("sample_interdigitated_pair", ["no dummy finger at its left end"]),
     "dummy_right_removed": ("sample_interdigitated_pair", ["no dummy finger at its right end"]),
+    "centroid_column_swapped": ("sample_common_centroid_pair", ["the centroids of A at"]),
 }
 
 
@@ -52,7 +54,7 @@ def gap_of(moved):
 
 
 def test_built_matched_blocks_pass(built):
-    for block in (sample_guard_ring(), sample_interdigitated_pair()):
+    for block in (sample_guard_ring(), sample_interdigitated_pair(), sample_common_centroid_pair()):
         assert check(built("gds", f"{block.name}.gds"), block.name, block.facts) == []
     assert main(["--root", str(ROOT), "--build", str(ROOT / "build")]) == 0
 
@@ -147,3 +149,39 @@ def test_planted_case_fails_the_check(tmp_path, fault):
     assert done.returncode == 1, done.stdout + done.stderr
     for words in said:
         assert f"{sample}: " in done.stdout and words in done.stdout, done.stdout
+
+
+def centroid_gds(tmp_path, moved):
+    """A strip with A gates at 1 and 7 um and B gates at 3 and 5 um, the second B gate moved by moved nm,
+    each device's gates joined by a labelled poly bar."""
+    layout = db.Layout()
+    layout.dbu = DBU
+    cell = layout.create_cell("pair")
+
+    def put(name, *box):
+        cell.shapes(layout.layer(*LAYERS[name])).insert(db.Box(*box))
+
+    put("diff", 0, 0, 10000, 1000)
+    for device, xs, bar in (("GA", [1000, 7000], (1200, 1400)), ("GB", [3000, 5000 + moved], (-400, -200))):
+        for x in xs:
+            put("poly", x, min(bar[0], -100), x + 150, max(bar[1], 1100))
+        put("poly", xs[0], bar[0], xs[-1] + 150, bar[1])
+        put("licon", xs[0], bar[0] + 15, xs[0] + 170, bar[0] + 185)
+        put("li", xs[0] - 80, bar[0] + 15, xs[0] + 250, bar[0] + 185)
+        cell.shapes(layout.layer(*LAYERS["li_label"])).insert(db.Text(device, db.Trans(xs[0] + 85, bar[0] + 100)))
+    path = tmp_path / "pair.gds"
+    layout.write(str(path))
+    return read_cell(str(path), "pair", MatchedError)
+
+
+@pytest.mark.parametrize("moved, apart", [(0, False), (2 * GRID, False), (2 * GRID + 2, True), (-2 * GRID - 2, True)])
+def test_centroids_within_the_grid_and_just_past_it(tmp_path, moved, apart):
+    layout, cell = centroid_gds(tmp_path, moved)
+    faults = centroid_faults(layout, cell, [{"box": (0, 0, 10.0, 1.0)}], {"A": "GA", "B": "GB"}, _nets(layout, cell))
+    assert bool(faults) == apart, faults
+
+
+def test_centroid_without_a_device_fails(tmp_path):
+    layout, cell = centroid_gds(tmp_path, 0)
+    faults = centroid_faults(layout, cell, [{"box": (0, 0, 10.0, 1.0)}], {"A": "GA", "B": "GC"}, _nets(layout, cell))
+    assert faults == ["no gate of B is on the net GC"]

@@ -1,5 +1,6 @@
 """The matched-layout check, read from a built GDS and the block's facts: every guard ring closed and contacted all
-round, and every matched row with a dummy finger tied to its ring at each end."""
+round, every matched row with a dummy finger tied to its ring at each end, and a common-centroid pair's devices
+on one centroid."""
 
 import argparse
 import os
@@ -13,6 +14,8 @@ from .gds import layer, read_cell
 
 # a ring contacted all round has a contact at least every two pitches along its middle line
 MAX_GAP = 2 * CONTACT_PITCH
+# the drawing grid, in database units
+GRID = round(0.005 / DBU)
 
 
 class MatchedError(Exception):
@@ -77,14 +80,19 @@ def ring_faults(layout, cell, ring):
 
 
 def _nets(layout, cell):
-    """Gate poly joined through its contacts and li to the tap, as a netlist to probe."""
+    """Gate poly joined through its contacts and the metals up to met2 to the tap and the labels, as a netlist
+    to probe; diffusion is left out, so no net runs through a channel or a node."""
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
-    shapes = {name: l2n.make_layer(layer(layout, name), name) for name in ("poly", "licon", "li", "tap")}
+    stack = ("poly", "tap", "licon", "li", "mcon", "met1", "via1", "met2")
+    shapes = {name: l2n.make_layer(layer(layout, name), name) for name in stack}
     for name in shapes:
         l2n.connect(shapes[name])
     for lower in ("poly", "tap"):
         l2n.connect(shapes[lower], shapes["licon"])
-    l2n.connect(shapes["licon"], shapes["li"])
+    for lower, upper in zip(stack[2:], stack[3:]):
+        l2n.connect(shapes[lower], shapes[upper])
+    for metal in ("li", "met1", "met2"):
+        l2n.connect(shapes[metal], l2n.make_text_layer(layer(layout, f"{metal}_label"), f"{metal}_label"))
     l2n.extract_netlist()
     return l2n, shapes
 
@@ -93,8 +101,7 @@ def row_faults(layout, cell, row, ring, nets):
     """What is wrong with one matched row of the facts: an end finger that is not a dummy tied to the ring."""
     l2n, shapes = nets
     box = _box(row["box"])
-    gates = (db.Region(cell.begin_shapes_rec(layer(layout, "poly"))) &
-             db.Region(cell.begin_shapes_rec(layer(layout, "diff"))) & db.Region(box)).merged()
+    gates = _gates(layout, cell, box)
     fingers = sorted((polygon.bbox().center() for polygon in gates.each()), key=lambda point: point.x)
     if len(fingers) < 3:
         return [f"the row at {row['box']} holds {len(fingers)} gates, fewer than two dummies and a finger"]
@@ -114,6 +121,37 @@ def row_faults(layout, cell, row, ring, nets):
     return faults
 
 
+def _gates(layout, cell, box):
+    return (db.Region(cell.begin_shapes_rec(layer(layout, "poly"))) &
+            db.Region(cell.begin_shapes_rec(layer(layout, "diff"))) & db.Region(box)).merged()
+
+
+def centroid_faults(layout, cell, rows, devices, nets):
+    """The centroids of the devices' gates, found by the nets their labels name, must coincide within the grid."""
+    l2n, shapes = nets
+    found = {device: [] for device in devices}
+    by_net = {net: device for device, net in devices.items()}
+    for row in rows:
+        for polygon in _gates(layout, cell, _box(row["box"])).each():
+            net = l2n.probe_net(shapes["poly"], polygon.bbox().center())
+            device = by_net.get(net.name if net is not None else None)
+            if device:
+                found[device].append((polygon.area(), polygon.bbox().center()))
+    faults = [f"no gate of {device} is on the net {devices[device]}" for device, gates in found.items() if not gates]
+    if faults:
+        return faults
+    centres = {}
+    for device, gates in found.items():
+        total = sum(area for area, _ in gates)
+        centres[device] = (sum(area * point.x for area, point in gates) / total,
+                           sum(area * point.y for area, point in gates) / total)
+    (first, (x1, y1)), (second, (x2, y2)) = sorted(centres.items())
+    if abs(x1 - x2) > GRID or abs(y1 - y2) > GRID:
+        return [f"the centroids of {first} at ({x1 * DBU:.3f}, {y1 * DBU:.3f}) and {second} at "
+                f"({x2 * DBU:.3f}, {y2 * DBU:.3f}) are more than the {GRID * DBU:g} um grid apart"]
+    return []
+
+
 def check(gds, name, facts):
     """Every fault of a built block's matched layout, as sentences; an unreadable block raises MatchedError."""
     rings = facts.get("rings")
@@ -124,6 +162,8 @@ def check(gds, name, facts):
     if facts.get("rows"):
         nets = _nets(layout, cell)
         faults += [fault for row in facts["rows"] for fault in row_faults(layout, cell, row, rings[0], nets)]
+        if facts.get("centroid"):
+            faults += centroid_faults(layout, cell, facts["rows"], facts["centroid"], nets)
     return [f"{name}: {fault}" for fault in faults]
 
 

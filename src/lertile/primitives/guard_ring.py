@@ -61,3 +61,19 @@ def guard_ring(canvas, kind, x1, y1, x2, y2):
         well = rule("difftap.10")
         canvas.rect("nwell", left - well, bottom - well, right + well, top + well)
     return {"kind": kind, "inner": (x1, y1, x2, y2), "outer": outer, "middle": middle}
+
+
+def moved(box, dx, dy):
+    """A box moved as settle moves the drawing."""
+    return tuple(snap(value + (dx if index % 2 == 0 else dy)) for index, value in enumerate(box))
+
+
+def ring_facts(ring, dx, dy):
+    """The facts that the matched-layout check reads, after the drawing moved by (dx, dy)."""
+    return {"kind": ring["kind"], "inner": moved(ring["inner"], dx, dy), "outer": moved(ring["outer"], dx, dy)}
+
+
+def label_ring(block, ring, net, dx, dy):
+    """The body's port on the ring's li, in the middle of its bottom side."""
+    block.port(net, "li", (ring["outer"][0] + ring["outer"][2]) / 2 + dx, ring["middle"]["bottom"] + dy,
+               use="ground" if net == "VSS" else "power")

@@ -4,8 +4,8 @@ from ..block import new_block
 from ..device import DiffRow, Gate, Node
 from ..draw import mcon_met1, poly_contact, via1_pads
 from ..tech import rule, snap, snap_down, snap_up
-from .guard_ring import guard_ring
-from .series_stack import BODY, PAD_NARROW, PAD_WIDE, TAP_KIND, device_size, settle
+from .guard_ring import guard_ring, label_ring, moved, ring_facts
+from .series_stack import BODY, PAD_NARROW, TAP_KIND, device_size, settle
 
 # room between the pair's outermost shapes and its ring, past difftap.3 with both implants' enclosures,
 # licon.9 from a poly contact to a p+ tap and li.3 between li lines
@@ -32,18 +32,23 @@ def finger_items(units, w, l, body):
     return items
 
 
+def pair_block(kind, w, l, name):
+    """The checked sizes, the body net, and an empty block with a pair's ports."""
+    if kind not in BODY:
+        raise ValueError(f"{name}: a device kind is nfet or pfet, not {kind!r}")
+    w, l = device_size(name, w, l)
+    body = BODY[kind]
+    return w, l, body, new_block(name, ["GA", "GB", "DA", "DB", "S", body])
+
+
 def interdigitated_pair(kind, w, l, units=2, name="interdigitated_pair"):
     """Devices A and B of W/L w/l a finger, each of units two-finger units, laid ABAB... in one strip.
 
     units counts the units of both devices together and must be even, so that A and B have as many fingers.
     """
-    if kind not in BODY:
-        raise ValueError(f"{name}: a device kind is nfet or pfet, not {kind!r}")
     if isinstance(units, bool) or not isinstance(units, int) or units < 2 or units % 2:
         raise ValueError(f"{name}: units must be an even whole number of at least 2, not {units!r}")
-    w, l = device_size(name, w, l)
-    body = BODY[kind]
-    block = new_block(name, ["GA", "GB", "DA", "DB", "S", body])
+    w, l, body, block = pair_block(kind, w, l, name)
     canvas = block.canvas
     cap = rule("poly.8")
     row = DiffRow(kind, finger_items(units, w, l, body), 0, 0)
@@ -112,15 +117,10 @@ def interdigitated_pair(kind, w, l, units=2, name="interdigitated_pair"):
         x = next(row.node_x[index] for index, node in enumerate(row.nodes) if node.net == net)
         block.port(net, "met1", x + dx, y_line + dy)
     block.port("S", "met2", row.node_x[sources[0]] + dx, middle + dy)
-    block.port(body, "li", (ring["outer"][0] + ring["outer"][2]) / 2 + dx, ring["middle"]["bottom"] + dy,
-               use="ground" if body == "VSS" else "power")
-
-    def moved(box):
-        return tuple(snap(value + (dx if index % 2 == 0 else dy)) for index, value in enumerate(box))
-
+    label_ring(block, ring, body, dx, dy)
     block.facts = {
-        "rings": [{"kind": ring["kind"], "inner": moved(ring["inner"]), "outer": moved(ring["outer"])}],
-        "rows": [{"box": moved((row.x_left, 0, row.x_right, w)), "fingers": [gate.name for gate in row.gates],
+        "rings": [ring_facts(ring, dx, dy)],
+        "rows": [{"box": moved((row.x_left, 0, row.x_right, w), dx, dy), "fingers": [gate.name for gate in row.gates],
                   "dummies": ["dummy_left", "dummy_right"]}],
         "units": units,
     }

@@ -5,13 +5,14 @@ from ..device import DiffRow, Gate, Node
 from ..draw import poly_contact
 from ..tech import rule, snap
 from .cross_coupled import cross_coupled
-from .guard_ring import guard_ring
+from .common_centroid import common_centroid_pair
+from .guard_ring import RING, guard_ring, label_ring, ring_facts
 from .interdigitated import interdigitated_pair
 from .series_stack import series_stack, settle
 
 # room between a device and its ring, past difftap.3 with both implants' enclosures
 RING_ROOM = 0.4
-# from the n ring's p+ neighbour to the ring, past nwell spacing to the nfet's diffusion
+# between the two rings' taps, well past the n ring's n-well and its spacing to the nfet's diffusion
 RING_GAP = 1.5
 
 
@@ -47,18 +48,14 @@ def sample_guard_ring():
                           y_pad + RING_ROOM)
         row.add_to(block.twin)
         rings.append(ring)
-        labels += [(drain, row.node_x[0], w / 2), (gate, x_gate, y_pad), (source, row.node_x[1], w / 2),
-                   (body, (ring["outer"][0] + ring["outer"][2]) / 2, ring["middle"]["bottom"])]
-        x0 = snap(ring["outer"][2] + RING_GAP + RING_ROOM + 0.13)
+        labels += [(drain, row.node_x[0], w / 2), (gate, x_gate, y_pad), (source, row.node_x[1], w / 2)]
+        x0 = snap(ring["outer"][2] + RING_GAP + RING + RING_ROOM)
     dx, dy = settle(block)
     for net, x, y in labels:
-        block.port(net, "li", x + dx, y + dy, use={"VSS": "ground", "VDD": "power"}.get(net, "signal"))
-
-    def moved(box):
-        return tuple(snap(value + (dx if index % 2 == 0 else dy)) for index, value in enumerate(box))
-
-    block.facts = {"rings": [{"kind": ring["kind"], "inner": moved(ring["inner"]), "outer": moved(ring["outer"])}
-                             for ring in rings]}
+        block.port(net, "li", x + dx, y + dy)
+    for ring, body in zip(rings, ("VSS", "VDD")):
+        label_ring(block, ring, body, dx, dy)
+    block.facts = {"rings": [ring_facts(ring, dx, dy) for ring in rings]}
     return block
 
 
@@ -66,5 +63,10 @@ def sample_interdigitated_pair():
     return interdigitated_pair("nfet", 1.0, 0.5, units=4, name="sample_interdigitated_pair")
 
 
+def sample_common_centroid_pair():
+    return common_centroid_pair("nfet", 1.0, 0.5, name="sample_common_centroid_pair")
+
+
 def samples():
-    return [sample_series_stack(), sample_cross_coupled(), sample_guard_ring(), sample_interdigitated_pair()]
+    return [sample_series_stack(), sample_cross_coupled(), sample_guard_ring(), sample_interdigitated_pair(),
+            sample_common_centroid_pair()]

@@ -1,0 +1,152 @@
+"""Two devices of one type in two strips, ABBA over BAAB, between dummy fingers, inside a guard ring."""
+
+from ..device import DiffRow, Gate, Node
+from ..draw import mcon_met1, poly_contact, via1_pads
+from ..tech import rule, snap, snap_down, snap_up
+from .guard_ring import HALF_RING, guard_ring, label_ring, moved, ring_facts
+from .interdigitated import DRAIN_LINE, METAL, NPC_HALF, RING_ROOM, pair_block
+from .series_stack import PAD_NARROW, TAP_KIND, settle
+
+# the strips' unit orders, top then bottom, so that A and B share one centroid
+PATTERNS = ("ABBA", "BAAB")
+# a bar keeps poly.2 from the end caps of the strip's other device
+BAR_CLEAR = rule("poly.8") + rule("poly.2") + PAD_NARROW / 2
+# an outer bar's contact carries met1 and a via, which keep m1.2 from the drain line between it and its strip
+OUTER_BAR = max(BAR_CLEAR, DRAIN_LINE + METAL / 2 + rule("m1.2") + rule("via.1a") / 2 + rule("via.4a"))
+
+
+def strip_items(pattern, w, l, body, place, counts):
+    """A dummy, the units of pattern, each two fingers of A or B about its drain, then a dummy."""
+    items = [Node(body), Gate(f"{place}_dummy_left", body, w, l)]
+    for side in pattern:
+        name = side.lower()
+        first = counts[side]
+        counts[side] += 2
+        items += [Node("S"), Gate(f"{name}{first}", f"G{side}", w, l),
+                  Node(f"D{side}"), Gate(f"{name}{first + 1}", f"G{side}", w, l, drain_right=False)]
+    items += [Node("S"), Gate(f"{place}_dummy_right", body, w, l, drain_right=False), Node(body)]
+    return items
+
+
+def common_centroid_pair(kind, w, l, patterns=PATTERNS, name="common_centroid_pair"):
+    """Devices A and B of fingers w/l, in the top strip's unit order over the bottom strip's.
+
+    The top strip's A gates reach a bar above it and the bottom strip's a bar below it. Both strips' B gates
+    reach one bar between them, over the drains of B on one met1 line.
+    """
+    if len(patterns) != 2 or len(patterns[0]) != len(patterns[1]) or set("".join(patterns)) != {"A", "B"}:
+        raise ValueError(f"{name}: two unit orders of A and B of one length, not {patterns!r}")
+    w, l, body, block = pair_block(kind, w, l, name)
+    canvas = block.canvas
+    cap = rule("poly.8")
+    counts = {"A": 0, "B": 0}
+
+    # the bottom strip from 0 to w, the shared bar over it and the top strip over the bar
+    y_shared = snap_up(w + BAR_CLEAR)
+    top_low = snap_up(y_shared + BAR_CLEAR)
+    rows = {
+        "top": DiffRow(kind, strip_items(patterns[0], w, l, body, "top", counts), 0, top_low),
+        "bottom": DiffRow(kind, strip_items(patterns[1], w, l, body, "bottom", counts), 0, 0),
+    }
+    y_top = snap_up(top_low + w + OUTER_BAR)
+    y_bottom = snap_down(-OUTER_BAR)
+    # where each strip's gates go: (the bar above, the bar below, the net that goes up)
+    bars = {"top": (y_top, y_shared, "GA"), "bottom": (y_shared, y_bottom, "GB")}
+    x_left, x_right = rows["top"].x_left, rows["top"].x_right
+    ring_box = (x_left - RING_ROOM, y_bottom - NPC_HALF - RING_ROOM, x_right + RING_ROOM, y_top + NPC_HALF + RING_ROOM)
+    ring_left, ring_right = ring_box[0] - HALF_RING, ring_box[2] + HALF_RING
+    half = rule("licon.1") / 2
+    spans = {}
+    for place, row in rows.items():
+        above, below, up = bars[place]
+        low = row.y0
+        extend = {}
+        units = patterns[0] if place == "top" else patterns[1]
+        dummy_up = {f"{place}_dummy_left": f"G{units[0]}" != up, f"{place}_dummy_right": f"G{units[-1]}" != up}
+        for gate in row.gates:
+            goes_up = dummy_up[gate.name] if gate.name in dummy_up else gate.net == up
+            extend[gate.name] = (cap, above - low - w) if goes_up else (low - below, cap)
+            if gate.net in ("GA", "GB"):
+                spans.setdefault((gate.net, above if goes_up else below), []).append(
+                    row.gate_x[row.gates.index(gate)])
+        row.draw(canvas, extend=extend)
+        for dummy, ring_x in ((f"{place}_dummy_left", ring_left), (f"{place}_dummy_right", ring_right)):
+            x = snap(sum(row.gate_x[[gate.name for gate in row.gates].index(dummy)]) / 2)
+            y = above if dummy_up[dummy] else below
+            poly_contact(canvas, x, y, along="h", li_along="h")
+            canvas.rect("li", ring_x, y - half, x, y + half)
+        middle = row.contact_centres(0)[len(row.contact_centres(0)) // 2][1]
+        for index, ring_x in ((0, ring_left), (len(row.nodes) - 1, ring_right)):
+            canvas.rect("li", ring_x, middle - half, row.node_x[index], middle + half)
+        implant = rule("nsd.enclosure")
+        canvas.rect("nsdm" if kind == "nfet" else "psdm", x_left - implant, low - implant, x_right + implant,
+                    low + w + implant)
+    contacts = {}
+    for (net, y), gate_spans in spans.items():
+        left, right = min(span[0] for span in gate_spans), max(span[1] for span in gate_spans)
+        canvas.rect("poly", left, y - PAD_NARROW / 2, right, y + PAD_NARROW / 2)
+        contacts[(net, y)] = snap((left + right) / 2)
+        poly_contact(canvas, contacts[(net, y)], y, along="h", li_along="h")
+
+    # the A bars join on met2 down the left side, beyond the sources' met2 lines
+    x_gate = snap(x_left + rule("via.1a"))
+    for (net, y), x in contacts.items():
+        if net != "GA":
+            continue
+        mcon_met1(canvas, x, y, along="h")
+        via1_pads(canvas, x, y, along="h")
+        canvas.rect("met2", x_gate, y - METAL / 2, x, y + METAL / 2)
+    canvas.rect("met2", x_gate - METAL / 2, y_bottom, x_gate + METAL / 2, y_top)
+
+    # drains of A on met1 lines above the top strip and below the bottom one, joined down the left side;
+    # drains of B on one met1 line between the strips
+    x_drain = snap(rows["top"].node_x[0])
+    lines = {("top", "DA"): snap(top_low + w + DRAIN_LINE), ("top", "DB"): y_shared,
+             ("bottom", "DB"): y_shared, ("bottom", "DA"): snap(-DRAIN_LINE)}
+    reach = {"DA": [x_drain], "DB": []}
+    for (place, net), y_line in lines.items():
+        row = rows[place]
+        for index, node in enumerate(row.nodes):
+            if node.net != net:
+                continue
+            centres = row.contact_centres(index)
+            x, y = centres[-1] if y_line > row.y0 else centres[0]
+            mcon_met1(canvas, x, y)
+            canvas.rect("met1", x - METAL / 2, y, x + METAL / 2, y_line)
+            reach[net].append(x)
+    for (place, net), y_line in lines.items():
+        canvas.rect("met1", min(reach[net]) - METAL / 2, y_line - METAL / 2, max(reach[net]) + METAL / 2,
+                    y_line + METAL / 2)
+    canvas.rect("met1", x_drain - METAL / 2, lines[("bottom", "DA")], x_drain + METAL / 2, lines[("top", "DA")])
+
+    # sources on a met2 line along each strip, joined down the right side
+    line = rule("via.1a") + 2 * rule("m2.4")
+    x_source = snap(rows["top"].node_x[-1])
+    middles = []
+    for row in rows.values():
+        middle = row.contact_centres(0)[len(row.contact_centres(0)) // 2][1]
+        middles.append(middle)
+        sources = [index for index, node in enumerate(row.nodes) if node.net == "S"]
+        for index in sources:
+            mcon_met1(canvas, row.node_x[index], middle)
+            via1_pads(canvas, row.node_x[index], middle)
+        canvas.rect("met2", row.node_x[sources[0]], middle - line / 2, x_source, middle + line / 2)
+    canvas.rect("met2", x_source - line / 2, min(middles), x_source + line / 2, max(middles))
+
+    ring = guard_ring(canvas, TAP_KIND[kind], *ring_box)
+    for row in rows.values():
+        row.add_to(block.twin)
+    dx, dy = settle(block)
+    block.port("GA", "li", contacts[("GA", y_top)] + dx, y_top + dy)
+    block.port("GB", "li", contacts[("GB", y_shared)] + dx, y_shared + dy)
+    block.port("DA", "met1", x_drain + dx, lines[("top", "DA")] + dy)
+    block.port("DB", "met1", min(reach["DB"]) + dx, y_shared + dy)
+    block.port("S", "met2", x_source + dx, middles[0] + dy)
+    label_ring(block, ring, body, dx, dy)
+    block.facts = {
+        "rings": [ring_facts(ring, dx, dy)],
+        "rows": [{"box": moved((x_left, row.y0, x_right, row.y0 + w), dx, dy)} for row in rows.values()],
+        "centroid": {"A": "GA", "B": "GB"},
+        "patterns": list(patterns),
+    }
+    return block

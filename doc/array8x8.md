@@ -49,7 +49,7 @@ The areas are signoff's `area_um2` figures in `make` on a clean clone at commit 
 
 ![core8x8, lower left corner](pictures/core8x8_corner.png)
 
-The lower left corner of `core8x8`, 7.5 by 5.0 um. Both pictures are drawn by KLayout from the built GDS with `.venv/bin/python doc/pictures/render.py` after `make build`, with implants, labels and the outline hidden.
+The lower left corner of `core8x8`, 7.5 by 5.0 um. Both pictures are drawn by KLayout from the built GDS with `.venv/bin/python doc/pictures/render.py` after `make build`, with implants and labels hidden.
 
 ### Capacitance of the lines
 

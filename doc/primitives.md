@@ -1,6 +1,6 @@
 # Primitives
 
-This page describes the guard ring, the interdigitated pair and the matched-layout check. The common-centroid pair and the current mirror are not drawn yet, and their rows stay in `signoff/pending`.
+This page describes the guard ring, the interdigitated pair, the common-centroid pair and the matched-layout check. The current mirror is not drawn yet, and its row stays in `signoff/pending`.
 
 ## Guard ring
 
@@ -38,7 +38,7 @@ Its twin is the two devices, `n0` with its body on `VSS` and `p0` with its body 
 
 ![sample_guard_ring](pictures/sample_guard_ring.png)
 
-`sample_guard_ring`, drawn by KLayout from the built GDS with `.venv/bin/python doc/pictures/render.py` after `make build`, with implants, labels and the outline hidden.
+`sample_guard_ring`, drawn by KLayout from the built GDS with `.venv/bin/python doc/pictures/render.py` after `make build`, with the implants and labels hidden.
 
 ## Interdigitated pair
 
@@ -71,6 +71,32 @@ The twin holds every finger as a device, `dummy_left`, `a0`, `a1`, `b0`, `b1`, `
 
 `sample_interdigitated_pair`, drawn like the guard ring's picture.
 
+## Common-centroid pair
+
+`lertile.primitives.common_centroid_pair(kind, w, l, patterns=("ABBA", "BAAB"), name)` lays devices A and B in two strips of diffusion, the first pattern's units in the top strip over the second's in the bottom strip, each strip between two dummy fingers, inside one guard ring of the body's tap. The parameters `kind`, `w` and `l` are those of the interdigitated pair. A unit is again two fingers of one device about its drain, with the sources shared between units.
+
+With ABBA over BAAB, A and B each hold two units in each strip and stand mirror-symmetric in both directions, so their centroids coincide and a gradient across the pair in either direction shifts both alike.
+
+The top strip's A gates reach a poly bar above it and the bottom strip's A gates a bar below it. The B gates of both strips reach one bar between the strips. Each dummy reaches the side whose bar does not serve the unit beside it, and is contacted there and tied to the ring on li. The drains of B join on one met1 line between the strips, over the shared bar. The drains of A join on met1 lines above the top strip and below the bottom one, which meet on a met1 line down the left side. The two A bars meet on met2 down the left side, and each strip's sources lie on a met2 line along it, joined down the right side.
+
+| Port | Layer | Net |
+|---|---|---|
+| `GA` | li | the gates of A, at the top bar's contact |
+| `GB` | li | the gates of B, at the shared bar's contact |
+| `DA`, `DB` | met1 | the drains of A and of B |
+| `S` | met2 | the shared source |
+| `VSS` or `VDD` | li | the ring, the body of every finger |
+
+The twin holds every finger, the top strip's first, with the dummies named by their strip (`top_dummy_left`) and the fingers of each device numbered across both strips. The facts give the ring, both strips' boxes and the nets of A and B, which the check reads.
+
+### Sample cell
+
+`sample_common_centroid_pair` is an nfet pair of 0.5 um fingers 1.0 um wide, ABBA over BAAB, so A and B have eight fingers each. It is in the sign-off configuration and passes drc, lvs and pex in `signoff run signoff/sram9t.toml`.
+
+![sample_common_centroid_pair](pictures/sample_common_centroid_pair.png)
+
+`sample_common_centroid_pair`, drawn like the other pictures.
+
 ## Matched-layout check
 
 `lertile.checks.matched` reads a built GDS and the block's facts. For each guard ring it fails the block when:
@@ -79,7 +105,9 @@ The twin holds every finger as a device, `dummy_left`, `a0`, `a1`, `b0`, `b1`, `
 - a contact on the ring has no li over it;
 - a stretch of the ring's middle line longer than 0.68 um, two contact pitches, holds no contact under li.
 
-For each matched strip that the facts name it finds the gates, the poly over the diffusion inside the strip's box, and follows poly, licon, li and tap from each. It fails the block when the leftmost or the rightmost gate does not reach the block's first ring, which is a missing dummy at that end, when every gate reaches the ring, or when the strip holds fewer than three gates.
+For each matched strip that the facts name it finds the gates, the poly over the diffusion inside the strip's box, and follows each through its contacts, li and the metals up to met2, with diffusion left out. It fails the block when the leftmost or the rightmost gate does not reach the block's first ring, which is a missing dummy at that end, when every gate reaches the ring, or when the strip holds fewer than three gates.
+
+For a common-centroid pair it finds the gates of each device by the net that its label names, followed from the gate through the contacts and metals up to met2, and fails the block when the area-weighted centroids of A's and B's gates lie more than the 0.005 um grid apart in either direction, or when a device has no gate.
 
 A ring drawn by the primitive has a contact every 0.34 um along each side and about 0.41 um across each corner. A missing or unreadable GDS, a missing cell, or facts that name no ring fail the check as well. `python -m lertile.checks.matched` runs it on every built block whose facts hold a ring, and `tests/test_matched.py` runs it in `make test`.
 
@@ -91,6 +119,7 @@ The planted cases are patches in `tests/faults/`, each applied by the tests to a
 | one side without contacts | `guard_ring_side_uncontacted.patch`, the left side's contacts left out | a stretch of about 2 um without a contact |
 | left dummy removed | `dummy_left_removed.patch`, the left dummy and its ties left out of the pair | no dummy finger at the left end |
 | right dummy removed | `dummy_right_removed.patch`, the same at the right end | no dummy finger at the right end |
+| A and B swapped in one column | `centroid_column_swapped.patch`, the strips drawn BBBA over AAAB | the centroids 0.975 um apart in y |
 
-With a dummy left out, the pair's twin loses the same device, so LVS still matches, and only this check finds it.
+In every planted case the twin follows the drawing, so LVS is not expected to find it. The dummy and centroid cases were not run through LVS.
 
