@@ -10,7 +10,8 @@ from lertile.block import new_block
 from lertile.checks.gds import read_cell
 from lertile.checks.matched import GRID, MAX_GAP, MatchedError, _nets, centroid_faults, check, main
 from lertile.primitives.guard_ring import guard_ring
-from lertile.primitives.samples import sample_common_centroid_pair, sample_guard_ring, sample_interdigitated_pair
+from lertile.primitives.samples import (sample_common_centroid_pair, sample_current_mirror, sample_guard_ring,
+                                       sample_interdigitated_pair)
 from lertile.tech import DBU, LAYERS
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -54,7 +55,8 @@ def gap_of(moved):
 
 
 def test_built_matched_blocks_pass(built):
-    for block in (sample_guard_ring(), sample_interdigitated_pair(), sample_common_centroid_pair()):
+    for block in (sample_guard_ring(), sample_interdigitated_pair(), sample_common_centroid_pair(),
+                  sample_current_mirror()):
         assert check(built("gds", f"{block.name}.gds"), block.name, block.facts) == []
     assert main(["--root", str(ROOT), "--build", str(ROOT / "build")]) == 0
 

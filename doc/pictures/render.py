@@ -19,6 +19,7 @@ PICTURES = [
     ("sample_guard_ring", None, "sample_guard_ring.png", 1000, 497),
     ("sample_interdigitated_pair", None, "sample_interdigitated_pair.png", 1000, 421),
     ("sample_common_centroid_pair", None, "sample_common_centroid_pair.png", 1000, 639),
+    ("sample_current_mirror", None, "sample_current_mirror.png", 1000, 443),
 ]
 
 

@@ -4,15 +4,11 @@ from ..device import DiffRow, Gate, Node
 from ..draw import mcon_met1, poly_contact, via1_pads
 from ..tech import rule, snap, snap_down, snap_up
 from .guard_ring import HALF_RING, guard_ring, label_ring, moved, ring_facts
-from .interdigitated import DRAIN_LINE, METAL, NPC_HALF, RING_ROOM, pair_block
+from .interdigitated import BAR_CLEAR, DRAIN_LINE, METAL, NPC_HALF, OUTER_BAR, RING_ROOM, pair_block
 from .series_stack import PAD_NARROW, TAP_KIND, settle
 
 # the strips' unit orders, top then bottom, so that A and B share one centroid
 PATTERNS = ("ABBA", "BAAB")
-# a bar keeps poly.2 from the end caps of the strip's other device
-BAR_CLEAR = rule("poly.8") + rule("poly.2") + PAD_NARROW / 2
-# an outer bar's contact carries met1 and a via, which keep m1.2 from the drain line between it and its strip
-OUTER_BAR = max(BAR_CLEAR, DRAIN_LINE + METAL / 2 + rule("m1.2") + rule("via.1a") / 2 + rule("via.4a"))
 
 
 def strip_items(pattern, w, l, body, place, counts):

@@ -13,6 +13,10 @@ RING_ROOM = 0.4
 METAL = rule("ct.1") + 2 * rule("m1.4")
 # a drain line's centre lies this far past the strip's edge, with its met1 clear of the strip's contact pads
 DRAIN_LINE = 0.2
+# a bar keeps poly.2 from the end caps of the strip's other device
+BAR_CLEAR = rule("poly.8") + rule("poly.2") + PAD_NARROW / 2
+# a bar whose contact carries met1 and a via keeps m1.2 from the drain line between it and its strip
+OUTER_BAR = max(BAR_CLEAR, DRAIN_LINE + METAL / 2 + rule("m1.2") + rule("via.1a") / 2 + rule("via.4a"))
 # a poly contact's npc square reaches this far from its centre
 NPC_HALF = max(rule("licon.1") + 2 * rule("licon.15"), rule("npc.1")) / 2
 
@@ -32,31 +36,28 @@ def finger_items(units, w, l, body):
     return items
 
 
-def pair_block(kind, w, l, name):
-    """The checked sizes, the body net, and an empty block with a pair's ports."""
+def pair_block(kind, w, l, name, ports=("GA", "GB", "DA", "DB", "S")):
+    """The checked sizes, the body net, and an empty block with a pair's ports and its body."""
     if kind not in BODY:
         raise ValueError(f"{name}: a device kind is nfet or pfet, not {kind!r}")
     w, l = device_size(name, w, l)
     body = BODY[kind]
-    return w, l, body, new_block(name, ["GA", "GB", "DA", "DB", "S", body])
+    return w, l, body, new_block(name, [*ports, body])
 
 
-def interdigitated_pair(kind, w, l, units=2, name="interdigitated_pair"):
-    """Devices A and B of W/L w/l a finger, each of units two-finger units, laid ABAB... in one strip.
-
-    units counts the units of both devices together and must be even, so that A and B have as many fingers.
-    """
+def _strip(kind, w, l, units, name, ports, bar):
+    """The strip of an interdigitated pair in its ring, with its bars bar um from the strip's edges."""
     if isinstance(units, bool) or not isinstance(units, int) or units < 2 or units % 2:
         raise ValueError(f"{name}: units must be an even whole number of at least 2, not {units!r}")
-    w, l, body, block = pair_block(kind, w, l, name)
+    w, l, body, block = pair_block(kind, w, l, name, ports)
     canvas = block.canvas
     cap = rule("poly.8")
     row = DiffRow(kind, finger_items(units, w, l, body), 0, 0)
     gates = {gate.name: index for index, gate in enumerate(row.gates)}
 
     # A's gates reach a poly bar above the strip and B's a bar below it, past the other's end caps
-    y_a = snap_up(w + cap + rule("poly.2") + PAD_NARROW / 2)
-    y_b = snap_down(-(cap + rule("poly.2") + PAD_NARROW / 2))
+    y_a = snap_up(w + bar)
+    y_b = snap_down(-bar)
     extend = {}
     for gate in row.gates:
         if gate.net == "GA" or gate.name == "dummy_right":
@@ -88,6 +89,7 @@ def interdigitated_pair(kind, w, l, units=2, name="interdigitated_pair"):
 
     # drains on met1 lines above and below the strip, the sources on a met2 line along it
     lines = {"DA": snap(w + DRAIN_LINE), "DB": snap(-DRAIN_LINE)}
+    reach = {}
     for net, y_line in lines.items():
         xs = [row.node_x[index] for index, node in enumerate(row.nodes) if node.net == net]
         for index, node in enumerate(row.nodes):
@@ -98,6 +100,7 @@ def interdigitated_pair(kind, w, l, units=2, name="interdigitated_pair"):
             mcon_met1(canvas, x, y)
             canvas.rect("met1", x - METAL / 2, y, x + METAL / 2, y_line)
         canvas.rect("met1", min(xs) - METAL / 2, y_line - METAL / 2, max(xs) + METAL / 2, y_line + METAL / 2)
+        reach[net] = (min(xs), max(xs))
     sources = [index for index, node in enumerate(row.nodes) if node.net == "S"]
     for index in sources:
         mcon_met1(canvas, row.node_x[index], middle)
@@ -108,20 +111,61 @@ def interdigitated_pair(kind, w, l, units=2, name="interdigitated_pair"):
     implant = rule("nsd.enclosure")
     canvas.rect("nsdm" if kind == "nfet" else "psdm", row.x_left - implant, -implant, row.x_right + implant,
                 w + implant)
+    return {"block": block, "row": row, "bars": bars, "lines": lines, "reach": reach, "middle": middle,
+            "source": row.node_x[sources[0]], "ring": ring, "body": body, "w": w, "units": units}
 
-    row.add_to(block.twin)
+
+def _finish(parts, labels):
+    """Move the drawing to the origin, label the ports given as (net, metal, x, y) and the ring, and set the facts."""
+    block, row, ring = parts["block"], parts["row"], parts["ring"]
     dx, dy = settle(block)
-    block.port("GA", "li", bars["GA"][0] + dx, bars["GA"][1] + dy)
-    block.port("GB", "li", bars["GB"][0] + dx, bars["GB"][1] + dy)
-    for net, y_line in lines.items():
-        x = next(row.node_x[index] for index, node in enumerate(row.nodes) if node.net == net)
-        block.port(net, "met1", x + dx, y_line + dy)
-    block.port("S", "met2", row.node_x[sources[0]] + dx, middle + dy)
-    label_ring(block, ring, body, dx, dy)
+    for net, metal, x, y in labels:
+        block.port(net, metal, x + dx, y + dy)
+    label_ring(block, ring, parts["body"], dx, dy)
     block.facts = {
         "rings": [ring_facts(ring, dx, dy)],
-        "rows": [{"box": moved((row.x_left, 0, row.x_right, w), dx, dy), "fingers": [gate.name for gate in row.gates],
-                  "dummies": ["dummy_left", "dummy_right"]}],
-        "units": units,
+        "rows": [{"box": moved((row.x_left, 0, row.x_right, parts["w"]), dx, dy)}],
+        "units": parts["units"],
     }
     return block
+
+
+def interdigitated_pair(kind, w, l, units=2, name="interdigitated_pair"):
+    """Devices A and B of W/L w/l a finger, each of units two-finger units, laid ABAB... in one strip.
+
+    units counts the units of both devices together and must be even, so that A and B have as many fingers.
+    """
+    parts = _strip(kind, w, l, units, name, ("GA", "GB", "DA", "DB", "S"), BAR_CLEAR)
+    parts["row"].add_to(parts["block"].twin)
+    bars, lines, reach = parts["bars"], parts["lines"], parts["reach"]
+    return _finish(parts, [("GA", "li", *bars["GA"]), ("GB", "li", *bars["GB"]),
+                           ("DA", "met1", reach["DA"][0], lines["DA"]), ("DB", "met1", reach["DB"][0], lines["DB"]),
+                           ("S", "met2", parts["source"], parts["middle"])])
+
+
+def current_mirror(kind, w, l, units=2, name="current_mirror"):
+    """A reference device A, diode-connected, and an output device B on its gate, interdigitated as in the pair.
+
+    Both bars' contacts join the reference's drain line: A's from above, and B's on met2 round the right end
+    of the sources' line, into the drain line carried on to the strip's right end.
+    """
+    parts = _strip(kind, w, l, units, name, ("REF", "OUT", "S"), OUTER_BAR)
+    block, row, bars, lines, reach = parts["block"], parts["row"], parts["bars"], parts["lines"], parts["reach"]
+    canvas = block.canvas
+    x_a, y_a = bars["GA"]
+    mcon_met1(canvas, x_a, y_a, along="h")
+    canvas.rect("met1", x_a - METAL / 2, lines["DA"], x_a + METAL / 2, y_a)
+    x_b, y_b = bars["GB"]
+    x_turn = snap(row.node_x[-1])
+    mcon_met1(canvas, x_b, y_b, along="h")
+    via1_pads(canvas, x_b, y_b, along="h")
+    via1_pads(canvas, x_turn, lines["DA"], along="h")
+    canvas.rect("met2", x_b, y_b - METAL / 2, x_turn + METAL / 2, y_b + METAL / 2)
+    canvas.rect("met2", x_turn - METAL / 2, y_b - METAL / 2, x_turn + METAL / 2, lines["DA"])
+    canvas.rect("met1", reach["DA"][1], lines["DA"] - METAL / 2, x_turn, lines["DA"] + METAL / 2)
+    renamed = {"GA": "REF", "GB": "REF", "DA": "REF", "DB": "OUT"}
+    for device, kind_, drain, gate, source, body, width, length in row.devices():
+        block.twin.add(device, kind_, renamed.get(drain, drain), renamed.get(gate, gate), renamed.get(source, source),
+                       body, width, length)
+    return _finish(parts, [("REF", "met1", reach["DA"][0], lines["DA"]), ("OUT", "met1", reach["DB"][0], lines["DB"]),
+                           ("S", "met2", parts["source"], parts["middle"])])

@@ -7,7 +7,7 @@ from ..tech import rule, snap
 from .cross_coupled import cross_coupled
 from .common_centroid import common_centroid_pair
 from .guard_ring import RING, guard_ring, label_ring, ring_facts
-from .interdigitated import interdigitated_pair
+from .interdigitated import current_mirror, interdigitated_pair
 from .series_stack import series_stack, settle
 
 # room between a device and its ring, past difftap.3 with both implants' enclosures
@@ -67,6 +67,10 @@ def sample_common_centroid_pair():
     return common_centroid_pair("nfet", 1.0, 0.5, name="sample_common_centroid_pair")
 
 
+def sample_current_mirror():
+    return current_mirror("nfet", 1.0, 0.5, units=4, name="sample_current_mirror")
+
+
 def samples():
     return [sample_series_stack(), sample_cross_coupled(), sample_guard_ring(), sample_interdigitated_pair(),
-            sample_common_centroid_pair()]
+            sample_common_centroid_pair(), sample_current_mirror()]

@@ -1,6 +1,6 @@
 # Primitives
 
-This page describes the guard ring, the interdigitated pair, the common-centroid pair and the matched-layout check. The current mirror is not drawn yet, and its row stays in `signoff/pending`.
+This page describes the guard ring, the interdigitated pair, the common-centroid pair, the current mirror and the matched-layout check, which judges every built block that holds them.
 
 ## Guard ring
 
@@ -96,6 +96,27 @@ The twin holds every finger, the top strip's first, with the dummies named by th
 ![sample_common_centroid_pair](pictures/sample_common_centroid_pair.png)
 
 `sample_common_centroid_pair`, drawn like the other pictures.
+
+## Current mirror
+
+`lertile.primitives.current_mirror(kind, w, l, units=2, name)` is the interdigitated pair with A as the reference, diode-connected, and B as the output on the reference's gate. Its parameters are the pair's. The strip, the dummies, the ring and the drain and source lines are drawn as in the pair, with both bars moved out far enough that their contacts can carry met1 and a via clear of the drain lines. A's bar contact joins the reference's drain line with a met1 stub from above. B's bar contact goes on met2 to the right, past the end of the sources' met2 line, up to the reference's drain line, which runs on to the strip's right end to meet it.
+
+| Port | Layer | Net |
+|---|---|---|
+| `REF` | met1 | the reference's drain and both devices' gates |
+| `OUT` | met1 | the output's drain |
+| `S` | met2 | the shared source |
+| `VSS` or `VDD` | li | the ring, the body of every finger |
+
+The twin holds the pair's fingers with A's drain and gate on `REF` and B's drain on `OUT` and gate on `REF`. The output current is the reference current times B's fingers over A's, one to one here.
+
+### Sample cell
+
+`sample_current_mirror` is an nfet mirror of 0.5 um fingers 1.0 um wide in four units, reference and output with four fingers each. It is in the sign-off configuration and passes drc, lvs and pex in `signoff run signoff/sram9t.toml`.
+
+![sample_current_mirror](pictures/sample_current_mirror.png)
+
+`sample_current_mirror`, drawn like the other pictures.
 
 ## Matched-layout check
 
