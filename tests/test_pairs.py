@@ -1,6 +1,7 @@
 import pytest
 
-from lertile.primitives import common_centroid_pair, current_mirror, interdigitated_pair
+from lertile.block import new_block
+from lertile.primitives import common_centroid_pair, current_mirror, guard_ring, interdigitated_pair
 
 
 def table(block):
@@ -57,3 +58,12 @@ def test_mirror_reference_is_diode_connected():
     found = table(block)
     assert {row[1:] for row in found if row[0].startswith("a")} == {("REF", "REF", "S", "VSS")}
     assert {row[1:] for row in found if row[0].startswith("b")} == {("OUT", "REF", "S", "VSS")}
+
+
+def test_guard_ring_refuses_an_unknown_kind_and_a_box_under_a_contact():
+    canvas = new_block("ring", ["VSS"]).canvas
+    with pytest.raises(ValueError, match="of kind 'p' or 'n'"):
+        guard_ring(canvas, "q", 0, 0, 1, 1)
+    with pytest.raises(ValueError, match="too small"):
+        guard_ring(canvas, "p", 0, 0, 0.165, 1)
+    assert guard_ring(canvas, "p", 0, 0, 0.17, 1)["outer"] == (-0.41, -0.41, 0.58, 1.41)

@@ -9,12 +9,10 @@ IMPLANT = {"p": "psdm", "n": "nsdm"}
 
 
 def _contacts(canvas, low, high, at, along):
-    """A line of licons centred on at, spread from low to high, under one li line."""
-    spots = contact_rows(low, high, rule("licon.7"), "tap")
-    for spot in spots:
+    """A line of licons centred on at, spread from low to high along x or y."""
+    for spot in contact_rows(low, high, rule("licon.7"), "tap"):
         x, y = (spot, at) if along == "x" else (at, spot)
         canvas.centred("licon", x, y, CONTACT, CONTACT)
-    return spots
 
 
 def guard_ring(canvas, kind, x1, y1, x2, y2):
@@ -37,13 +35,12 @@ def guard_ring(canvas, kind, x1, y1, x2, y2):
         "left": (left, y1, x1, y2),
         "right": (x2, y1, right, y2),
     }
-    contacts = {}
     for side, (a, b, c, d) in sides.items():
         canvas.rect("tap", a, b, c, d)
         if side in ("bottom", "top"):
-            contacts[side] = _contacts(canvas, a, c, (b + d) / 2, "x")
+            _contacts(canvas, a, c, (b + d) / 2, "x")
         else:
-            contacts[side] = _contacts(canvas, b, d, (a + c) / 2, "y")
+            _contacts(canvas, b, d, (a + c) / 2, "y")
     # li along the middle of every side, overlapping at the corners
     half = CONTACT / 2
     middle = {"bottom": bottom + HALF_RING, "top": top - HALF_RING, "left": left + HALF_RING,

@@ -10,6 +10,7 @@ from .series_stack import BODY, PAD_NARROW, TAP_KIND, device_size, settle
 # room between the pair's outermost shapes and its ring, past difftap.3 with both implants' enclosures,
 # licon.9 from a poly contact to a p+ tap and li.3 between li lines
 RING_ROOM = 0.4
+# a met1 line as wide as an mcon's pad
 METAL = rule("ct.1") + 2 * rule("m1.4")
 # a drain line's centre lies this far past the strip's edge, with its met1 clear of the strip's contact pads
 DRAIN_LINE = 0.2
@@ -164,8 +165,8 @@ def current_mirror(kind, w, l, units=2, name="current_mirror"):
     canvas.rect("met2", x_turn - METAL / 2, y_b - METAL / 2, x_turn + METAL / 2, lines["DA"])
     canvas.rect("met1", reach["DA"][1], lines["DA"] - METAL / 2, x_turn, lines["DA"] + METAL / 2)
     renamed = {"GA": "REF", "GB": "REF", "DA": "REF", "DB": "OUT"}
-    for device, kind_, drain, gate, source, body, width, length in row.devices():
-        block.twin.add(device, kind_, renamed.get(drain, drain), renamed.get(gate, gate), renamed.get(source, source),
-                       body, width, length)
+    for device, device_kind, drain, gate, source, body, width, length in row.devices():
+        block.twin.add(device, device_kind, renamed.get(drain, drain), renamed.get(gate, gate),
+                       renamed.get(source, source), body, width, length)
     return _finish(parts, [("REF", "met1", reach["DA"][0], lines["DA"]), ("OUT", "met1", reach["DB"][0], lines["DB"]),
                            ("S", "met2", parts["source"], parts["middle"])])

@@ -7,11 +7,9 @@ from ..tech import rule, snap
 from .cross_coupled import cross_coupled
 from .common_centroid import common_centroid_pair
 from .guard_ring import RING, guard_ring, label_ring, ring_facts
-from .interdigitated import current_mirror, interdigitated_pair
+from .interdigitated import RING_ROOM, current_mirror, interdigitated_pair
 from .series_stack import series_stack, settle
 
-# room between a device and its ring, past difftap.3 with both implants' enclosures
-RING_ROOM = 0.4
 # between the two rings' taps, well past the n ring's n-well and its spacing to the nfet's diffusion
 RING_GAP = 1.5
 

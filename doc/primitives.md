@@ -2,6 +2,8 @@
 
 This page describes the guard ring, the interdigitated pair, the common-centroid pair, the current mirror and the matched-layout check, which judges every built block that holds them.
 
+Each primitive has a sample cell in the sign-off configuration. The sample cells passed drc, lvs and pex in the whole `signoff run signoff/sram9t.toml` that `make` ran in `.ci/run` on a clean clone at commit ef63e88, and the matched-layout check passed on all four in its tests. The later commits of this step change no drawing, and their built GDS compares equal to that run's in KLayout's LayoutDiff.
+
 ## Guard ring
 
 `lertile.primitives.guard_ring(canvas, kind, x1, y1, x2, y2)` draws a closed ring of tap whose inner edge is the box from (x1, y1) to (x2, y2). It returns the ring's facts, which the matched-layout check reads.
@@ -34,7 +36,7 @@ The caller keeps its devices clear of the ring. The sample keeps 0.4 um, which c
 | `PD`, `PG`, `PS` | li | the pfet's drain, gate and source |
 | `VDD` | li | the n+ ring, the pfet's body |
 
-Its twin is the two devices, `n0` with its body on `VSS` and `p0` with its body on `VDD`. The cell is in the sign-off configuration, and it passes drc, lvs and pex in `signoff run signoff/sram9t.toml`.
+Its twin is the two devices, `n0` with its body on `VSS` and `p0` with its body on `VDD`.
 
 ![sample_guard_ring](pictures/sample_guard_ring.png)
 
@@ -65,7 +67,7 @@ The twin holds every finger as a device, `dummy_left`, `a0`, `a1`, `b0`, `b1`, `
 
 ### Sample cell
 
-`sample_interdigitated_pair` is an nfet pair of 0.5 um fingers 1.0 um wide in four units, so A and B have four fingers each, between two dummies. It is in the sign-off configuration and passes drc, lvs and pex in `signoff run signoff/sram9t.toml`.
+`sample_interdigitated_pair` is an nfet pair of 0.5 um fingers 1.0 um wide in four units, so A and B have four fingers each, between two dummies.
 
 ![sample_interdigitated_pair](pictures/sample_interdigitated_pair.png)
 
@@ -91,7 +93,7 @@ The twin holds every finger, the top strip's first, with the dummies named by th
 
 ### Sample cell
 
-`sample_common_centroid_pair` is an nfet pair of 0.5 um fingers 1.0 um wide, ABBA over BAAB, so A and B have eight fingers each. It is in the sign-off configuration and passes drc, lvs and pex in `signoff run signoff/sram9t.toml`.
+`sample_common_centroid_pair` is an nfet pair of 0.5 um fingers 1.0 um wide, ABBA over BAAB, so A and B have eight fingers each.
 
 ![sample_common_centroid_pair](pictures/sample_common_centroid_pair.png)
 
@@ -112,7 +114,7 @@ The twin holds the pair's fingers with A's drain and gate on `REF` and B's drain
 
 ### Sample cell
 
-`sample_current_mirror` is an nfet mirror of 0.5 um fingers 1.0 um wide in four units, reference and output with four fingers each. It is in the sign-off configuration and passes drc, lvs and pex in `signoff run signoff/sram9t.toml`.
+`sample_current_mirror` is an nfet mirror of 0.5 um fingers 1.0 um wide in four units, reference and output with four fingers each.
 
 ![sample_current_mirror](pictures/sample_current_mirror.png)
 
