@@ -46,7 +46,7 @@ def test_common_centroid_strips_follow_their_patterns():
     assert len({row[0] for row in found}) == len(found)
 
 
-@pytest.mark.parametrize("patterns", [("ABBA",), ("ABBA", "BAA"), ("AAAA", "AAAA"), ("ABCA", "BAAB")])
+@pytest.mark.parametrize("patterns", [("ABBA",), ("ABBA", "BAA"), ("AAAA", "AAAA"), ("ABCA", "BAAB"), ("AAAA", "BBBB")])
 def test_common_centroid_refuses_bad_patterns(patterns):
     with pytest.raises(ValueError, match="two unit orders"):
         common_centroid_pair("nfet", 1.0, 0.5, patterns=patterns)

@@ -7,5 +7,5 @@ from .guard_ring import guard_ring
 from .interdigitated import current_mirror, interdigitated_pair
 from .series_stack import series_stack
 
-__all__ = ["common_centroid_pair", "cross_coupled", "current_mirror", "guard_ring", "interdigitated_pair", "mirrored_array",
-           "series_stack"]
+__all__ = ["common_centroid_pair", "cross_coupled", "current_mirror", "guard_ring", "interdigitated_pair",
+           "mirrored_array", "series_stack"]

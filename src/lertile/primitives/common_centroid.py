@@ -30,8 +30,10 @@ def common_centroid_pair(kind, w, l, patterns=PATTERNS, name="common_centroid_pa
     The top strip's A gates reach a bar above it and the bottom strip's a bar below it. Both strips' B gates
     reach one bar between them, over the drains of B on one met1 line.
     """
-    if len(patterns) != 2 or len(patterns[0]) != len(patterns[1]) or set("".join(patterns)) != {"A", "B"}:
-        raise ValueError(f"{name}: two unit orders of A and B of one length, not {patterns!r}")
+    # each strip needs units of both devices, since its bars carry the contacts of A and B
+    if len(patterns) != 2 or len(patterns[0]) != len(patterns[1]) or any(set(pattern) != {"A", "B"}
+                                                                          for pattern in patterns):
+        raise ValueError(f"{name}: two unit orders of A and B of one length, each holding both, not {patterns!r}")
     w, l, body, block = pair_block(kind, w, l, name)
     canvas = block.canvas
     cap = rule("poly.8")

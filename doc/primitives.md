@@ -77,7 +77,7 @@ The twin holds every finger as a device, `dummy_left`, `a0`, `a1`, `b0`, `b1`, `
 
 `lertile.primitives.common_centroid_pair(kind, w, l, patterns=("ABBA", "BAAB"), name)` lays devices A and B in two strips of diffusion, the first pattern's units in the top strip over the second's in the bottom strip, each strip between two dummy fingers, inside one guard ring of the body's tap. The parameters `kind`, `w` and `l` are those of the interdigitated pair. A unit is again two fingers of one device about its drain, with the sources shared between units.
 
-With ABBA over BAAB, A and B each hold two units in each strip and stand mirror-symmetric in both directions, so their centroids coincide and a gradient across the pair in either direction shifts both alike.
+With ABBA over BAAB, A and B each hold two units in each strip and stand mirror-symmetric in both directions, so their centroids coincide and a gradient across the pair in either direction shifts both alike. Both strips must be of one length and hold units of both devices, since each strip's bars carry the contacts of A and of B.
 
 The top strip's A gates reach a poly bar above it and the bottom strip's A gates a bar below it. The B gates of both strips reach one bar between the strips. Each dummy reaches the side whose bar does not serve the unit beside it, and is contacted there and tied to the ring on li. The drains of B join on one met1 line between the strips, over the shared bar. The drains of A join on met1 lines above the top strip and below the bottom one, which meet on a met1 line down the left side. The two A bars meet on met2 down the left side, and each strip's sources lie on a met2 line along it, joined down the right side.
 
