@@ -131,6 +131,15 @@ def test_row_without_fingers_fails(built):
     assert len(faults) == 1 and "holds 0 gates, fewer than two dummies and a finger" in faults[0]
 
 
+def test_row_outside_its_ring_fails(built):
+    block = sample_interdigitated_pair()
+    left, bottom, right, top = block.facts["rows"][0]["box"]
+    inner = block.facts["rings"][0]["inner"]
+    for box in ((left, bottom, inner[2] + 0.005, top), (inner[0] - 0.005, bottom, right, top)):
+        faults = check(built("gds", f"{block.name}.gds"), block.name, dict(block.facts, rows=[{"box": box}]))
+        assert len(faults) == 1 and "lies outside its ring's inner box" in faults[0]
+
+
 @pytest.mark.parametrize("fault", FAULTS)
 def test_planted_case_fails_the_check(tmp_path, fault):
     sample, said = FAULTS[fault]

@@ -101,6 +101,8 @@ def row_faults(layout, cell, row, ring, nets):
     """What is wrong with one matched row of the facts: an end finger that is not a dummy tied to the ring."""
     l2n, shapes = nets
     box = _box(row["box"])
+    if not (_box(ring["inner"]).contains(box.p1) and _box(ring["inner"]).contains(box.p2)):
+        return [f"the row at {row['box']} lies outside its ring's inner box {ring['inner']}"]
     gates = _gates(layout, cell, box)
     fingers = sorted((polygon.bbox().center() for polygon in gates.each()), key=lambda point: point.x)
     if len(fingers) < 3:

@@ -128,7 +128,7 @@ The twin holds the pair's fingers with A's drain and gate on `REF` and B's drain
 - a contact on the ring has no li over it;
 - a stretch of the ring's middle line longer than 0.68 um, two contact pitches, holds no contact under li.
 
-For each matched strip that the facts name it finds the gates, the poly over the diffusion inside the strip's box, and follows each through its contacts, li and the metals up to met2, with diffusion left out. It fails the block when the leftmost or the rightmost gate does not reach the block's first ring, which is a missing dummy at that end, when every gate reaches the ring, or when the strip holds fewer than three gates.
+For each matched strip that the facts name it finds the gates, the poly over the diffusion inside the strip's box, and follows each through its contacts, li and the metals up to met2, with diffusion left out. It fails the block when the strip's box is not inside the inner box of the block's first ring, when the leftmost or the rightmost gate does not reach that ring, which is a missing dummy at that end, when every gate reaches the ring, or when the strip holds fewer than three gates.
 
 For a common-centroid pair it finds the gates of each device by the net that its label names, followed from the gate through the contacts and metals up to met2, and fails the block when the area-weighted centroids of A's and B's gates lie more than the 0.005 um grid apart in either direction, or when a device has no gate.
 
