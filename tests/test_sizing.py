@@ -247,6 +247,9 @@ def test_two_trial_study_at_one_corner(tmp_path):
     assert listed.count("\n- ") == len(moved)
     again = run_sizing(tmp_path, "--budget", "7")
     assert again.returncode != 0 and "was run with a budget of 6.75 um2, not 7" in again.stderr
+    again = run_sizing(tmp_path, "--corners", "tt,ss")
+    assert again.returncode != 0 and "was run at tt, not tt,ss" in again.stderr
+    assert "Traceback" not in again.stderr
 
 
 def test_kept_part_of_the_document_survives(tmp_path):

@@ -319,7 +319,9 @@ class Study:
         return outcome.score[0]
 
 
-def open_study(storage, name, budget, seed):
+def open_study(storage, name, budget, corners, seed):
+    """The study in its storage; a stored study run with another budget or other corners is refused, since
+    its trials' feasibility and figures would not compare with new ones."""
     sampler = optuna.samplers.TPESampler(seed=seed, n_startup_trials=STARTUP, multivariate=True)
     study = optuna.create_study(storage=storage, study_name=name, direction="maximize", sampler=sampler,
                                 load_if_exists=True)
@@ -329,6 +331,13 @@ def open_study(storage, name, budget, seed):
     elif abs(given - budget) > 1e-9:
         raise SystemExit(f"sizing: the study {name} was run with a budget of {given:g} um2, not {budget:g}; "
                          f"give that budget or another study name")
+    # a study stored before its corners were recorded took all of the specification's
+    given = study.user_attrs.get("corners")
+    if given is None:
+        study.set_user_attr("corners", list(corners))
+    elif given != list(corners):
+        raise SystemExit(f"sizing: the study {name} was run at {','.join(given)}, not {','.join(corners)}; "
+                         f"give those corners or another study name")
     return study
 
 
@@ -514,7 +523,8 @@ def run(args):
     sizing = Study(setting, base["read"], folder, args.workers, root / "benches")
 
     optuna.logging.set_verbosity(optuna.logging.ERROR)
-    study = open_study(storage, args.study, setting.budget, args.seed)
+    study = open_study(storage, args.study, setting.budget, [corner['name'] for corner in setting.corners],
+                       args.seed)
     stored = len(study.trials)
     # each invocation is recorded, since a study may be resumed or shared
     study.set_user_attr("runs", study.user_attrs.get("runs", []) + [{
