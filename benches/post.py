@@ -35,7 +35,11 @@ def delay(folder, vdd):
             "write_ps": write.worst * 1e12}
 
 
-FIGURES = {"snm": snm, "wsnm": wsnm, "trip": trip, "leakage": leakage, "delay": delay}
+def offset(folder, vdd):
+    return {"offset_mv": measure.offset(folder / "steps.txt", vdd) * 1000}
+
+
+FIGURES = {"snm": snm, "wsnm": wsnm, "trip": trip, "leakage": leakage, "delay": delay, "offset": offset}
 
 
 def main(argv):

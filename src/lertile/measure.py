@@ -335,3 +335,57 @@ def write_delay(path, vdd, wl="v(wl)", cells=(("v(q_0)", "v(qb_0)"), ("v(q_1)", 
                                f"at {start:.4g} s")
         delays.append(end - start)
     return WriteDelay(*delays)
+
+
+# the offset bench tries both ends of its bracket, then halves it this many times
+OFFSET_BRACKET = 0.3
+OFFSET_HALVINGS = 12
+# the bench writes each input difference with six significant digits
+OFFSET_STEP_TOLERANCE = 1e-6
+
+
+def offset(path, vdd):
+    """The input difference in volts at which a sample's decision switches, from the offset bench's steps.
+
+    Each line holds the input difference INP - INN, and OUT and OUTB at the end of SAE's pulse. The first two
+    lines are the bracket's ends, where OUT must be high at the upper end and OUTB at the lower, and the rest
+    are the bisection's steps, each taken in the half that the decision before it left.
+    """
+    if not vdd > 0:
+        raise MeasureError(f"VDD of {vdd} V given for {path}")
+    text = _read_text(path)
+    lines = [(number, line.split()) for number, line in enumerate(text.split("\n"), 1) if line.strip()]
+    if text and text[-1] != "\n":
+        raise MeasureError(f"{path}: ends in the middle of line {lines[-1][0]}, so it was cut short")
+    if len(lines) != 2 + OFFSET_HALVINGS:
+        raise MeasureError(f"{path}: holds {len(lines)} steps, not the bracket's 2 and {OFFSET_HALVINGS} halvings")
+    steps = []
+    for number, words in lines:
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            values = []
+        if len(values) != 3 or not all(map(math.isfinite, values)):
+            raise MeasureError(f"{path}: line {number} is not three numbers: {' '.join(words)}")
+        difference, out, outb = values
+        if abs(out - outb) < SEPARATED_START * vdd:
+            raise MeasureError(f"{path}: at {difference * 1000:.4g} mV OUT and OUTB end {abs(out - outb):.3f} V "
+                               f"apart, under {SEPARATED_START:g} VDD, so the latch had not decided")
+        steps.append((number, difference, out > outb))
+    low, high = -OFFSET_BRACKET, OFFSET_BRACKET
+    for (number, difference, _), end in zip(steps[:2], (high, low)):
+        if abs(difference - end) > OFFSET_STEP_TOLERANCE:
+            raise MeasureError(f"{path}: line {number} steps to {difference:g} V, not the bracket's end {end:g} V")
+    if not steps[0][2] or steps[1][2]:
+        raise MeasureError(f"{path}: the decision is {int(steps[0][2])} at {high * 1000:g} mV and "
+                           f"{int(steps[1][2])} at {low * 1000:g} mV, so the offset lies outside the bracket")
+    for number, difference, decided in steps[2:]:
+        middle = (low + high) / 2
+        if abs(difference - middle) > OFFSET_STEP_TOLERANCE:
+            raise MeasureError(f"{path}: line {number} steps to {difference:g} V where the bisection stood at "
+                               f"{middle:g} V")
+        if decided:
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2
