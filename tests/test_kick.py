@@ -7,7 +7,8 @@ from lertile.measure import MeasureError
 VDD = 1.8
 
 
-def trace(tmp_path, data=0, before=0.3, kept=0.9, decided=None, separation=VDD, dout=None, name="kick.txt"):
+def trace(tmp_path, data=0, before=0.3, kept=0.9, decided=None, separation=VDD, dout=None, started=None,
+          name="kick.txt"):
     """A read as the kick deck writes it: RWL falls at 1 ns, SAE rises at 2 ns and OUT or OUTB at 2.5 ns."""
     time = np.linspace(0, 4e-9, 401)
     decided = data if decided is None else decided
@@ -21,12 +22,14 @@ def trace(tmp_path, data=0, before=0.3, kept=0.9, decided=None, separation=VDD, 
     hn = hn - np.where(time > 2e-9, 0.1, 0.0)
     rising = np.clip((time - 2.4e-9) / 0.2e-9, 0, 1) * separation
     out, outb = (rising, 0 * time) if decided else (0 * time, rising)
-    dout = (VDD if decided else 0.0) if dout is None else dout
+    final = (VDD if decided else 0.0) if dout is None else dout
+    started = VDD - (VDD if decided else 0.0) if started is None else started
+    dout = np.where(time < 2.6e-9, started, final)
     columns = {
         "v(rwl)": np.where(time < 1e-9, VDD, 0.0),
         "v(sae)": np.where(time < 2e-9, 0.0, VDD),
         "v(xsa.hp)": hp, "v(xsa.hn)": hn, "v(out)": out, "v(outb)": outb,
-        "v(dout)": np.full_like(time, dout),
+        "v(dout)": dout,
     }
     header = ["time", *columns]
     rows = [" ".join(f"{value:.6e}" for value in (moment, *(column[index] for column in columns.values())))
@@ -45,6 +48,7 @@ def test_read_gives_the_held_difference_and_its_share(tmp_path, data):
     assert found.kept == pytest.approx(0.9, abs=0.01)
     assert found.margin == pytest.approx(0.27, abs=2e-3)
     assert found.decided == data
+    assert found.access == pytest.approx(0.6e-9, abs=0.02e-9)
 
 
 def test_wrong_decision_gives_a_negative_margin(tmp_path):
@@ -67,6 +71,9 @@ def test_unresolved_outputs_and_a_dout_that_disagrees_fail(tmp_path):
     assert kick.read(trace(tmp_path, 1, separation=0.9 * VDD + 0.01), VDD, 1).decided == 1
     with pytest.raises(MeasureError, match="DOUT ends"):
         kick.read(trace(tmp_path, 1, dout=0.0), VDD, 1)
+    with pytest.raises(MeasureError, match="DOUT never crosses"):
+        kick.read(trace(tmp_path, 1, started=VDD), VDD, 1)
+
 
 
 def test_garbled_truncated_and_missing_traces_fail(tmp_path):
@@ -89,7 +96,7 @@ def test_margin_just_under_the_budget_is_named(tmp_path, capsys, monkeypatch):
 
     def fake(corner, data, others, folder, build, hold=None):
         margin = reads[(corner["name"], data)] + 0.01 * others
-        return kick.Read(data, 0.5, margin if data else -margin, margin if data else -margin, data)
+        return kick.Read(data, 0.5, margin if data else -margin, margin if data else -margin, data, 1e-9)
 
     monkeypatch.setattr(kick, "run", fake)
     assert kick.main(["--corner", "tt"]) == 1

@@ -34,6 +34,7 @@ class Read:
     before: float
     at_decision: float
     decided: int
+    access: float
 
     @property
     def kept(self):
@@ -71,7 +72,12 @@ def read(path, vdd, data):
     decided = int(out > outb)
     if (dout > vdd / 2) != bool(decided):
         raise MeasureError(f"{path}: DOUT ends at {dout:.3f} V against OUT {out:.3f} V and OUTB {outb:.3f} V")
-    return Read(data, vdd - start, before, at_decision, decided)
+    # DOUT starts at the other value, so every read moves it
+    flipped = crossing(time, vectors["v(dout)"], vdd / 2, "rise" if decided else "fall")
+    if flipped is None:
+        raise MeasureError(f"{path}: DOUT never crosses half VDD, so it did not start at the other value")
+    access = flipped - crossing(time, vectors["v(sae)"], vdd / 2, "rise")
+    return Read(data, vdd - start, before, at_decision, decided, access)
 
 
 def least(reads):
@@ -111,13 +117,13 @@ def run(corner, data, others, folder, build, hold=None):
 
 def table(found):
     lines = ["| Corner | Data | Swing on HP at SAE (mV) | Difference before SAE (mV) | At the decision (mV) | Kept | "
-             "Decided | Least margin (mV) |", "|---|---|---|---|---|---|---|---|"]
+             "Decided | Least margin (mV) | SAE to DOUT (ps) |", "|---|---|---|---|---|---|---|---|---|"]
     for name, reads in found.items():
         for data in (0, 1):
             worst = least([one for one in reads if one.data == data])
             lines.append(f"| {name} | {data} | {worst.swing * 1000:.0f} | {worst.before * 1000:.0f} | "
                          f"{worst.at_decision * 1000:.0f} | {worst.kept:.1%} | {worst.decided} | "
-                         f"{worst.margin * 1000:.0f} |")
+                         f"{worst.margin * 1000:.0f} | {max(one.access for one in reads if one.data == data) * 1e12:.0f} |")
     return "\n".join(lines)
 
 
