@@ -58,9 +58,17 @@ def test_bisected_offset_follows_the_square_law(built, tmp_path):
 
 def test_resolve_time_at_one_millivolt_is_inside_the_pulse(built, tmp_path):
     log = batch(tmp_path, bench_deck(CASES / "resolve.sp", [built("spice", "senseamp.spice")]))
-    times = [float(value) for value in re.findall(r"^resolve\s*=\s*(\S+)", log, re.MULTILINE)]
-    assert len(times) == 2
+
+    def printed(name):
+        values = [float(value) for value in re.findall(rf"^{name}\s*=\s*(\S+)", log, re.MULTILINE)]
+        assert len(values) == 2, f"{name} printed {len(values)} times"
+        return values
+
+    times = printed("resolve")
     print(f"resolve at +1 mV {times[0] * 1e9:.2f} ns, at -1 mV {times[1] * 1e9:.2f} ns, against a pulse of "
           f"{PULSE * 1e9:.0f} ns")
     # the bisection's last steps sit nearer the switching point than 1 mV and take about a nanosecond longer
     assert max(times) < PULSE / 2
+    # X and Y sag together before they split, and neither output may rise nor DOUT move meanwhile
+    assert max(printed("both_high")) < 0.9
+    assert max(printed("dout_excursion")) < 0.1 * 1.8
