@@ -7,6 +7,8 @@ import klayout.db as db
 import pytest
 
 from lertile.block import new_block
+from lertile.build import load_sizes
+from lertile.cells.senseamp import senseamp
 from lertile.checks.gds import read_cell
 from lertile.checks.matched import GRID, MAX_GAP, MatchedError, _nets, centroid_faults, check, main
 from lertile.primitives.guard_ring import guard_ring
@@ -196,3 +198,36 @@ def test_centroid_without_a_device_fails(tmp_path):
     layout, cell = centroid_gds(tmp_path, 0)
     faults = centroid_faults(layout, cell, [{"box": (0, 0, 10.0, 1.0)}], {"A": "GA", "B": "GC"}, _nets(layout, cell))
     assert faults == ["no gate of B is on the net GC"]
+
+
+def test_each_row_is_judged_against_the_ring_it_names(built):
+    block = sample_guard_ring()
+    gds = built("gds", f"{block.name}.gds")
+    nfet_ring, pfet_ring = block.facts["rings"]
+    row = {"box": nfet_ring["inner"]}
+    faults = check(gds, block.name, dict(block.facts, rows=[dict(row, ring=0)]))
+    assert len(faults) == 1 and "holds 1 gates" in faults[0]
+    faults = check(gds, block.name, dict(block.facts, rows=[dict(row, ring=1)]))
+    assert faults == [f"{block.name}: the row at {nfet_ring['inner']} lies outside its ring's inner box "
+                      f"{pfet_ring['inner']}"]
+
+
+@pytest.mark.parametrize("index", [2, -1, "1", True])
+def test_a_row_must_name_a_ring_of_the_facts(built, index):
+    block = sample_guard_ring()
+    facts = dict(block.facts, rows=[{"box": block.facts["rings"][0]["inner"], "ring": index}])
+    with pytest.raises(MatchedError, match="names ring"):
+        check(built("gds", f"{block.name}.gds"), block.name, facts)
+
+
+def test_a_centroid_spans_only_the_rows_of_its_part(built):
+    block = senseamp(load_sizes(ROOT / "cells" / "senseamp.toml"))
+    gds = built("gds", f"{block.name}.gds")
+    assert check(gds, block.name, block.facts) == []
+    # over every row the hold gates on HP and HN join in, and they are interdigitated, not on one centroid
+    whole = dict(block.facts, centroid={"A": "HP", "B": "HN"}, parts={})
+    assert any("the centroids of A at" in fault for fault in check(gds, block.name, whole))
+    wrong = dict(block.facts, parts={"input": {"centroid": {"A": "HP", "B": "X"}}})
+    assert check(gds, block.name, wrong) == [f"{block.name}: the input part: no gate of B is on the net X"]
+    with pytest.raises(MatchedError, match="the absent part names a centroid and has no row"):
+        check(gds, block.name, dict(block.facts, parts={"absent": {"centroid": {"A": "HP", "B": "HN"}}}))

@@ -20,6 +20,7 @@ PICTURES = [
     ("sample_interdigitated_pair", None, "sample_interdigitated_pair.png", 1000, 421),
     ("sample_common_centroid_pair", None, "sample_common_centroid_pair.png", 1000, 639),
     ("sample_current_mirror", None, "sample_current_mirror.png", 1000, 443),
+    ("senseamp", None, "senseamp.png", 1000, 1148),
 ]
 
 

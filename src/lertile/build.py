@@ -8,6 +8,7 @@ import tomllib
 from .cells.bitcell9t import bitcell9t
 from .cells.bitcell_tap import bitcell_tap
 from .cells.core import core2x2, core8x8
+from .cells.senseamp import senseamp
 from .netlist import write
 from .primitives.samples import samples
 from .tech import GRID
@@ -33,7 +34,8 @@ def load_sizes(path):
 def blocks(root="."):
     cell = bitcell9t(load_sizes(os.path.join(root, "cells", "bitcell9t.toml")))
     tap = bitcell_tap(cell)
-    return [cell, tap, core2x2(cell, tap), core8x8(cell, tap), *samples()]
+    amplifier = senseamp(load_sizes(os.path.join(root, "cells", "senseamp.toml")))
+    return [cell, tap, core2x2(cell, tap), core8x8(cell, tap), amplifier, *samples()]
 
 
 def build(out, root="."):

@@ -64,6 +64,7 @@ RULES = {
     "licon.15": 0.1,       # npc enclosure of a poly contact
     "licon.4": 0.09,       # diff contact to npc spacing
     "npc.1": 0.27,         # npc width
+    "npc.2": 0.27,         # npc spacing
     "npc.4": 0.09,         # npc to gate spacing
     "nsd.enclosure": 0.125,  # implant enclosure of diff and tap
     "nsd.1": 0.38,         # implant width and spacing

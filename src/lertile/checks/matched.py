@@ -1,5 +1,5 @@
 """The matched-layout check, read from a built GDS and the block's facts: every guard ring closed and contacted all
-round, every matched row with a dummy finger tied to its ring at each end, and a common-centroid pair's devices
+round, every matched row with a dummy finger tied to its own ring at each end, and a common-centroid pair's devices
 on one centroid."""
 
 import argparse
@@ -155,17 +155,35 @@ def centroid_faults(layout, cell, rows, devices, nets):
 
 
 def check(gds, name, facts):
-    """Every fault of a built block's matched layout, as sentences; an unreadable block raises MatchedError."""
+    """Every fault of a built block's matched layout, as sentences; an unreadable block raises MatchedError.
+
+    Each row is judged against the ring its "ring" index names, the first when it names none. A centroid at the
+    top of the facts spans every row, and one under "parts" spans the rows whose "part" names that part.
+    """
     rings = facts.get("rings")
     if not rings:
         raise MatchedError(f"{name}: its facts name no guard ring")
+    rows = facts.get("rows") or []
+    for row in rows:
+        index = row.get("ring", 0)
+        if isinstance(index, bool) or not isinstance(index, int) or not 0 <= index < len(rings):
+            raise MatchedError(f"{name}: the row at {row['box']} names ring {index!r} of {len(rings)}")
+    parts = facts.get("parts") or {}
+    for part, wanted in parts.items():
+        if "centroid" in wanted and not any(row.get("part") == part for row in rows):
+            raise MatchedError(f"{name}: the {part} part names a centroid and has no row")
     layout, cell = read_cell(gds, name, MatchedError)
     faults = [fault for ring in rings for fault in ring_faults(layout, cell, ring)]
-    if facts.get("rows"):
+    if rows:
         nets = _nets(layout, cell)
-        faults += [fault for row in facts["rows"] for fault in row_faults(layout, cell, row, rings[0], nets)]
+        faults += [fault for row in rows for fault in row_faults(layout, cell, row, rings[row.get("ring", 0)], nets)]
         if facts.get("centroid"):
-            faults += centroid_faults(layout, cell, facts["rows"], facts["centroid"], nets)
+            faults += centroid_faults(layout, cell, rows, facts["centroid"], nets)
+        for part, wanted in parts.items():
+            if "centroid" in wanted:
+                own = [row for row in rows if row.get("part") == part]
+                faults += [f"the {part} part: {fault}" for fault in centroid_faults(layout, cell, own,
+                                                                                   wanted["centroid"], nets)]
     return [f"{name}: {fault}" for fault in faults]
 
 

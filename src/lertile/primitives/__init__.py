@@ -6,6 +6,7 @@ from .cross_coupled import cross_coupled
 from .guard_ring import guard_ring
 from .interdigitated import current_mirror, interdigitated_pair
 from .series_stack import series_stack
+from .split import split_pair
 
 __all__ = ["common_centroid_pair", "cross_coupled", "current_mirror", "guard_ring", "interdigitated_pair",
-           "mirrored_array", "series_stack"]
+           "mirrored_array", "series_stack", "split_pair"]

@@ -73,7 +73,8 @@ def common_centroid_pair(kind, w, l, patterns=PATTERNS, name="common_centroid_pa
             y = above if dummy_up[dummy] else below
             poly_contact(canvas, x, y, along="h", li_along="h")
             canvas.rect("li", ring_x, y - half, x, y + half)
-        middle = row.contact_centres(0)[len(row.contact_centres(0)) // 2][1]
+        # the strip's middle, not a contact row, so that the sources' pads clear the drain lines
+        middle = snap(low + w / 2)
         for index, ring_x in ((0, ring_left), (len(row.nodes) - 1, ring_right)):
             canvas.rect("li", ring_x, middle - half, row.node_x[index], middle + half)
         implant = rule("nsd.enclosure")
@@ -122,7 +123,7 @@ def common_centroid_pair(kind, w, l, patterns=PATTERNS, name="common_centroid_pa
     x_source = snap(rows["top"].node_x[-1])
     middles = []
     for row in rows.values():
-        middle = row.contact_centres(0)[len(row.contact_centres(0)) // 2][1]
+        middle = snap(row.y0 + w / 2)
         middles.append(middle)
         sources = [index for index, node in enumerate(row.nodes) if node.net == "S"]
         for index in sources:

@@ -1,7 +1,7 @@
 """A closed ring of contacted tap around a box: p+ in the substrate, or n+ in an n-well that covers the box."""
 
-from ..device import CONTACT, TAP_HEIGHT, contact_rows
-from ..tech import rule, snap
+from ..device import CONTACT, CONTACT_PITCH, TAP_HEIGHT, contact_rows
+from ..tech import rule, snap, snap_down
 
 RING = TAP_HEIGHT
 HALF_RING = RING / 2
@@ -9,8 +9,24 @@ IMPLANT = {"p": "psdm", "n": "nsdm"}
 
 
 def _contacts(canvas, low, high, at, along):
-    """A line of licons centred on at, spread from low to high along x or y."""
-    for spot in contact_rows(low, high, rule("licon.7"), "tap"):
+    """A line of licons centred on at, spread from low to high along x, or along y between the corners' contacts.
+
+    The bottom and top sides hold the corners and their contacts lie a pitch apart. A side along y runs between
+    them, and its contacts are spread evenly from a pitch past one corner's middle to a pitch short of the other's,
+    so that no stretch round a corner runs further than two pitches without a contact.
+    """
+    if along == "x":
+        spots = contact_rows(low, high, rule("licon.7"), "tap")
+    else:
+        first, last = low - HALF_RING + CONTACT_PITCH, high + HALF_RING - CONTACT_PITCH
+        if last < first - 1e-9:
+            raise ValueError(f"tap {high - low:.3f} um is too short for a contact between the corners")
+        count = int((last - first) / CONTACT_PITCH + 1e-9) + 1
+        # a pitch on the grid that is never under CONTACT_PITCH, the group centred in what is left
+        pitch = snap_down((last - first) / (count - 1)) if count > 1 else 0.0
+        start = snap(first + (last - first - (count - 1) * pitch) / 2)
+        spots = [snap(start + index * pitch) for index in range(count)]
+    for spot in spots:
         x, y = (spot, at) if along == "x" else (at, spot)
         canvas.centred("licon", x, y, CONTACT, CONTACT)
 

@@ -84,7 +84,7 @@ def _strip(kind, w, l, units, name, ports, bar):
     for dummy, y, ring_x in (("dummy_left", y_b, left), ("dummy_right", y_a, right)):
         poly_contact(canvas, centre[dummy], y, along="h", li_along="h")
         canvas.rect("li", ring_x, y - half, centre[dummy], y + half)
-    middle = row.contact_centres(0)[len(row.contact_centres(0)) // 2][1]
+    middle = snap(w / 2)
     for index, ring_x in ((0, left), (len(row.nodes) - 1, right)):
         canvas.rect("li", ring_x, middle - half, row.node_x[index], middle + half)
 

@@ -1,8 +1,8 @@
 # Primitives
 
-This page describes the guard ring, the interdigitated pair, the common-centroid pair, the current mirror and the matched-layout check, which judges every built block that holds them.
+This page describes the guard ring, the interdigitated pair, the common-centroid pair, the current mirror, the split pair and the matched-layout check, which judges every built block that holds them.
 
-Each primitive has a sample cell in the sign-off configuration. The sample cells passed drc, lvs and pex in the whole `signoff run signoff/sram9t.toml` that `make` ran in `.ci/run` on a clean clone at commit ef63e88, and the matched-layout check passed on all four in its tests. The later commits of this step change no drawing, and their built GDS compares equal to that run's in KLayout's LayoutDiff.
+Each primitive has a sample cell in the sign-off configuration. The sample cells passed drc, lvs and pex in the whole `signoff run signoff/sram9t.toml` that `make` ran in `.ci/run` on a clean clone at commit ef63e88, and the matched-layout check passed on all four in its tests. The later commits of this step change no drawing, and their built GDS compares equal to that run's in KLayout's LayoutDiff. Respreading the guard ring's side contacts and centring the pairs' source pads on their strips changed the drawings after that, and the sample cells passed drc, lvs and pex again with both changes in `signoff run signoff/sram9t.toml --only drc,lvs,pex`.
 
 ## Guard ring
 
@@ -13,7 +13,7 @@ Each primitive has a sample cell in the sign-off configuration. The sample cells
 | `kind` | `"p"`, p+ tap in the substrate, or `"n"`, n+ tap in an n-well that covers the ring and the box |
 | `x1`, `y1`, `x2`, `y2` | the inner edge, in um, at least one contact wide and high |
 
-The ring is 0.41 um wide, a contact with licon.7 on both sides. The bottom and top sides run the full width and hold the corners, and the left and right sides run between them. Each side has a line of contacts along its middle, spread as in every tap strip of the library, and one li line along the middle of all four sides joins them, so the ring is contacted all round. The implant of its kind encloses the tap by 0.125 um, and an n ring's n-well encloses it by difftap.10.
+The ring is 0.41 um wide, a contact with licon.7 on both sides. The bottom and top sides run the full width and hold the corners, and the left and right sides run between them. Each side has a line of contacts along its middle. Those of the bottom and top sides are spread as in every tap strip of the library. Those of the left and right sides are spread evenly, at least a pitch apart, from a pitch past the corner contact below to a pitch short of the one above, so that no stretch round a corner runs more than two pitches without a contact. One li line along the middle of all four sides joins them, so the ring is contacted all round. The implant of its kind encloses the tap by 0.125 um, and an n ring's n-well encloses it by difftap.10.
 
 The ring has no twin of its own. It is the body connection of the devices inside it, and the block that draws it labels its li with the body net.
 
@@ -120,6 +120,26 @@ The twin holds the pair's fingers with A's drain and gate on `REF` and B's drain
 
 `sample_current_mirror`, drawn like the other pictures.
 
+## Split pair
+
+`lertile.primitives.split_pair(kind, w, l, pattern="ABBA", name)` lays devices A and B with sources of their own in one strip of diffusion, in units of two fingers about a drain in the pattern's order, with a dummy finger at each end and an isolating dummy finger wherever the device changes, inside a guard ring of the body's tap. The sense amplifier's latch nFETs are one, since each has its own source.
+
+| Parameter | Meaning |
+|---|---|
+| `kind`, `w`, `l` | as for the interdigitated pair |
+| `pattern` | the order of the units, a string of A and B that holds both |
+
+A unit's outer nodes are its device's sources, so units of one device side by side share a source, and where the device changes an isolating dummy stands between A's source and B's. Every dummy is a device of the same size with its gate on the body net, so it is off. A's gates reach a poly bar above the strip and B's a bar below it. Each dummy's gate reaches a poly contact just over the strip, under A's bar, and one li line along the strip joins those contacts to both sides of the ring, so that any pattern can be drawn. The drains of A join on a met1 line above the strip and those of B on one below it. A's sources rise on met2 to a line over A's drain line and B's fall to a line under B's.
+
+| Port | Layer | Net |
+|---|---|---|
+| `GA`, `GB` | li | the gates of A and of B, at their bars' contacts |
+| `DA`, `DB` | met1 | the drains of A and of B |
+| `SA`, `SB` | met2 | the sources of A and of B |
+| `VSS` or `VDD` | li | the ring, the body of every finger |
+
+The twin holds every finger, `dummy_left`, `a0`, `a1`, `isolate0`, `b0` and so on, and `dummy_right`, in the order of the strip. The facts give the ring, the strip's box and the pattern. The split pair has no sample cell. The sense amplifier places it, and `tests/test_senseamp.py` checks its fingers against the pattern and finds every dummy's gate on its ring.
+
 ## Matched-layout check
 
 `lertile.checks.matched` reads a built GDS and the block's facts. For each guard ring it fails the block when:
@@ -128,11 +148,11 @@ The twin holds the pair's fingers with A's drain and gate on `REF` and B's drain
 - a contact on the ring has no li over it;
 - a stretch of the ring's middle line longer than 0.68 um, two contact pitches, holds no contact under li.
 
-For each matched strip that the facts name it finds the gates, the poly over the diffusion inside the strip's box, and follows each through its contacts, li and the metals up to met2, with diffusion left out. It fails the block when the strip's box is not inside the inner box of the block's first ring, when the leftmost or the rightmost gate does not reach that ring, which is a missing dummy at that end, when every gate reaches the ring, or when the strip holds fewer than three gates.
+For each matched strip that the facts name it finds the gates, the poly over the diffusion inside the strip's box, and follows each through its contacts, li and the metals up to met2, with diffusion left out. Each strip is judged against the ring that its `ring` index names, or the first ring when it names none, so that a block with several matched parts judges each part inside its own ring. It fails the block when the strip's box is not inside that ring's inner box, when the leftmost or the rightmost gate does not reach the ring, which is a missing dummy at that end, when every gate reaches the ring, or when the strip holds fewer than three gates. A `ring` index that names no ring of the facts stops the check.
 
-For a common-centroid pair it finds the gates of each device by the net that its label names, followed from the gate through the contacts and metals up to met2, and fails the block when the area-weighted centroids of A's and B's gates lie more than the 0.005 um grid apart in either direction, or when a device has no gate.
+For a common-centroid pair it finds the gates of each device by the net that its label names, followed from the gate through the contacts and metals up to met2, and fails the block when the area-weighted centroids of A's and B's gates lie more than the 0.005 um grid apart in either direction, or when a device has no gate. A `centroid` at the top of the facts spans every strip. In a block with several parts each strip names its `part`, and a centroid given under `parts` for a part spans only that part's strips, its faults named with the part; a part that names a centroid and has no strip stops the check.
 
-A ring drawn by the primitive has a contact every 0.34 um along each side and about 0.41 um across each corner. A missing or unreadable GDS, a missing cell, or facts that name no ring fail the check as well. `python -m lertile.checks.matched` runs it on every built block whose facts hold a ring, and `tests/test_matched.py` runs it in `make test`.
+A ring drawn by the primitive has a contact every 0.34 um along its bottom and top sides, and no more than 0.68 um apart along its left and right sides and round its corners. A missing or unreadable GDS, a missing cell, or facts that name no ring fail the check as well. `python -m lertile.checks.matched` runs it on every built block whose facts hold a ring, and `tests/test_matched.py` runs it in `make test`.
 
 The planted cases are patches in `tests/faults/`, each applied by the tests to a copy of the sources.
 
