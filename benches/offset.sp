@@ -12,8 +12,8 @@ vsae sae 0 pwl(0 0 {t_sae} 0 {t_sae + edge} {vdd})
 
 .control
 * the bracket's edges first, then 12 halvings to 0.15 mV
-* SAE stays high 6 ns: at tt the latch resolves 0.15 mV in about 2.2 ns with a time constant of about 0.17 ns,
-* so a step ends about 20 time constants after it would have resolved
+* SAE stays high 9 ns: on the extracted amplifier at tt the latch resolves 0.15 mV in about 3.1 ns with a time
+* constant of about 0.25 ns, so a step ends over 20 time constants after it would have resolved
 let edges = vector(2)
 let edges[0] = 0.3
 let edges[1] = -0.3
@@ -28,7 +28,7 @@ repeat 14
   end
   alterparam dv = $&difference
   reset
-  tran 10p 7n
+  tran 10p 10n
   let last = length(v(out)) - 1
   let out_end = v(out)[last]
   let outb_end = v(outb)[last]

@@ -14,7 +14,7 @@ NARROWED = 0.1
 # the square-law figure and the bisection must agree this closely, well inside a factor of 2
 AGREEMENT = 0.35
 # the offset bench's SAE pulse
-PULSE = 6e-9
+PULSE = 9e-9
 
 
 def devices(text, drain, gate, source):
