@@ -94,7 +94,7 @@ def test_garbled_truncated_and_missing_traces_fail(tmp_path):
 def test_margin_just_under_the_budget_is_named(tmp_path, capsys, monkeypatch):
     reads = {("tt", 0): 0.201, ("tt", 1): 0.199}
 
-    def fake(corner, data, others, folder, build, hold=None):
+    def fake(corner, data, others, folder, build, netlist=None):
         margin = reads[(corner["name"], data)] + 0.01 * others
         return kick.Read(data, 0.5, margin if data else -margin, margin if data else -margin, data, 1e-9)
 

@@ -106,9 +106,12 @@ def amplifier(build, hold=None):
     return str(path)
 
 
-def run(corner, data, others, folder, build, hold=None):
-    """One read at a corner: the selected cell holds data, the other seven hold others."""
-    cells = [str(Path(build, "spice", "bitcell9t.spice")), amplifier(build, hold)]
+def run(corner, data, others, folder, build, netlist=None):
+    """One read at a corner: the selected cell holds data, the other seven hold others.
+
+    netlist is the amplifier's, its twin in the build folder unless given.
+    """
+    cells = [str(Path(build, "spice", "bitcell9t.spice")), netlist or amplifier(build)]
     text = bench_deck(DECK, cells, corner["process"], corner["vdd"], corner["temp"],
                       {"read_data": data, "other_data": others})
     batch(folder, text)
@@ -140,6 +143,8 @@ def main(argv=None):
     if unknown:
         parser.error(f"no corner {' '.join(unknown)} in the specification")
     holds = args.hold.split(",") if args.hold else [None]
+    # each netlist is written before the runs that share it start
+    netlists = {hold: amplifier(args.build, hold) for hold in holds}
     jobs = {}
     with ThreadPoolExecutor(args.workers) as pool:
         for hold in holds:
@@ -148,7 +153,7 @@ def main(argv=None):
                     for others in (0, 1):
                         folder = Path(args.build, "kick", f"{hold or 'gates'}_{name}_{data}{others}")
                         jobs[(hold, name, data, others)] = pool.submit(run, known[name], data, others, folder,
-                                                                       args.build, hold)
+                                                                       args.build, netlists[hold])
     found = {}
     for (hold, name, data, others), job in jobs.items():
         found.setdefault(f"{name} with {hold}" if hold else name, []).append(job.result())
