@@ -21,12 +21,12 @@ Three readers with no part in the plan worked through the specification and the 
      - ``RBL`` floats at a few femtofarads against a stiff ``VREF``. When ``SAE`` rises, the input pair's common source pulls ``RBL`` down through the gate capacitance, and a read of 1 decides 0.
      - serious
      - The plan first sampled ``VREF`` onto a capacitance matched to ``RBL`` so that the kick would be common mode. On revision it isolates both inputs at ``SAE`` instead, with pass devices and hold capacitances inside the amplifier, so ``RBL`` is never kicked (the plan's Sense amplifier section).
-     - Not built yet. Open under ``sram9t:spec:sa_offset*`` and ``lertile:bench:read_margin``.
+     - Built in ``senseamp``, whose pass pFETs open on ``SAE`` while two long inverters delay the tail. The kick bench, ``python -m lertile.kick``, reads a schematic column of eight cells through the amplifier at the five corners, and every read of 1 decides 1 with a margin of at least 245 mV. ``test_column_reads_both_data_at_tt`` in ``tests/test_kick.py`` runs it at tt. The margins on the extracted ``array8x8`` stay open under ``lertile:bench:read_margin``.
    * - DR2
      - Narrowing one input device by 25% moves every mismatch sample alike but hardly raises the offset sigma. A fault aimed at ``sa_offset_sigma`` is therefore not caught, and the fault check fails.
      - serious
      - The fault narrows one input device by at least 30% and is aimed at ``spec:sa_offset_3sigma``. The offset bisection brackets -300 mV to 300 mV, so a shifted sample still gives a figure (the plan's Sign-off and Benches sections).
-     - Not built yet. Open under ``lertile:fault:sa_input_narrowed``.
+     - Built. ``tests/faults/sa_input_narrowed.patch`` draws input device B with fingers 30% narrower, which moves the schematic's offset to -80.8 mV, and its ``[[fault]]`` entry is aimed at ``spec:sa_offset_3sigma``. The bench tries both ends of the bracket before it bisects, and ``lertile.measure.offset`` fails a sample that does not switch inside it (``test_offset_just_past_the_bracket_fails`` in ``tests/test_offset.py``).
    * - DR3
      - The pull-up is at the minimum width, so the access width cannot be cut below it. An access as strong as one pull-up still writes at fs and passes, and a much weaker one never flips, which leaves a void run instead of a failure.
      - serious
@@ -51,7 +51,7 @@ Three readers with no part in the plan worked through the specification and the 
      - The study's first trial, with 5.25 um pull-downs, needs almost the whole area budget for its gates and contacts alone. The latch-up rules want every diffusion within 15 um of a tap, so taps at the row ends alone allow cells only about 3.7 um wide in a row of eight.
      - serious
      - Sizing states its area budget and width limit and prints the first trial as infeasible with its area. The array places tap columns within reach, and the bitcell is a row cell judged between taps (the plan's Bitcell9t and Sizing sections).
-     - Partly built. The study's first trial draws over the area budget (``test_study_first_trial_draws_over_the_area_budget`` in ``tests/test_bitcell.py``). The bitcell is a row cell judged between two taps in the DRC of signoff. The mirrored arrayer refuses a tap spacing that leaves any diffusion farther than 15 um from a tap of its well (``test_ten_columns_between_taps_pass_and_eleven_fail`` and the reach tests in ``tests/test_arrayer.py``), and ``core8x8`` with a tap column every four columns passes Magic's LU.2 and LU.3 in the DRC of signoff. Sizing is not built yet and is open under ``lertile:sizing:bitcell9t``. The stretch row ``cell_area`` is printed as missed.
+     - Partly built. The study's first trial draws over the area budget (``test_study_first_trial_draws_over_the_area_budget`` in ``tests/test_bitcell.py``). The bitcell is a row cell judged between two taps in the DRC of signoff. The mirrored arrayer refuses a tap spacing that leaves any diffusion farther than 15 um from a tap of its well (``test_ten_columns_between_taps_pass_and_eleven_fail`` and the reach tests in ``tests/test_arrayer.py``), and ``core8x8`` with a tap column every four columns passes Magic's LU.2 and LU.3 in the DRC of signoff. The sizing study makes a trial infeasible when its cell is beyond the reach of ``core8x8``'s tap columns (``test_first_trial_is_beyond_the_tap_reach_of_core8x8`` in ``tests/test_sizing.py``). The stretch row ``cell_area`` is printed as missed.
    * - DR8
      - No bench printed a read or write delay, and write margin had no definition. The 9T read bench has no meaning on a 6T cell, which has no ``RWL`` and is disturbed through ``WL`` in a read.
      - minor
@@ -86,22 +86,22 @@ The plan was revised after the first cell was measured. The revision brought a d
      - The area estimates are outlines, but the budget was read on the bounding box that signoff's ``cell_area`` row uses. Each shared edge contact adds to the box, so every trial is infeasible and Optuna returns no best trial.
      - not rated
      - The sizing budget is held on the outline, which is the array pitch, and the bounding box is printed beside it. The stretch row keeps reading what signoff reads. A study with no feasible trial ends with a stated failure naming the smallest area it drew (the plan's Sizing section).
-     - Not built yet. Open under ``lertile:sizing:bitcell9t``.
+     - Built in ``python -m lertile.sizing``, which holds the budget on the outline and prints the bounding box beside it. Covered by ``test_budget_just_under_the_smallest_outline_fails_naming_it`` and ``test_budget_just_under_the_drawn_outlines_ends_with_the_stated_failure`` in ``tests/test_sizing.py``.
    * - DR12
      - When the tail turns on, each isolated input gate gives up its inversion charge, so the held difference shrinks with the ratio of hold capacitance to channel capacitance. With small hold capacitances and the reference 200 mV below VDD, the 200 mV margin rows fail by construction, and the latch's offset grows by the same ratio.
      - not rated
      - The hold capacitance is about ten times the input channel, which keeps at least 90% of the difference. The reference sits 250 mV below VDD, and ``SAE`` fires at 500 mV of swing on ``INP``. The pass devices and hold capacitances sit inside the amplifier, so the offset bench sees the ratio (the plan's Sense amplifier and Benches sections).
-     - Not built yet. Open under ``sram9t:spec:sa_offset*`` and ``lertile:bench:read_margin``.
+     - Built. Each hold capacitance is about 50 fF of nFET gate against an input device that gives up about 4.9 fF, and the kick bench kept at least 90.6% of the difference at every corner. The sweep of ideal hold capacitors, ``python -m lertile.kick --hold 5f,20f,50f``, is the second method (the amplifier's description, Kick bench). The offset bench drives the amplifier's own pins. The margins on the extracted ``array8x8`` stay open under ``lertile:bench:read_margin``.
    * - DR13
      - At the slow hot corner with narrow pass devices, ``RBL`` reaches its swing within tens of picoseconds while ``INP`` lags by hundreds. An ``SAE`` timed on ``RBL`` then reads a 0 as 1, and after a read of 0 ``INP`` can still sit below the reference well into the next precharge.
      - not rated
      - The pass pFETs are about 2 um wide, and ``SAE`` and the shortest precharge are timed on V(``INP``) at the slow hot corner (the plan's Sense amplifier section).
-     - Not built yet. Open under ``lertile:bench:read_margin`` and ``sram9t:spec:pattern*``.
+     - Partly built. The pass pFETs are two fingers of 1.0/0.15 um. The kick bench fires ``SAE`` 1.2 ns after the read word line's driver is switched, once the held node has swung at least 500 mV at every corner. The least swing is 517 mV at sf, the slow corner of the pFET, not at ss. The shortest precharge is open under ``sram9t:spec:pattern*`` and the read with the extracted array under ``lertile:bench:read_margin``.
    * - DR14
      - The latch resolves slowly at small inputs, and the offset bisection drives the input toward zero. If ``SAE`` falls before the latch resolves, ``DOUT`` keeps the previous answer and the search walks the wrong way with no sign of it. With ``DOUT`` as the only output port, a fault run cannot probe the latch.
      - not rated
      - ``OUT`` and ``OUTB`` are ports, both low while ``SAE`` is low. The offset bench takes its ``SAE`` high time from the measured time constant at its tolerance, and a sample whose outputs are not 0.9 VDD apart when read fails (the plan's Sense amplifier and Benches sections).
-     - Not built yet. Open under ``sram9t:spec:sa_offset*``.
+     - Built. ``OUT`` and ``OUTB`` are ports. The bench holds ``SAE`` high 9 ns against a time constant of about 0.25 ns on the extracted latch, and ``lertile.measure.offset`` fails a sample with any step under 0.9 VDD apart (``test_one_unresolved_step_fails`` and ``test_separation_just_under_the_limit_fails`` in ``tests/test_offset.py``). ``test_resolve_time_at_one_millivolt_is_inside_the_pulse`` in ``tests/test_offset_second_method.py`` prints the resolve time at 1 mV against the pulse.
    * - DR15a
      - When the start check was narrowed to the benches with the word line high, the leakage bench lost its check against a metastable start.
      - not rated
@@ -121,12 +121,12 @@ The plan was revised after the first cell was measured. The revision brought a d
      - A fixed reference would move by 360 mV against VDD over the supply range.
      - not rated
      - ``VREF`` follows VDD and sits a fixed 250 mV below it (the plan's Sense amplifier section).
-     - Not built yet. Open under ``lertile:bench:read_margin``.
+     - Built in the kick bench, which drives ``VREF`` at VDD - 0.25 V at every corner. The array's benches are open under ``lertile:bench:read_margin``.
    * - DR15e
      - Both latch nodes sag together before they split, so the set-reset latch sees set and reset at once.
      - not rated
      - The set-reset latch holds its state through that sag, and ``DOUT`` is valid only after the access time (the plan's Sense amplifier section).
-     - Not built yet. Open under ``sram9t:spec:sa_offset*``.
+     - Built. The output inverters switch low, so a common sag of ``X`` and ``Y`` raises neither output, and ``test_resolve_time_at_one_millivolt_is_inside_the_pulse`` holds both outputs under half VDD and ``DOUT`` within 0.1 VDD of its state through a decision at 1 mV. The time from ``SAE`` to ``DOUT`` at each corner is in the amplifier's description.
    * - DR15f
      - The sweep behind the ``write_access_cut`` patch goes stale when sizing changes the ratios.
      - not rated
@@ -155,20 +155,20 @@ These cases were found by reading the plan and the specification. Each was check
      - Covered by
    * - 1
      - The kicked reference falls to the level where unselected cells hold ``RBL``, so a 0 can read as 1.
-     - Not built yet
-     - Input isolation at ``SAE`` is the sense amplifier's rule (its description, Design rules). Open under ``sram9t:spec:sa_offset*`` and ``lertile:bench:read_margin``.
+     - Built in the amplifier, open for the array
+     - Both inputs are isolated at ``SAE`` (the amplifier's description, Design). The kick bench reads a 0 with the other seven cells clamping ``RBL`` and keeps at least 244 mV at every corner. Open under ``lertile:bench:read_margin`` for the extracted array.
    * - 2
      - The margin for a 1 is measured with data that helps it, and no row holds either margin.
-     - Not built yet
-     - Both margins with the other seven cells all on and all off, the lesser reported and failing under 200 mV at any corner (the sense amplifier's description, Read margin). Open under ``lertile:bench:read_margin``.
+     - Built on the schematic column, open for the array
+     - The kick bench reads each data value with the other seven cells all on and all off, reports the lesser, and ``python -m lertile.kick`` exits 1 when either is under 200 mV at any corner (``test_margin_just_under_the_budget_is_named`` in ``tests/test_kick.py``). Open under ``lertile:bench:read_margin`` for the extracted array.
    * - 3
      - ``DOUT`` falls to 0 when ``SAE`` falls, where a user expects it to hold.
-     - Not built yet
-     - A set-reset latch after each amplifier, and ``DOUT`` sampled again after ``SAE`` falls (the sense amplifier's and the array's descriptions). Open under ``sram9t:spec:pattern*`` and ``lertile:view:verilog``.
+     - Built in the amplifier, open for the array
+     - A set-reset latch of two NOR gates inside ``senseamp`` holds ``DOUT`` while ``SAE`` is low, and the kick bench starts ``DOUT`` at the other value so that every read must move it. ``DOUT`` sampled after ``SAE`` falls in the array is open under ``sram9t:spec:pattern*`` and ``lertile:view:verilog``.
    * - 4
      - Lowering ``WE`` before ``WL`` leaves ``WL`` high with both bit lines at VDD, and no row or sizing limit covers it.
-     - Fixed in the cell and the write bench, open in sizing
-     - The ``disturb`` bench and the project's rows ``wl_disturb_margin`` (five corners) and ``wl_disturb_margin_mc`` (40 samples at tt). At the present sizes (CR 1.31) the low node sits at 0.22 to 0.29 V against thresholds of 0.76 to 0.93 V, a margin of at least 532 mV, and 473 mV at mean minus three sigma. The case's concern for the write bench held: in that bias the low node is 0.14 to 0.15 VDD, so a start check of 0.9 VDD would reject it. The write bench is now built, and its start check is the word-line-high one in ``lertile.measure.write_trip``, which asks Q - QB to be at least 0.5 VDD and of the right sign. The disturb rows enter the sizing constraints under ``lertile:sizing:bitcell9t``. The order of ``WE`` and ``WL`` is stated in the array's description.
+     - Fixed in the cell, the write bench and sizing
+     - The ``disturb`` bench and the project's rows ``wl_disturb_margin`` (five corners) and ``wl_disturb_margin_mc`` (40 samples at tt). At the present sizes (CR 1.31) the low node sits at 0.22 to 0.29 V against thresholds of 0.76 to 0.93 V, a margin of at least 532 mV, and 473 mV at mean minus three sigma. The case's concern for the write bench held: in that bias the low node is 0.14 to 0.15 VDD, so a start check of 0.9 VDD would reject it. The write bench is now built, and its start check is the word-line-high one in ``lertile.measure.write_trip``, which asks Q - QB to be at least 0.5 VDD and of the right sign. The disturb margin is a constraint of the sizing study, not a score (``test_disturb_bound_is_not_scored`` in ``tests/test_sizing.py``). The order of ``WE`` and ``WL`` is stated in the array's description.
    * - 5
      - The pattern cannot detect swapped columns or a read of the wrong row.
      - Not built yet
