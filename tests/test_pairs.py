@@ -1,3 +1,4 @@
+import klayout.db as db
 import pytest
 
 from lertile.block import new_block
@@ -50,6 +51,20 @@ def test_common_centroid_strips_follow_their_patterns():
 def test_common_centroid_refuses_bad_patterns(patterns):
     with pytest.raises(ValueError, match="two unit orders"):
         common_centroid_pair("nfet", 1.0, 0.5, patterns=patterns)
+
+
+@pytest.mark.parametrize("patterns", [("ABBA", "BAAB"), ("AB", "BA")])
+def test_common_centroid_drains_are_wired_alike(patterns):
+    block = common_centroid_pair("nfet", 0.6, 0.5, patterns=patterns)
+    met1 = db.Region(block.cell.shapes(block.canvas.layer("met1"))).merged()
+    wiring = {}
+    for port in block.ports:
+        if port.name in ("DA", "DB"):
+            point = db.DPoint(port.x, port.y).to_itype(block.cell.layout().dbu)
+            shapes = [polygon for polygon in met1.each() if polygon.inside(point)]
+            assert len(shapes) == 1
+            wiring[port.name] = (shapes[0].area(), shapes[0].perimeter())
+    assert wiring["DA"] == wiring["DB"]
 
 
 def test_mirror_reference_is_diode_connected():

@@ -489,7 +489,8 @@ def draw_band(canvas, found, y0, tracks, edge):
 def input_exits(canvas, found, pair, latch_n, outer_track, name):
     """HN from the input pair's shared bar out to the outer track on met3, and P and Q up to the latch's sources;
     returns the height of HN's line."""
-    # the shared bar is contacted again as near its end as a stack up to met3 fits beside the drains of B
+    # the shared bar is contacted again as near its end as a stack up to met3 fits between the drain lines beside it,
+    # its pads laid along the bar
     w, l = found["input"]
     strips = [DiffRow("nfet", strip_items(pattern, w, l, "VSS", place, {"A": 0, "B": 0}), box[0], box[1])
               for pattern, place, box in zip(found["patterns"], ("top", "bottom"), pair.rows())]
@@ -498,9 +499,9 @@ def input_exits(canvas, found, pair, latch_n, outer_track, name):
 
     def held_exit(target, x):
         poly_contact(target, x, y_shared, along="h", li_along="v")
-        mcon_met1(target, x, y_shared)
-        via1_pads(target, x, y_shared)
-        via2_pads(target, x, y_shared)
+        mcon_met1(target, x, y_shared, along="h")
+        via1_pads(target, x, y_shared, along="h")
+        via2_pads(target, x, y_shared, along="h")
         target.rect("met3", x, y_shared - MET3 / 2, outer_track, y_shared + MET3 / 2)
 
     fitter = Fitter(canvas)
@@ -508,14 +509,14 @@ def input_exits(canvas, found, pair, latch_n, outer_track, name):
     x_held = next((x for x in candidates(bar_left, bar_right, bar_right)
                    if fitter.fits(lambda target: held_exit(target, x), (x, y_shared), ("poly",))), None)
     if x_held is None:
-        raise ValueError(f"{name}: the input pair's shared bar has no room for a contact beside the drains of B")
+        raise ValueError(f"{name}: the input pair's shared bar has no room for a contact between the drain lines")
     held_exit(canvas, x_held)
     via2_pads(canvas, outer_track, y_shared)
 
-    # P and Q go straight up on met3, mirrored about the axis where both can land; where A's gate line leaves P no
-    # room on the upper drain line of A, that line runs on to the strip's end
+    # P and Q go straight up on met3 from the upper drain lines of A and B, mirrored about the axis where both can
+    # land; where A's gate line leaves P no room on the upper drain line of A, that line runs on to the strip's end
     x_drain, y_p = pair.port("DA")
-    y_q, y_sa, y_sb = y_shared, latch_n.port("SA")[1], latch_n.port("SB")[1]
+    y_q, y_sa, y_sb = pair.port("DB")[1], latch_n.port("SA")[1], latch_n.port("SB")[1]
     spread = snap(MET3 + rule("m3.2"))
     xs = candidates(strips[0].x_left, strips[0].x_right, 0)
     for extended in (False, True):

@@ -4,8 +4,8 @@ from ..device import DiffRow, Gate, Node
 from ..draw import mcon_met1, poly_contact, via1_pads
 from ..tech import rule, snap, snap_down, snap_up
 from .guard_ring import HALF_RING, guard_ring, label_ring, moved, ring_facts
-from .interdigitated import BAR_CLEAR, DRAIN_LINE, METAL, NPC_HALF, OUTER_BAR, RING_ROOM, pair_block
-from .series_stack import PAD_NARROW, TAP_KIND, settle
+from .interdigitated import DRAIN_LINE, METAL, NPC_HALF, OUTER_BAR, RING_ROOM, pair_block
+from .series_stack import PAD_NARROW, PAD_WIDE, TAP_KIND, settle
 
 # the strips' unit orders, top then bottom, so that A and B share one centroid
 PATTERNS = ("ABBA", "BAAB")
@@ -28,7 +28,8 @@ def common_centroid_pair(kind, w, l, patterns=PATTERNS, name="common_centroid_pa
     """Devices A and B of fingers w/l, in the top strip's unit order over the bottom strip's.
 
     The top strip's A gates reach a bar above it and the bottom strip's a bar below it. Both strips' B gates
-    reach one bar between them, over the drains of B on one met1 line.
+    reach one bar between them. Each strip's drains of A lie on a met1 line above it and its drains of B on one
+    below it, so that A and B each have one drain line outside the strips and one between them.
     """
     # each strip needs units of both devices, since its bars carry the contacts of A and B
     if len(patterns) != 2 or len(patterns[0]) != len(patterns[1]) or any(set(pattern) != {"A", "B"}
@@ -39,9 +40,10 @@ def common_centroid_pair(kind, w, l, patterns=PATTERNS, name="common_centroid_pa
     cap = rule("poly.8")
     counts = {"A": 0, "B": 0}
 
-    # the bottom strip from 0 to w, the shared bar over it and the top strip over the bar
-    y_shared = snap_up(w + BAR_CLEAR)
-    top_low = snap_up(y_shared + BAR_CLEAR)
+    # the bottom strip from 0 to w, the shared bar over it and the top strip over the bar; the bar lies between
+    # two drain lines, as far from each as an outer bar, so that a contact on it can carry met1 and a via
+    y_shared = snap_up(w + OUTER_BAR)
+    top_low = snap_up(y_shared + OUTER_BAR)
     rows = {
         "top": DiffRow(kind, strip_items(patterns[0], w, l, body, "top", counts), 0, top_low),
         "bottom": DiffRow(kind, strip_items(patterns[1], w, l, body, "bottom", counts), 0, 0),
@@ -84,7 +86,8 @@ def common_centroid_pair(kind, w, l, patterns=PATTERNS, name="common_centroid_pa
     for (net, y), gate_spans in spans.items():
         left, right = min(span[0] for span in gate_spans), max(span[1] for span in gate_spans)
         canvas.rect("poly", left, y - PAD_NARROW / 2, right, y + PAD_NARROW / 2)
-        contacts[(net, y)] = snap((left + right) / 2)
+        # A's bars are contacted at their left ends, so that their met2 to the join runs short
+        contacts[(net, y)] = snap(left + PAD_WIDE / 2) if net == "GA" else snap((left + right) / 2)
         poly_contact(canvas, contacts[(net, y)], y, along="h", li_along="h")
 
     # the A bars join on met2 down the left side, beyond the sources' met2 lines
@@ -97,26 +100,25 @@ def common_centroid_pair(kind, w, l, patterns=PATTERNS, name="common_centroid_pa
         canvas.rect("met2", x_gate, y - METAL / 2, x, y + METAL / 2)
     canvas.rect("met2", x_gate - METAL / 2, y_bottom, x_gate + METAL / 2, y_top)
 
-    # drains of A on met1 lines above the top strip and below the bottom one, joined down the left side;
-    # drains of B on one met1 line between the strips
-    x_drain = snap(rows["top"].node_x[0])
-    lines = {("top", "DA"): snap(top_low + w + DRAIN_LINE), ("top", "DB"): y_shared,
-             ("bottom", "DB"): y_shared, ("bottom", "DA"): snap(-DRAIN_LINE)}
-    reach = {"DA": [x_drain], "DB": []}
-    for (place, net), y_line in lines.items():
-        row = rows[place]
-        for index, node in enumerate(row.nodes):
-            if node.net != net:
-                continue
-            centres = row.contact_centres(index)
-            x, y = centres[-1] if y_line > row.y0 else centres[0]
-            mcon_met1(canvas, x, y)
-            canvas.rect("met1", x - METAL / 2, y, x + METAL / 2, y_line)
-            reach[net].append(x)
-    for (place, net), y_line in lines.items():
-        canvas.rect("met1", min(reach[net]) - METAL / 2, y_line - METAL / 2, max(reach[net]) + METAL / 2,
-                    y_line + METAL / 2)
-    canvas.rect("met1", x_drain - METAL / 2, lines[("bottom", "DA")], x_drain + METAL / 2, lines[("top", "DA")])
+    # drains of A on a met1 line above each strip, joined down the left side, and of B on one below each strip,
+    # joined down the right side; each line runs from its join to its drains only
+    ends = {"DA": snap(rows["top"].node_x[0]), "DB": snap(rows["top"].node_x[-1])}
+    lines = {}
+    for place, row in rows.items():
+        for net, y_line in (("DA", snap(row.y0 + w + DRAIN_LINE)), ("DB", snap(row.y0 - DRAIN_LINE))):
+            xs = [ends[net]]
+            for index, node in enumerate(row.nodes):
+                if node.net != net:
+                    continue
+                centres = row.contact_centres(index)
+                x, y = centres[-1] if net == "DA" else centres[0]
+                mcon_met1(canvas, x, y)
+                canvas.rect("met1", x - METAL / 2, y, x + METAL / 2, y_line)
+                xs.append(x)
+            canvas.rect("met1", min(xs) - METAL / 2, y_line - METAL / 2, max(xs) + METAL / 2, y_line + METAL / 2)
+            lines[(place, net)] = y_line
+    for net, x in ends.items():
+        canvas.rect("met1", x - METAL / 2, lines[("bottom", net)], x + METAL / 2, lines[("top", net)])
 
     # sources on a met2 line along each strip, joined down the right side
     line = rule("via.1a") + 2 * rule("m2.4")
@@ -138,8 +140,8 @@ def common_centroid_pair(kind, w, l, patterns=PATTERNS, name="common_centroid_pa
     dx, dy = settle(block)
     block.port("GA", "li", contacts[("GA", y_top)] + dx, y_top + dy)
     block.port("GB", "li", contacts[("GB", y_shared)] + dx, y_shared + dy)
-    block.port("DA", "met1", x_drain + dx, lines[("top", "DA")] + dy)
-    block.port("DB", "met1", min(reach["DB"]) + dx, y_shared + dy)
+    block.port("DA", "met1", ends["DA"] + dx, lines[("top", "DA")] + dy)
+    block.port("DB", "met1", ends["DB"] + dx, lines[("top", "DB")] + dy)
     block.port("S", "met2", x_source + dx, middles[0] + dy)
     label_ring(block, ring, body, dx, dy)
     block.facts = {

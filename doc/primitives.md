@@ -79,13 +79,15 @@ The twin holds every finger as a device, `dummy_left`, `a0`, `a1`, `b0`, `b1`, `
 
 With ABBA over BAAB, A and B each hold two units in each strip and stand mirror-symmetric in both directions, so their centroids coincide and a gradient across the pair in either direction shifts both alike. Both strips must be of one length and hold units of both devices, since each strip's bars carry the contacts of A and of B.
 
-The top strip's A gates reach a poly bar above it and the bottom strip's A gates a bar below it. The B gates of both strips reach one bar between the strips. Each dummy reaches the side whose bar does not serve the unit beside it, and is contacted there and tied to the ring on li. The drains of B join on one met1 line between the strips, over the shared bar. The drains of A join on met1 lines above the top strip and below the bottom one, which meet on a met1 line down the left side. The two A bars meet on met2 down the left side, and each strip's sources lie on a met2 line along it, joined down the right side.
+The top strip's A gates reach a poly bar above it and the bottom strip's A gates a bar below it. The B gates of both strips reach one bar between the strips. Each dummy reaches the side whose bar does not serve the unit beside it, and is contacted there and tied to the ring on li. The A bars are contacted at their left ends and meet on met2 down the left side, and each strip's sources lie on a met2 line along it, joined down the right side.
+
+Each strip's drains of A lie on a met1 line above it and its drains of B on a met1 line below it. A's lines run from the strips' left end to A's drains and meet on a met1 line down the left side, and B's run from B's drains to the right end and meet on a met1 line down the right side. Each device thus has one drain line outside the strips and one between them. With ABBA over BAAB, and with the sense amplifier's AB over BA, the drain wiring of A and of B has the same area and perimeter of met1, and with ABBA over BAAB it is the same shape turned through half a turn. In the sense amplifier the input pair's drains are the latch's sources, which must carry equal capacitance. An earlier drawing put B's drains on a single line over the shared bar, which left A's drain with about 0.9 fF more extracted capacitance and the amplifier with an offset of about 15 mV. The shared bar lies as far from each strip as an outer bar, so that a contact on it can carry met1 and a via between the two drain lines beside it.
 
 | Port | Layer | Net |
 |---|---|---|
-| `GA` | li | the gates of A, at the top bar's contact |
+| `GA` | li | the gates of A, at the top bar's contact at its left end |
 | `GB` | li | the gates of B, at the shared bar's contact |
-| `DA`, `DB` | met1 | the drains of A and of B |
+| `DA`, `DB` | met1 | the drains of A and of B, at the top of each device's join |
 | `S` | met2 | the shared source |
 | `VSS` or `VDD` | li | the ring, the body of every finger |
 
@@ -93,7 +95,7 @@ The twin holds every finger, the top strip's first, with the dummies named by th
 
 ### Sample cell
 
-`sample_common_centroid_pair` is an nfet pair of 0.5 um fingers 1.0 um wide, ABBA over BAAB, so A and B have eight fingers each.
+`sample_common_centroid_pair` is an nfet pair of 0.5 um fingers 1.0 um wide, ABBA over BAAB, so A and B have eight fingers each. It passed drc, lvs and pex with the drain wiring described above in `signoff run signoff/sram9t.toml --only drc,lvs,pex`.
 
 ![sample_common_centroid_pair](pictures/sample_common_centroid_pair.png)
 
