@@ -70,5 +70,7 @@ def test_resolve_time_at_one_millivolt_is_inside_the_pulse(built, tmp_path):
     # the bisection's last steps sit nearer the switching point than 1 mV and take about a nanosecond longer
     assert max(times) < PULSE / 2
     # X and Y sag together before they split, and neither output may rise nor DOUT move meanwhile
-    assert max(printed("both_high")) < 0.9
-    assert max(printed("dout_excursion")) < 0.1 * 1.8
+    both, moved = max(printed("both_high")), max(printed("dout_excursion"))
+    print(f"both outputs together reach {both * 1000:.0f} mV at most, DOUT moves {moved * 1000:.1f} mV at most")
+    assert both < 0.9
+    assert moved < 0.1 * 1.8

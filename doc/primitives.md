@@ -2,7 +2,7 @@
 
 This page describes the guard ring, the interdigitated pair, the common-centroid pair, the current mirror, the split pair and the matched-layout check, which judges every built block that holds them.
 
-Each primitive has a sample cell in the sign-off configuration. The sample cells passed drc, lvs and pex in the whole `signoff run signoff/sram9t.toml` that `make` ran in `.ci/run` on a clean clone at commit ef63e88, and the matched-layout check passed on all four in its tests. The later commits of this step change no drawing, and their built GDS compares equal to that run's in KLayout's LayoutDiff. Respreading the guard ring's side contacts and centring the pairs' source pads on their strips changed the drawings after that, and the sample cells passed drc, lvs and pex again with both changes in `signoff run signoff/sram9t.toml --only drc,lvs,pex`.
+Each primitive has a sample cell in the sign-off configuration. The sample cells passed drc, lvs and pex in the whole `signoff run signoff/sram9t.toml` that `make` ran in `.ci/run` on a clean clone at commit ef63e88, and the matched-layout check passed on all four in its tests. The later commits of this step change no drawing, and their built GDS compares equal to that run's in KLayout's LayoutDiff. Respreading the guard ring's side contacts, centring the pairs' source pads on their strips and wiring the common-centroid pair's drains alike changed the drawings after that, and the sample cells passed drc, lvs and pex again in the whole `signoff run signoff/sram9t.toml` at commit f808b9e.
 
 ## Guard ring
 
@@ -95,7 +95,7 @@ The twin holds every finger, the top strip's first, with the dummies named by th
 
 ### Sample cell
 
-`sample_common_centroid_pair` is an nfet pair of 0.5 um fingers 1.0 um wide, ABBA over BAAB, so A and B have eight fingers each. It passed drc, lvs and pex with the drain wiring described above in `signoff run signoff/sram9t.toml --only drc,lvs,pex`.
+`sample_common_centroid_pair` is an nfet pair of 0.5 um fingers 1.0 um wide, ABBA over BAAB, so A and B have eight fingers each. It passed drc, lvs and pex with the drain wiring described above in the whole `signoff run signoff/sram9t.toml` at commit f808b9e.
 
 ![sample_common_centroid_pair](pictures/sample_common_centroid_pair.png)
 

@@ -32,20 +32,20 @@ The latch is a StrongARM. The input pair's drains `P` and `Q` feed the sources o
 | Output inverters | n and p | 0.84/0.15 and 0.42/0.5 | A strong nFET and a weak pFET, so that the inverter switches low |
 | NOR gates | n and p | 0.42/0.15 and 0.84/0.15 | |
 
-The hold capacitance is kept at about 50 fF because the pass device joins it to `RBL` while `SAE` is low, and the precharge must charge it. The input pair's size then follows from the share of the input difference that the held nodes keep when the tail turns on. Each input gate gives up its inversion charge to its hold capacitance, so the kept share is C_hold / (C_hold + C_channel), and a larger input pair lowers it. The latch devices weigh less in the offset than the input pair. On the schematic at tt, 40 mismatch samples each (`signoff sim` on a scratch copy of the configuration at commit 6957f82, sizes changed by hand), the offset sigma was:
+The hold capacitance is kept at about 50 fF because the pass device joins it to `RBL` while `SAE` is low, and the precharge must charge it. The input pair's size then follows from the share of the input difference that the held nodes keep when the tail turns on. Each input gate gives up its inversion charge to its hold capacitance, so the kept share is C_hold / (C_hold + C_channel), and a larger input pair lowers it. The latch devices weigh less in the offset than the input pair. While the sizes were chosen, between commits ef8ef9f and 802bf3f, `signoff sim CONFIG offset --schematic --samples 40` ran on scratch configurations under `build/`, each with the twin written from the sizes of its row. The sigma is that of 40 mismatch samples of the schematic at tt, and the margin is the kick bench's for the same twin.
 
 | Input pair, a finger | Latch, a finger | Hold, a finger | Offset sigma (mV) | Least margin for a 0 at sf (mV) |
 |---|---|---|---|---|
-| 0.6/0.5 | 1.0/1.0 | 1.5/1.0 | 10.13 | 249 |
+| 0.6/0.5 | 1.0/1.0 | 1.5/1.0 | 10.13 | |
 | 0.6/1.0 | 1.0/1.0 | 1.5/1.7 | 7.15 | 200 |
 | 1.2/0.5 | 1.0/1.0 | 1.5/1.7 | 6.79 | 195 |
 | 0.6/0.5 | 2.0/1.0 | 1.5/1.0 | 9.04 | 246 |
 | 0.6/0.5 | 1.5/1.0 | 1.5/1.0 | 9.29 | |
 | 0.6/0.5 | 1.0/0.5 | 1.5/1.0 | 9.83 | 244 |
 
-A larger input pair needed a larger hold capacitance to keep 90%, which slowed `HP` at sf until the margin for a 0 fell to 200 mV, and doubling the latch bought 1 mV. The latch's devices were first 1.0 um long. At sf, 1.62 V and -40 C that latch held `X` and `Y` near 0.6 V for over 14 ns at 1 mV of input, and with 0.5 um it resolves there in 5.5 ns at the same sigma. The latch nFETs alternate ABAB in their strip, so that each device's sources meet one end dummy and the isolating dummies alike. In an ABBA strip both end dummies sat on `P`, and the schematic had a systematic offset of over 10 mV.
+A larger input pair needed a larger hold capacitance to keep 90%, which slowed `HP` at sf until the margin for a 0 fell to 200 mV, and doubling the latch bought 1 mV. A weaker tail lowers the input pair's overdrive and lengthens the integration. With the chosen sizes and the same draws (commit f808b9e), a tail of 0.42/0.3 um gave 8.93 mV and one of 0.42/0.6 um 8.61 mV, against 9.83 mV with 1.0/0.15 um, while `SAE` to `DOUT` at ss grew from 1.37 ns to 1.91 and 2.51 ns. The tail stays at 1.0/0.15 um. The latch's devices were first 1.0 um long. At sf, 1.62 V and -40 C that latch held `X` and `Y` between 0.5 and 0.6 V for over 14 ns at 1 mV of input, and with 0.5 um it resolves there in 5.5 ns at the same sigma. The latch nFETs alternate ABAB in their strip, so that each device's sources meet one end dummy and the isolating dummies alike. In an ABBA strip both end dummies sat on `P`, and the schematic had a systematic offset of over 10 mV.
 
-The output inverters switch low because `X` and `Y` sag together, to about 0.6 V, before they split. An inverter that switched at half VDD would raise `OUT` and `OUTB` together, and the NOR latch would see set and reset at once. In the resolve run described under Offset, neither output rose above 0.43 V during the sag at tt, and `DOUT` moved by under 7 mV.
+The output inverters switch low because `X` and `Y` sag together before they split. An inverter that switched at half VDD would raise `OUT` and `OUTB` together, and the NOR latch would see set and reset at once. With the first, slower latch both outputs reached 0.43 V together at tt. In the run of `tests/test_offset_second_method.py` at commit COMMIT, at 1 mV of input with `DOUT` already holding the answer, both outputs together reached 34 mV at most and `DOUT` moved by 3.1 mV at most.
 
 ## Timing
 
@@ -86,7 +86,20 @@ The `offset` bench, `benches/offset.sp`, drives the amplifier's own `INP` and `I
 
 `SAE` stays high 9 ns. On the extracted amplifier at tt the latch resolves 10 mV in 2.1 ns, 1 mV in 2.7 ns and 0.1 mV in 3.3 ns after `SAE`, a time constant of about 0.25 ns, so the bisection's last step of 0.15 mV ends over 20 time constants after it would resolve. A tt run of the schematic at 1 mV prints its resolve time, 1.78 ns, against the pulse in `tests/test_offset_second_method.py`.
 
-OFFSET_RESULTS
+The rows `sa_offset_sigma` and `sa_offset_3sigma` are judged on the extracted amplifier, 40 mismatch samples at tt. In the whole `signoff run signoff/sram9t.toml` at commit f808b9e both were met.
+
+| Row | Limit | Figure |
+|---|---|---|
+| `sa_offset_sigma` | at most 15 mV | 11.80 mV |
+| `sa_offset_3sigma` | from -45 mV to 45 mV | -34.97 mV to 35.82 mV |
+
+The mean is 0.43 mV. The extracted netlist orders its devices otherwise than the twin, so its samples draw other values, and the schematic's 40 samples gave 9.83 mV. Each sigma of 40 samples carries a standard error of about 11%. The first drawing of the layout, extracted with rc at commit a74c807, gave 7.77 mV.
+
+![offset per sample](pictures/senseamp_offset.png)
+
+The offset of each sample of that run, drawn by `.venv/bin/python doc/pictures/offset_histogram.py`.
+
+The amplifier is extracted with capacitance alone, as `signoff/sram9t.toml` states, because its rc netlist with 2,833 resistors simulates about seven times slower. With no mismatch at tt the offset bench gave -0.07 mV on the c netlist and -2.71 mV on the rc netlist of the same layout, built at commit f808b9e, so the rows see the wire resistance's share of the systematic offset, about 3 mV, only through this comparison.
 
 ### Second method for the offset
 
@@ -94,8 +107,22 @@ The same test draws input device B 10% narrower in a copy of the twin, with no m
 
 ## Layout
 
-LAYOUT_RESULTS
+![senseamp](pictures/senseamp.png)
+
+`senseamp`, drawn by KLayout from the built GDS with `.venv/bin/python doc/pictures/render.py` after `make build`, with the implants and labels hidden.
+
+The block is 20.50 by 23.76 um, 487.08 um2. Its matched parts stand in a column on the axis between the `INP` side on the left and the `INN` side on the right. From the top they are the latch's pFETs, an interdigitated pair in an n ring, the latch's nFETs, a split pair, the input pair, a common-centroid pair with AB over BA, and the hold gates, an interdigitated pair. Each sits in its own guard ring with a dummy finger at each end of every strip. The other devices lie in rows above the column, the `INN` half drawn once and mirrored for `INP`, with the delay inverters and the tail on the axis. `X` and `Y`, and `HP` and `HN`, rise to them in met2 channels beside the column, and `P`, `Q` and `T` rise on met3.
+
+| Port | Layer |
+|---|---|
+| `INP`, `INN`, `OUT`, `OUTB`, `DOUT` | met1 |
+| `SAE` | met3 |
+| `VDD`, `VSS` | met2 |
+
+The common-centroid pair wires its two devices' drains alike, each with one met1 line outside the strips and one between them, so that `P` and `Q` carry the same wiring. When `A`'s drains lay on both outer lines and `B`'s on one line between the strips, `P` carried 4.66 fF against 3.72 fF on `Q`, and the extracted amplifier had an offset of 14.6 mV with no mismatch. Now `P` carries 4.08 fF and `Q` 4.31 fF, the difference mostly `Q`'s coupling to `T`, which moves the offset by under 0.2 mV.
+
+In the whole sign-off run at commit f808b9e, `senseamp` passed drc, lvs (68 devices and 8 ports) and pex (68.04 fF of wiring). The matched-layout check passes on it in `test_built_block_passes_the_matched_check` of `tests/test_senseamp.py`, with each strip judged against its own ring and the input pair's centroid over its two strips. The empty room beside the input pair and the hold gates is about a fifth of the block.
 
 ## Planted fault
 
-`tests/faults/sa_input_narrowed.patch` draws device B of the common-centroid pair with fingers 30% narrower than A's, 0.42 um against 0.6 um, in the layout and the twin. On the schematic it moves the offset from about 0 to -80.8 mV, and every mismatch sample moves alike, so the sigma barely changes while the row `sa_offset_3sigma` fails. Its `[[fault]]` entry is aimed at that row.
+`tests/faults/sa_input_narrowed.patch` draws device B of the common-centroid pair with fingers 30% narrower than A's, 0.42 um against 0.6 um, in the layout and the twin. On the schematic it moves the offset from about 0 to -80.8 mV, and every mismatch sample moves alike. Its `[[fault]]` entry is aimed at `sa_offset_3sigma`, and in the whole sign-off run at commit f808b9e the faults check found that row failed under the patch, from -122.87 mV to -54.33 mV.
