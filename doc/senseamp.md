@@ -45,7 +45,7 @@ The hold capacitance is kept at about 50 fF because the pass device joins it to 
 
 A larger input pair needed a larger hold capacitance to keep 90%, which slowed `HP` at sf until the margin for a 0 fell to 200 mV, and doubling the latch bought 1 mV. A weaker tail lowers the input pair's overdrive and lengthens the integration. With the chosen sizes and the same draws (commit f808b9e), a tail of 0.42/0.3 um gave 8.93 mV and one of 0.42/0.6 um 8.61 mV, against 9.83 mV with 1.0/0.15 um, while `SAE` to `DOUT` at ss grew from 1.37 ns to 1.91 and 2.51 ns. The tail stays at 1.0/0.15 um. The latch's devices were first 1.0 um long. At sf, 1.62 V and -40 C that latch held `X` and `Y` between 0.5 and 0.6 V for over 14 ns at 1 mV of input, and with 0.5 um it resolves there in 5.5 ns at the same sigma. The latch nFETs alternate ABAB in their strip, so that each device's sources meet one end dummy and the isolating dummies alike. In an ABBA strip both end dummies sat on `P`, and the schematic had a systematic offset of over 10 mV.
 
-The output inverters switch low because `X` and `Y` sag together before they split. An inverter that switched at half VDD would raise `OUT` and `OUTB` together, and the NOR latch would see set and reset at once. With the first, slower latch both outputs reached 0.43 V together at tt. In the run of `tests/test_offset_second_method.py` at commit COMMIT, at 1 mV of input with `DOUT` already holding the answer, both outputs together reached 34 mV at most and `DOUT` moved by 3.1 mV at most.
+The output inverters switch low because `X` and `Y` sag together before they split. An inverter that switched at half VDD would raise `OUT` and `OUTB` together, and the NOR latch would see set and reset at once. With the first, slower latch both outputs reached 0.43 V together at tt. In the run of `tests/test_offset_second_method.py` at commit 5ac114b, at 1 mV of input with `DOUT` already holding the answer, both outputs together reached 34 mV at most and `DOUT` moved by 3.1 mV at most.
 
 ## Timing
 
