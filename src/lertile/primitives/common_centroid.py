@@ -4,7 +4,7 @@ from ..device import DiffRow, Gate, Node
 from ..draw import mcon_met1, poly_contact, via1_pads
 from ..tech import rule, snap, snap_down, snap_up
 from .guard_ring import HALF_RING, guard_ring, label_ring, moved, ring_facts
-from .interdigitated import DRAIN_LINE, METAL, NPC_HALF, OUTER_BAR, RING_ROOM, pair_block
+from .interdigitated import DRAIN_LINE, METAL, NPC_HALF, OUTER_BAR, RING_ROOM, drain_line, pair_block, tie_ends
 from .series_stack import PAD_NARROW, PAD_WIDE, TAP_KIND, settle
 
 # the strips' unit orders, top then bottom, so that A and B share one centroid
@@ -77,8 +77,7 @@ def common_centroid_pair(kind, w, l, patterns=PATTERNS, name="common_centroid_pa
             canvas.rect("li", ring_x, y - half, x, y + half)
         # the strip's middle, not a contact row, so that the sources' pads clear the drain lines
         middle = snap(low + w / 2)
-        for index, ring_x in ((0, ring_left), (len(row.nodes) - 1, ring_right)):
-            canvas.rect("li", ring_x, middle - half, row.node_x[index], middle + half)
+        tie_ends(canvas, row, middle, ring_left, ring_right)
         implant = rule("nsd.enclosure")
         canvas.rect("nsdm" if kind == "nfet" else "psdm", x_left - implant, low - implant, x_right + implant,
                     low + w + implant)
@@ -106,16 +105,7 @@ def common_centroid_pair(kind, w, l, patterns=PATTERNS, name="common_centroid_pa
     lines = {}
     for place, row in rows.items():
         for net, y_line in (("DA", snap(row.y0 + w + DRAIN_LINE)), ("DB", snap(row.y0 - DRAIN_LINE))):
-            xs = [ends[net]]
-            for index, node in enumerate(row.nodes):
-                if node.net != net:
-                    continue
-                centres = row.contact_centres(index)
-                x, y = centres[-1] if net == "DA" else centres[0]
-                mcon_met1(canvas, x, y)
-                canvas.rect("met1", x - METAL / 2, y, x + METAL / 2, y_line)
-                xs.append(x)
-            canvas.rect("met1", min(xs) - METAL / 2, y_line - METAL / 2, max(xs) + METAL / 2, y_line + METAL / 2)
+            drain_line(canvas, row, net, y_line, ends[net])
             lines[(place, net)] = y_line
     for net, x in ends.items():
         canvas.rect("met1", x - METAL / 2, lines[("bottom", net)], x + METAL / 2, lines[("top", net)])

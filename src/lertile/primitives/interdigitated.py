@@ -37,6 +37,32 @@ def finger_items(units, w, l, body):
     return items
 
 
+def drain_line(canvas, row, net, y_line, start=None):
+    """The drains of net in row on a met1 line at y_line, each dropped to it from its contact nearest the line.
+
+    The line runs from start, where given, to the farthest drain; returns the x of its ends.
+    """
+    up = y_line > row.y0
+    xs = [] if start is None else [start]
+    for index, node in enumerate(row.nodes):
+        if node.net != net:
+            continue
+        centres = row.contact_centres(index)
+        x, y = centres[-1] if up else centres[0]
+        mcon_met1(canvas, x, y)
+        canvas.rect("met1", x - METAL / 2, y, x + METAL / 2, y_line)
+        xs.append(x)
+    canvas.rect("met1", min(xs) - METAL / 2, y_line - METAL / 2, max(xs) + METAL / 2, y_line + METAL / 2)
+    return min(xs), max(xs)
+
+
+def tie_ends(canvas, row, middle, left, right):
+    """li from the strip's end nodes at height middle to the ring's left and right middle lines."""
+    half = rule("licon.1") / 2
+    for index, ring_x in ((0, left), (len(row.nodes) - 1, right)):
+        canvas.rect("li", ring_x, middle - half, row.node_x[index], middle + half)
+
+
 def pair_block(kind, w, l, name, ports=("GA", "GB", "DA", "DB", "S")):
     """The checked sizes, the body net, and an empty block with a pair's ports and its body."""
     if kind not in BODY:
@@ -85,23 +111,11 @@ def _strip(kind, w, l, units, name, ports, bar):
         poly_contact(canvas, centre[dummy], y, along="h", li_along="h")
         canvas.rect("li", ring_x, y - half, centre[dummy], y + half)
     middle = snap(w / 2)
-    for index, ring_x in ((0, left), (len(row.nodes) - 1, right)):
-        canvas.rect("li", ring_x, middle - half, row.node_x[index], middle + half)
+    tie_ends(canvas, row, middle, left, right)
 
     # drains on met1 lines above and below the strip, the sources on a met2 line along it
     lines = {"DA": snap(w + DRAIN_LINE), "DB": snap(-DRAIN_LINE)}
-    reach = {}
-    for net, y_line in lines.items():
-        xs = [row.node_x[index] for index, node in enumerate(row.nodes) if node.net == net]
-        for index, node in enumerate(row.nodes):
-            if node.net != net:
-                continue
-            centres = row.contact_centres(index)
-            x, y = centres[-1] if net == "DA" else centres[0]
-            mcon_met1(canvas, x, y)
-            canvas.rect("met1", x - METAL / 2, y, x + METAL / 2, y_line)
-        canvas.rect("met1", min(xs) - METAL / 2, y_line - METAL / 2, max(xs) + METAL / 2, y_line + METAL / 2)
-        reach[net] = (min(xs), max(xs))
+    reach = {net: drain_line(canvas, row, net, y_line) for net, y_line in lines.items()}
     sources = [index for index, node in enumerate(row.nodes) if node.net == "S"]
     for index in sources:
         mcon_met1(canvas, row.node_x[index], middle)

@@ -5,7 +5,7 @@ from ..device import DiffRow, Gate, Node
 from ..draw import mcon_met1, poly_contact, via1_pads
 from ..tech import rule, snap, snap_down, snap_up
 from .guard_ring import guard_ring, label_ring, moved, ring_facts
-from .interdigitated import BAR_CLEAR, DRAIN_LINE, METAL, NPC_HALF, RING_ROOM, pair_block
+from .interdigitated import BAR_CLEAR, DRAIN_LINE, METAL, NPC_HALF, RING_ROOM, drain_line, pair_block, tie_ends
 from .series_stack import HALF_CONTACT, P_CONTACT_SPACE, PAD_NARROW, PAD_WIDE, TAP_KIND, li_reach, settle
 
 
@@ -77,24 +77,11 @@ def split_pair(kind, w, l, pattern="ABBA", name="split_pair"):
     left, right = ring["middle"]["left"], ring["middle"]["right"]
     canvas.rect("li", left, y_tie - half, right, y_tie + half)
     middle = snap(w / 2)
-    for index, ring_x in ((0, left), (len(row.nodes) - 1, right)):
-        canvas.rect("li", ring_x, middle - half, row.node_x[index], middle + half)
+    tie_ends(canvas, row, middle, left, right)
 
     # drains on met1 lines above and below the strip, and over each the met2 line of its device's sources
     lines = {"DA": snap(w + DRAIN_LINE), "DB": snap(-DRAIN_LINE)}
-    reach = {}
-    for net, y_line in lines.items():
-        xs = []
-        for index, node in enumerate(row.nodes):
-            if node.net != net:
-                continue
-            centres = row.contact_centres(index)
-            x, y = centres[-1] if net == "DA" else centres[0]
-            mcon_met1(canvas, x, y)
-            canvas.rect("met1", x - METAL / 2, y, x + METAL / 2, y_line)
-            xs.append(x)
-        canvas.rect("met1", min(xs) - METAL / 2, y_line - METAL / 2, max(xs) + METAL / 2, y_line + METAL / 2)
-        reach[net] = (min(xs), max(xs))
+    reach = {net: drain_line(canvas, row, net, y_line) for net, y_line in lines.items()}
     line = rule("via.1a") + 2 * rule("m2.4")
     sources = {}
     for net, y_line in (("SA", lines["DA"]), ("SB", lines["DB"])):
