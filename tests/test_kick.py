@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -54,6 +56,12 @@ def test_read_gives_the_held_difference_and_its_share(tmp_path, data):
 def test_wrong_decision_gives_a_negative_margin(tmp_path):
     found = kick.read(trace(tmp_path, 1, before=-0.05, decided=0), VDD, 1)
     assert found.decided == 0 and found.margin < 0
+
+
+def test_no_difference_before_sae_fails(tmp_path):
+    with pytest.raises(MeasureError, match="apart when SAE rises"):
+        kick.read(trace(tmp_path, 1, before=0.0009), VDD, 1)
+    assert kick.read(trace(tmp_path, 1, before=0.0011), VDD, 1).kept == pytest.approx(0.9, abs=0.05)
 
 
 def test_least_is_picked_in_both_orders(tmp_path):
@@ -114,5 +122,12 @@ def test_column_reads_both_data_at_tt(built, tmp_path):
     corner = kick.corners()["tt"]
     for data in (0, 1):
         for others in (0, 1):
-            found = kick.run(corner, data, others, tmp_path / f"{data}{others}", build)
+            folder = tmp_path / f"{data}{others}"
+            found = kick.run(corner, data, others, folder, build)
             assert found.decided == data and found.margin >= kick.MARGIN
+            # ngspice's own meas of the same run, a second reading of the access time and the held difference
+            log = (folder / "run.log").read_text()
+            access = float(re.search(r"^access\s*=\s*(\S+)", log, re.MULTILINE).group(1))
+            held = float(re.search(r"^held_at_sae\s*=\s*(\S+)", log, re.MULTILINE).group(1))
+            assert found.access == pytest.approx(access, abs=2e-12)
+            assert found.before == pytest.approx(held, abs=1e-3)

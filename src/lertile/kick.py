@@ -23,6 +23,8 @@ VECTORS = ["v(rwl)", "v(sae)", "v(xsa.hp)", "v(xsa.hn)", "v(out)", "v(outb)", "v
 MARGIN = 0.2
 # a decision is read once OUT and OUTB are this share of VDD apart
 RESOLVED = 0.9
+# a held difference under this is no read at all
+NO_SIGNAL = 0.001
 
 
 @dataclass(frozen=True)
@@ -60,6 +62,9 @@ def read(path, vdd, data):
     hp, hn = vectors["v(xsa.hp)"], vectors["v(xsa.hn)"]
     start = float(np.interp(sae, time, hp))
     before = start - float(np.interp(sae, time, hn))
+    if abs(before) < NO_SIGNAL:
+        raise MeasureError(f"{path}: HP and HN are {before * 1000:.3f} mV apart when SAE rises, so no share of a "
+                           "difference can be kept")
     ends = [crossing(time, vectors[name], vdd / 2, "rise") for name in ("v(out)", "v(outb)")]
     ends = [end for end in ends if end is not None and end > sae]
     if not ends:

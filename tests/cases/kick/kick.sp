@@ -48,10 +48,23 @@ vsae sae 0 pwl(0 0 {t_sae} 0 {t_sae + edge} {vdd})
 * DOUT starts at the opposite of the data, so that a read must flip it
 .ic v(q0)={vdd * other_data} v(qb0)={vdd - vdd * other_data} v(q1)={vdd * other_data} v(qb1)={vdd - vdd * other_data} v(q2)={vdd * other_data} v(qb2)={vdd - vdd * other_data} v(q3)={vdd * other_data} v(qb3)={vdd - vdd * other_data} v(q4)={vdd * other_data} v(qb4)={vdd - vdd * other_data} v(q5)={vdd * other_data} v(qb5)={vdd - vdd * other_data} v(q6)={vdd * other_data} v(qb6)={vdd - vdd * other_data} v(q7)={vdd * read_data} v(qb7)={vdd - vdd * read_data} v(dout)={vdd - vdd * read_data} v(xsa.doutb)={vdd * read_data}
 
+* $&vdd would find the node vdd once an analysis has run
+.csparam top={vdd}
+
 .control
 set wr_singlescale
 set wr_vecnames
 tran 5p 10n 0 5p
 wrdata kick.txt v(rwl) v(rbl) v(sae) v(xsa.hp) v(xsa.hn) v(xsa.x) v(xsa.y) v(out) v(outb) v(dout)
+* the access time and the held difference at SAE once more by meas, for the tests to compare
+let half = top / 2
+let start = top * 0.05
+let held = v(xsa.hp) - v(xsa.hn)
+meas tran sae_half when v(sae) = $&half rise = 1
+meas tran dout_half when v(dout) = $&half cross = 1
+meas tran sae_start when v(sae) = $&start rise = 1
+meas tran held_at_sae find held at = $&sae_start
+let access = dout_half - sae_half
+print access
 .endc
 .end
