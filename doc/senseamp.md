@@ -49,7 +49,7 @@ The output inverters switch low because `X` and `Y` sag together before they spl
 
 ## Timing
 
-`SAE` fires once the swing on `HP` has passed 500 mV at every corner, 1.2 ns after the read word line's driver is switched in the kick bench. The swing is slowest at sf, where the pass pFET's overdrive is least. The time from `SAE`'s 50% point to `DOUT`'s, the longer of a read of 0 and of 1:
+`SAE` fires once the swing on `HP` has passed 500 mV at every corner, 1.2 ns after the read word line's driver is switched in the kick bench. The swing is slowest at sf, where the pass pFET's overdrive is least. The time from `SAE`'s 50% point to `DOUT`'s, the longer of a read of 0 and of 1, from the kick bench's run at commit 54bd88d:
 
 | Corner | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
@@ -84,7 +84,7 @@ The least margin is 244 mV for a 0 and 245 mV for a 1, both at sf, against the p
 
 The `offset` bench, `benches/offset.sp`, drives the amplifier's own `INP` and `INN` pins from ideal sources at VDD - 0.25 V plus and minus half the input difference, so that the pass devices and hold capacitances are inside. For each mismatch sample it runs a transient decision at +300 mV and at -300 mV, then 12 halvings of that bracket to 0.15 mV. Each step writes its input difference and `OUT` and `OUTB` at the end of the `SAE` pulse to `steps.txt`, and `benches/post.py offset` prints `offset_mv` through `lertile.measure.offset`. The measure refuses a sample whose outputs are not 0.9 VDD apart at any step, a sample that does not decide 1 at +300 mV and 0 at -300 mV, and a log whose steps stray from the bisection or are cut short. The offset is the input difference `INP` - `INN` at which the decision switches.
 
-`SAE` stays high 9 ns. On the extracted amplifier at tt the latch resolves 10 mV in 2.1 ns, 1 mV in 2.7 ns and 0.1 mV in 3.3 ns after `SAE`, a time constant of about 0.25 ns, so the bisection's last step of 0.15 mV ends over 20 time constants after it would resolve. A tt run of the schematic at 1 mV prints its resolve time, 1.78 ns, against the pulse in `tests/test_offset_second_method.py`.
+`SAE` stays high 9 ns. On the first drawing's c netlist, extracted at commit a74c807, the latch at tt resolved 10 mV in 2.1 ns, 1 mV in 2.7 ns and 0.1 mV in 3.3 ns after `SAE`, counted from that netlist's own offset, a time constant of about 0.25 ns, so the bisection's last step of 0.15 mV ends over 20 time constants after it would resolve. A tt run of the schematic at 1 mV prints its resolve time, 1.78 ns, against the pulse in `tests/test_offset_second_method.py`.
 
 The rows `sa_offset_sigma` and `sa_offset_3sigma` are judged on the extracted amplifier, 40 mismatch samples at tt. In the whole `signoff run signoff/sram9t.toml` at commit f808b9e both were met.
 
@@ -103,7 +103,7 @@ The amplifier is extracted with capacitance alone, as `signoff/sram9t.toml` stat
 
 ### Second method for the offset
 
-The same test draws input device B 10% narrower in a copy of the twin, with no mismatch, and bisects its offset with the bench. A square-law pair offsets by half its overdrive times the width difference. The overdrive is taken as twice the input device's current over its transconductance, each integrated from `SAE` until the first latch node leaves VDD by a tenth, when regeneration takes over. At tt the bisection gave -21.0 mV and the square law -23.0 mV at an overdrive of 460 mV, and the test holds the two within 35% and of one sign.
+The same test draws input device B 10% narrower in a copy of the twin, with no mismatch, and bisects its offset with the bench. A square-law pair offsets by half its overdrive times the width difference. The overdrive is taken as twice the input device's current over its transconductance, each integrated from `SAE` until the first latch node leaves VDD by a tenth, when regeneration takes over. In its run at commit 5ac114b the bisection gave -21.0 mV and the square law -23.0 mV at an overdrive of 460 mV, and the test holds the two within 35% and of one sign.
 
 ## Layout
 
@@ -119,10 +119,10 @@ The block is 20.50 by 23.76 um, 487.08 um2. Its matched parts stand in a column 
 | `SAE` | met3 |
 | `VDD`, `VSS` | met2 |
 
-The common-centroid pair wires its two devices' drains alike, each with one met1 line outside the strips and one between them, so that `P` and `Q` carry the same wiring. When `A`'s drains lay on both outer lines and `B`'s on one line between the strips, `P` carried 4.66 fF against 3.72 fF on `Q`, and the extracted amplifier had an offset of 14.6 mV with no mismatch. Now `P` carries 4.08 fF and `Q` 4.31 fF, the difference mostly `Q`'s coupling to `T`, which moves the offset by under 0.2 mV.
+The common-centroid pair wires its two devices' drains alike, each with one met1 line outside the strips and one between them, so that `P` and `Q` carry the same wiring. When `A`'s drains lay on both outer lines and `B`'s on one line between the strips (commit a74c807), `P` carried 4.66 fF against 3.72 fF on `Q`, and the extracted amplifier had an offset of 14.6 mV with no mismatch. At commit f808b9e `P` carries 4.08 fF and `Q` 4.31 fF, the difference mostly `Q`'s coupling to `T`, which moves the offset by under 0.2 mV.
 
 In the whole sign-off run at commit f808b9e, `senseamp` passed drc, lvs (68 devices and 8 ports) and pex (68.04 fF of wiring). The matched-layout check passes on it in `test_built_block_passes_the_matched_check` of `tests/test_senseamp.py`, with each strip judged against its own ring and the input pair's centroid over its two strips. The empty room beside the input pair and the hold gates is about a fifth of the block.
 
 ## Planted fault
 
-`tests/faults/sa_input_narrowed.patch` draws device B of the common-centroid pair with fingers 30% narrower than A's, 0.42 um against 0.6 um, in the layout and the twin. On the schematic it moves the offset from about 0 to -80.8 mV, and every mismatch sample moves alike. Its `[[fault]]` entry is aimed at `sa_offset_3sigma`, and in the whole sign-off run at commit f808b9e the faults check found that row failed under the patch, from -122.87 mV to -54.33 mV.
+`tests/faults/sa_input_narrowed.patch` draws device B of the common-centroid pair with fingers 30% narrower than A's, 0.42 um against 0.6 um, in the layout and the twin. The offset bench on the patched twin, run by hand at commit a74c807 with no mismatch, moved the offset from about 0 to -80.8 mV, and every mismatch sample moves alike. Its `[[fault]]` entry is aimed at `sa_offset_3sigma`, and in the whole sign-off run at commit f808b9e the faults check found that row failed under the patch, from -122.87 mV to -54.33 mV.
