@@ -16,6 +16,8 @@ SHOWN = ["64/20", "65/20", "65/44", "66/20", "66/44", "67/20", "67/44", "68/20",
 PICTURES = [
     ("core2x2", None, "core2x2.png", 1000, 640),
     ("core8x8", (0.0, 0.0, 7.5, 5.0), "core8x8_corner.png", 1000, 667),
+    ("array8x8", None, "array8x8.png", 1000, 454),
+    ("array8x8", (0.0, 15.5, 24.0, 20.5), "array8x8_corner.png", 1200, 250),
     ("sample_guard_ring", None, "sample_guard_ring.png", 1000, 497),
     ("sample_interdigitated_pair", None, "sample_interdigitated_pair.png", 1000, 421),
     ("sample_common_centroid_pair", None, "sample_common_centroid_pair.png", 1000, 639),

@@ -5,9 +5,12 @@ import os
 import sys
 import tomllib
 
+from .cells.array8x8 import array8x8
 from .cells.bitcell9t import bitcell9t
 from .cells.bitcell_tap import bitcell_tap
 from .cells.core import core2x2, core8x8
+from .cells.precharge import precharge
+from .cells.rwl_driver import rwl_driver
 from .cells.senseamp import senseamp
 from .netlist import write
 from .primitives.samples import samples
@@ -35,7 +38,12 @@ def blocks(root="."):
     cell = bitcell9t(load_sizes(os.path.join(root, "cells", "bitcell9t.toml")))
     tap = bitcell_tap(cell)
     amplifier = senseamp(load_sizes(os.path.join(root, "cells", "senseamp.toml")))
-    return [cell, tap, core2x2(cell, tap), core8x8(cell, tap), amplifier, *samples()]
+    read_column = load_sizes(os.path.join(root, "cells", "array8x8.toml"))
+    core = core8x8(cell, tap)
+    driver = rwl_driver(read_column, cell)
+    charge = precharge(read_column, cell)
+    return [cell, tap, core2x2(cell, tap), core, driver, charge, array8x8(core, driver, charge), amplifier,
+            *samples()]
 
 
 def build(out, root="."):

@@ -271,3 +271,42 @@ def tap_strip(canvas, kind, x1, x2, y_centre):
     margin = rule("nsd.enclosure")
     canvas.rect(implant, x1 - margin, low - margin, x2 + margin, high + margin)
     return xs
+
+
+def tap_column(canvas, kind, y1, y2, x_centre):
+    """tap_strip turned to run along y from y1 to y2, centred on x_centre; returns its contacts' y."""
+    scratch = canvas.scratch()
+    ys = tap_strip(scratch, kind, y1, y2, x_centre)
+    canvas.paste(scratch, db.Trans(db.Trans.M45, 0, 0))
+    return ys
+
+
+def finger_count(role, fingers):
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+        raise ValueError(f"{role}: fingers must be a whole number of at least 1, not {fingers!r}")
+    return fingers
+
+
+def finger_items(prefix, w, l, fingers, gate, drain, source):
+    """Fingers side by side from a source at the left end, so that neighbours share their nodes."""
+    items = []
+    for index in range(fingers):
+        items += [Node(source if index % 2 == 0 else drain),
+                  Gate(f"{prefix}{index + 1}", gate, w, l, drain_right=index % 2 == 0)]
+    items.append(Node(source if fingers % 2 == 0 else drain))
+    return items
+
+
+def wire_node(canvas, row, index, y, down_to=None):
+    """An mcon on a node's li at y, the li stretched to reach it, or down to down_to; returns the node's x."""
+    half = CONTACT / 2
+    centres = row.contact_centres(index)
+    low, high = centres[0][1] - half - rule("li.5"), centres[-1][1] + half + rule("li.5")
+    x = row.node_x[index]
+    reach_low = min(y - half, low) if down_to is None else down_to
+    if reach_low < low:
+        canvas.rect("li", x - half, reach_low, x + half, low)
+    if y + half > high:
+        canvas.rect("li", x - half, high, x + half, y + half)
+    canvas.centred("mcon", x, y, rule("ct.1"), rule("ct.1"))
+    return x

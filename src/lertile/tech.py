@@ -95,6 +95,7 @@ RULES = {
     "m3.1": 0.3,           # met3 width
     "m3.2": 0.3,           # met3 spacing
     "m3.4": 0.065,         # met3 enclosure of via2
+    "m3.6": 0.24,          # met3 area
     "lu.2": 15.0,          # diffusion to a contacted tap of its well
 }
 
