@@ -137,6 +137,21 @@ The plan was revised after the first cell was measured. The revision brought a d
      - not rated
      - Both runs are timed once on the CI machine when the amplifier lands, before the line is fixed (the plan's CI section).
      - Not built yet. Open under ``sram9t:spec:pattern*``.
+   * - DR16
+     - An unselected ``RWL`` line sources the clamp current of every column in which its row holds a 0. Driven by a weak inverter it sags by about a threshold, and a column that reads 1 is pulled down through that row's read device.
+     - serious
+     - Each line has its own driver inside the macro, sized so that an unselected line sags by under 200 mV at every corner with one row holding all the zeros (the plan's Sense amplifier and Array8x8 sections).
+     - Built in ``array8x8``. Each ``rwl_driver`` ends in a 12/24 um inverter. The schematic deck ``tests/cases/column/sag.sp`` sags the unselected line by 160 mV at most, at sf, while 8/16 um sagged 265 mV. ``tests/test_column.py`` runs it at tt and holds it to the lone driver at the same current. The same case on the extracted array is open under ``sram9t:spec:rbl_swing*``.
+   * - DR17
+     - The precharge charges the amplifier's hold capacitance through its pass device as well as the column, and sized on the bare column it is about ten times too slow.
+     - serious
+     - The precharge is sized on the column with the amplifier's input attached and judged on the node behind the pass device (the plan's Array8x8 section).
+     - Built. Each ``precharge`` is a 2 um pFET, timed in ``tests/cases/column/precharge.sp`` with the amplifier's twin attached, and the node behind its pass device is back within 10 mV of VDD 1.42 ns after ``PRE_N`` falls at worst (the array's description, Precharge).
+   * - DR18
+     - A precharge sized at ss is slowest at sf, where the pFET is slow.
+     - serious
+     - The precharge and every pFET-limited time are sized and timed at all five corners, with sf named as the slow pFET corner (the plan's Array8x8 section).
+     - Built. The precharge deck runs at the five corners, and sf gives the longest time, 1.42 ns against 1.36 ns at ss. The kick bench times ``SAE`` at every corner on the node behind the pass device, whose swing is least at sf.
 
 The same reading also checked three points that hold as planned and need no change. A slow ``SAE`` edge does not kick ``RBL`` through the pass devices, the read device delivers about 100 uA at the slow hot corner, and a released ``RBL`` holding a 1 droops by under 1 mV over 5 ns.
 

@@ -1,6 +1,67 @@
 # array8x8
 
-`array8x8` is not built yet. Its core is, and this page describes the core and holds the rules that the array, its benches and its behavioural model must follow, taken from the plan and from the second review of the plan. The array's open items are `sram9t:spec:rbl_swing*`, `sram9t:spec:pattern*` and `lertile:view:verilog` in `signoff/pending`.
+`array8x8` is the macro as far as its read column: `core8x8` with a column of read word-line drivers on its left and a row of precharge devices on its top, one block drawn by `lertile.cells.array8x8` with the sizes of `cells/array8x8.toml`. The write drivers and the sense amplifiers come in a later step, and until then the bit lines are pins. This page describes the array, its core, the drivers and the precharge, and holds the rules that the array's benches and behavioural model must follow. The array's open items are `sram9t:spec:rbl_swing*`, `sram9t:spec:pattern*` and `lertile:view:verilog` in `signoff/pending`.
+
+## The read column
+
+Each row's read word line is driven by its own `rwl_driver`, and each column's `RBL` is precharged by its own `precharge`. Both are sign-off cells of their own as well as parts of the array.
+
+| Port | Layer | Function |
+|---|---|---|
+| `RWL0`..`RWL7` | met1, left edge | The drivers' inputs, a row read while its pin is low |
+| `WL0`..`WL7` | met3, right edge | Write word lines, across the core |
+| `BL0`..`BL7`, `BLB0`..`BLB7`, `RBL0`..`RBL7` | met2, bottom edge | Bit lines, up the core |
+| `PRE_N` | met1 | Precharge, active low, across the precharge row |
+| `VDD`, `VSS` | met1 | Rails and lines across every row |
+
+The lines from the drivers to the rows are internal nets, labelled `RWL_LINE0`..`RWL_LINE7`.
+
+### Read word-line drivers
+
+A driver is two inverters from its pin through `INB` to its line, so that the line falls while the pin is low. The first has 2 um of nFET and 4 um of pFET, the second 12 um and 24 um, all 0.15 um long, in fingers of 1.0 and 1.5 um that fit the row's 2.335 um pitch. Each driver is mirrored in y with its row and carries its own p+ and n+ taps.
+
+The second inverter is sized for an unselected line (DR16). Such a line sources the clamp current of every column in which its row holds a 0 while another row is read, and where one row alone holds the zeros of seven columns it sources all of it. If the line sagged by about a threshold, its row's read device in a column that reads 1 would pull that `RBL` down. The deck `tests/cases/column/sag.sp`, typed out by `write.py` beside it, holds eight rows and eight columns of `bitcell9t` twins, a driver on every line, a precharge device and the sense amplifier's twin with `SAE` low on every column, and 4.6 fF of wiring on each `RBL`. Row 7 is read, reading 0 in seven columns and 1 in the eighth, row 0 holds zeros and rows 1 to 6 hold ones. `python -m lertile.column` runs it at the five corners and gives the largest sag of `RWL0` within 2 ns of the pin's fall, the current its driver sources then, and how far the column that reads 1 stands below VDD 2 ns into the read. The run at commit 1db03ce gave:
+
+| Corner | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| Sag of the unselected line (mV) | 106 | 63 | 158 | 160 | 56 |
+| Current its driver sources (mA) | 0.69 | 0.33 | 1.21 | 0.73 | 0.36 |
+| Column that reads 1, below VDD (mV) | -22 | -22 | -23 | -16 | -23 |
+
+The largest sag is 160 mV at sf, under the plan's 200 mV. The column that reads 1 stands above VDD, lifted about 20 mV by the precharge pFET's gate as `PRE_N` rises, and the sagging line does not pull it down. With the second inverter at 8/16 um the same deck on scratch twins sagged 265 mV at sf and 250 mV at ff, and at 16/32 um 116 mV at both, so 12/24 um is the smallest of the three that holds the bound at every corner. As the second method, `tests/test_column.py` holds the lone driver, with its line sourcing the same current in an operating point (`tests/cases/column/driver_dc.sp`), to the sag of the deck within 5% at tt. Run by hand before that commit on a twin of the same devices, it drooped 106.6 mV at tt and 161.5 mV at sf against the deck's 106 and 160 mV.
+
+### Precharge
+
+A precharge is one pFET a column from `VDD` to `RBL`, two fingers of 1.0/0.15 um under the gate `PRE_N`, mirrored in x with its column. Its rail and n-well merge with the core's top rail and well, and its n+ tap is shared with the next column's.
+
+The precharge charges the column together with the amplifier's input, since the pass device joins the hold capacitance to `RBL` while `SAE` is low (DR17), and it is slowest where the pFET is slow, at sf (DR18). The deck `tests/cases/column/precharge.sp` holds one column of eight cells with the amplifier's twin attached. Row 7 reads a 0 for 2.8 ns with no other cell clamping `RBL`, which leaves the node behind the pass device at its lowest, and then `PRE_N` falls. The precharge time runs from `PRE_N`'s 50% point until that node stays within 10 mV of VDD. The run at commit 1db03ce gave:
+
+| Corner | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| Lowest level behind the pass device (mV) | 791 | 691 | 832 | 981 | 531 |
+| Precharge time (ps) | 1117 | 1364 | 965 | 1419 | 1138 |
+
+`RBL` itself falls to within 7 mV of 0 V, but the pass device stops following it once its overdrive is gone, so the node behind it stays well above. On scratch twins a 1 um precharge took up to 2.30 ns and a 4 um one 1.02 ns, both at sf. The 2 um device brings the column back in 1.42 ns at worst.
+
+### Size
+
+| Block | Outline | Area | Area per bit |
+|---|---|---|---|
+| `array8x8` | 45.02 by 20.42 um | 919.31 um2 | 14.36 um2 |
+| `rwl_driver` | 19.63 by 2.335 um | 45.84 um2 | |
+| `precharge` | 2.885 by 1.74 um | 5.02 um2 | |
+
+The driver column takes 44% of the array's width, 16 pFET and 8 nFET fingers with a contact on every node, their taps and the first inverter. Each output strip's gates join on a poly bar about 7 um long that is contacted at one end.
+
+In the whole `signoff run signoff/sram9t.toml` at commit 1db03ce, `array8x8` passed drc, lvs (832 devices and 43 ports) and pex, extracted with wire resistance (455.1 fF and 5,768 resistors of wiring), and so did `rwl_driver` (30 devices, 18.23 fF) and `precharge` (2 devices, 1.88 fF). Signoff's `area_um2` of `precharge` is 5.69 um2, its bounding box, since the shared tap overhangs the outline. `tests/test_array.py` finds every diffusion of the built array within 15 um of a contacted tap of its well, and fails once the driver's tap contacts are removed.
+
+![array8x8](pictures/array8x8.png)
+
+`array8x8`, with the drivers on the left and the precharge row along the top.
+
+![array8x8, lower left corner](pictures/array8x8_corner.png)
+
+A corner of `array8x8` with one driver and one precharge device. Both pictures are drawn like those of the core.
 
 ## Core
 
