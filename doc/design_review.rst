@@ -137,6 +137,21 @@ The plan was revised after the first cell was measured. The revision brought a d
      - not rated
      - Both runs are timed once on the CI machine when the amplifier lands, before the line is fixed (the plan's CI section).
      - Not built yet. Open under ``sram9t:spec:pattern*``.
+
+Review of the read-column step
+------------------------------
+
+Before the precharge row and the read-bitline bench were built, one reader who had no part in the plan read the step, the plan and the measured core, and worked cases through them with short schematic runs of a column. DR19 and DR20 belong to the read-bitline bench and are not in this table yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - Id
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Status and coverage
    * - DR16
      - An unselected ``RWL`` line sources the clamp current of every column in which its row holds a 0. Driven by a weak inverter it sags by about a threshold, and a column that reads 1 is pulled down through that row's read device.
      - serious
