@@ -3,7 +3,6 @@
 Run from the project's root after make build: python -m lertile.column [--corner tt]
 """
 
-import argparse
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -11,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .kick import corners
+from .kick import chosen_corners, corner_parser
 from .measure import MeasureError, crossing, read_wrdata
 from .simulate import bench_deck, batch
 
@@ -103,16 +102,9 @@ def run(deck, corner, folder, build):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m lertile.column")
-    parser.add_argument("--corner", action="append", help="a corner of the specification, every one if none")
-    parser.add_argument("--build", default=str(ROOT / "build"))
-    parser.add_argument("--workers", type=int, default=2)
+    parser = corner_parser("python -m lertile.column")
     args = parser.parse_args(argv)
-    known = corners()
-    names = args.corner or list(known)
-    unknown = [name for name in names if name not in known]
-    if unknown:
-        parser.error(f"no corner {' '.join(unknown)} in the specification")
+    known, names = chosen_corners(parser, args.corner)
     with ThreadPoolExecutor(args.workers) as pool:
         jobs = {(deck, name): pool.submit(run, deck, known[name], Path(args.build, "column", f"{deck}_{name}"),
                                           args.build)

@@ -135,18 +135,30 @@ def table(found):
     return "\n".join(lines)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m lertile.kick")
+def corner_parser(prog):
+    """A command line that takes corners of the specification, the build folder and the number of workers."""
+    parser = argparse.ArgumentParser(prog=prog)
     parser.add_argument("--corner", action="append", help="a corner of the specification, every one if none")
-    parser.add_argument("--hold", help="capacitances, such as 5f,20f,50f, in place of the hold gates, at tt")
     parser.add_argument("--build", default=str(ROOT / "build"))
     parser.add_argument("--workers", type=int, default=2)
-    args = parser.parse_args(argv)
+    return parser
+
+
+def chosen_corners(parser, wanted):
+    """The specification's corners by name, and the names asked for, every one if none; an unknown one stops."""
     known = corners()
-    names = args.corner or list(known)
+    names = wanted or list(known)
     unknown = [name for name in names if name not in known]
     if unknown:
         parser.error(f"no corner {' '.join(unknown)} in the specification")
+    return known, names
+
+
+def main(argv=None):
+    parser = corner_parser("python -m lertile.kick")
+    parser.add_argument("--hold", help="capacitances, such as 5f,20f,50f, in place of the hold gates, at tt")
+    args = parser.parse_args(argv)
+    known, names = chosen_corners(parser, args.corner)
     holds = args.hold.split(",") if args.hold else [None]
     # each netlist is written before the runs that share it start
     netlists = {hold: amplifier(args.build, hold) for hold in holds}

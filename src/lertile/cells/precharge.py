@@ -1,10 +1,10 @@
 """The precharge of one read bit line, a pFET from VDD to RBL, drawn at the column's pitch."""
 
 from ..block import new_block
-from ..device import CONTACT, TAP_HEIGHT, DiffRow, finger_count, finger_items, tap_column, wire_node
+from ..device import CONTACT, TAP_HEIGHT, DiffRow, finger_items, tap_column, wire_node
 from ..draw import mcon_met1, poly_contact, via1_pads
 from ..primitives.arrayer import check_reach
-from ..primitives.series_stack import device_size
+from ..primitives.series_stack import fingered_size
 from ..tech import rule, snap, snap_up
 
 PORTS = ["PRE_N", "RBL", "VDD"]
@@ -21,18 +21,9 @@ WELL = rule("difftap.10")
 NPC_HALF = HALF + rule("licon.15")
 
 
-def _size(sizes):
-    try:
-        entry = sizes[ROLE]
-        w, l, fingers = entry["w"], entry["l"], entry["fingers"]
-    except (KeyError, TypeError) as error:
-        raise ValueError(f"precharge sizes: {ROLE} needs w, l and fingers ({error})") from error
-    return (*device_size(ROLE, w, l), finger_count(ROLE, fingers))
-
-
 def precharge(sizes, cell, name="precharge"):
     """One pFET the width of cell's column, its RBL line over the cell's."""
-    w, l, fingers = _size(sizes)
+    w, l, fingers = fingered_size(sizes, ROLE, name)
     width = cell.width
     x_rbl = next(port.x for port in cell.ports if port.name == "RBL")
     block = new_block(name, PORTS)

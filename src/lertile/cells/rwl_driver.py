@@ -1,10 +1,10 @@
 """The read word-line driver of one row, two inverters in series, drawn at the row's pitch."""
 
 from ..block import new_block
-from ..device import CONTACT, TAP_HEIGHT, DiffRow, finger_count, finger_items, tap_column, wire_node
+from ..device import CONTACT, TAP_HEIGHT, DiffRow, finger_items, tap_column, wire_node
 from ..draw import mcon_met1, poly_contact, via1_pads, via2_pads
 from ..primitives.arrayer import check_reach
-from ..primitives.series_stack import device_size
+from ..primitives.series_stack import fingered_size
 from ..tech import rule, snap, snap_up
 
 PORTS = ["IN", "RWL", "VDD", "VSS"]
@@ -27,15 +27,6 @@ CONTACT_TO_TAP = rule("licon.14")
 JUMPER = rule("via2.1a") + 2 * rule("via2.4")
 
 
-def _size(sizes, role):
-    try:
-        entry = sizes[role]
-        w, l, fingers = entry["w"], entry["l"], entry["fingers"]
-    except (KeyError, TypeError) as error:
-        raise ValueError(f"rwl_driver sizes: {role} needs w, l and fingers ({error})") from error
-    return (*device_size(role, w, l), finger_count(role, fingers))
-
-
 def gate_bar(canvas, row, top, x_contact, y_contact):
     """The poly bar under a strip's gates, reaching a contact beside the strip at y_contact."""
     w = row.gates[0].w
@@ -54,7 +45,7 @@ def gate_bar(canvas, row, top, x_contact, y_contact):
 
 def rwl_driver(sizes, cell, name="rwl_driver"):
     """One driver at the height of cell's row, reading its rails and the RWL line from cell's facts."""
-    sizes_of = {role: _size(sizes, role) for role in ROLES}
+    sizes_of = {role: fingered_size(sizes, role, name) for role in ROLES}
     facts = cell.facts
     height = cell.height
     rail, vdd_y, vss_y, line = facts["vdd_rail"], facts["vdd_y"], facts["vss_y"], facts["met1_line"]

@@ -3,7 +3,7 @@
 import klayout.db as db
 
 from ..block import new_block
-from ..device import CONTACT, TAP_HEIGHT, DiffRow, Gate, Node, tap_strip
+from ..device import CONTACT, TAP_HEIGHT, DiffRow, Gate, Node, finger_count, tap_strip
 from ..draw import poly_contact
 from ..tech import DBU, DEVICE_MODELS, MIN_DEVICE_WIDTH, diagonal_clearance, rule, snap, snap_down, snap_up
 
@@ -36,6 +36,16 @@ def device_size(role, w, l):
             raise ValueError(f"{role}: {value} um is not on the 5 nm grid")
     return snap(w), snap(l)
 
+
+
+def fingered_size(sizes, role, cell):
+    """A role's (w, l, fingers) from a sizes file's table of that name, checked."""
+    try:
+        entry = sizes[role]
+        w, l, fingers = entry["w"], entry["l"], entry["fingers"]
+    except (KeyError, TypeError) as error:
+        raise ValueError(f"{cell} sizes: {role} needs w, l and fingers ({error})") from error
+    return (*device_size(role, w, l), finger_count(role, fingers))
 
 def li_reach(row):
     """The lowest and highest li of a row's contacted nodes."""
