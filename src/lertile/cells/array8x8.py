@@ -3,15 +3,11 @@
 import klayout.db as db
 
 from ..block import new_block
-from ..primitives.arrayer import check_reach
+from ..primitives.arrayer import _units, check_reach
 from ..tech import DBU, LAYERS
 
 ROWS = 8
 COLUMNS = 8
-
-
-def _units(value):
-    return round(value / DBU)
 
 
 def _port(block, name):
@@ -109,6 +105,4 @@ def array8x8(core, driver, charge, name="array8x8"):
     for column in range(COLUMNS):
         nets = {"PRE_N": "PRE_N", "RBL": f"RBL{column}", "VDD": "VDD"}
         twin.place(f"column{column}_precharge", charge.twin, [nets[port] for port in charge.twin.ports])
-    block.facts = {"core_origin": (x0, 0.0), "rows": ROWS, "columns": COLUMNS,
-                   "area_um2": round(block.width * block.height, 4)}
     return block

@@ -92,5 +92,5 @@ def precharge(sizes, cell, name="precharge"):
     row.add_to(block.twin)
     check_reach(block.cell)
     block.facts = {"rail": rail, "pre_n_y": y_gate, "well_top": well_top, "nsdm_top": snap(tap_top + IMPLANT),
-                   "met1_line": MET1_LINE, "area_um2": round(width * height, 4)}
+                   "met1_line": MET1_LINE}
     return block

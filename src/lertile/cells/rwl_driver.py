@@ -161,5 +161,5 @@ def rwl_driver(sizes, cell, name="rwl_driver"):
     for row in (input_n, input_p, output_n, output_p):
         row.add_to(block.twin)
     check_reach(block.cell)
-    block.facts = {"in_y": high_track, "rwl_y": rwl_y, "area_um2": round(width * height, 4)}
+    block.facts = {"in_y": high_track}
     return block
