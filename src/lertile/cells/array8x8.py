@@ -86,8 +86,8 @@ def array8x8(core, driver, charge, name="array8x8"):
     edge = 0.1
     for row in range(ROWS):
         block.port(wl[row], "met3", width - edge, _port(core, wl[row]).y)
-        line_y = _port(core, rwl[row]).y
-        canvas.label("met3", lines[row], x0, line_y)
+        # the line's label at its far end from the driver, where an unselected line sags the most
+        canvas.label("met3", lines[row], width - edge, _port(core, rwl[row]).y)
         input_y = (row + 1) * pitch - driver.facts["in_y"] if row % 2 else row * pitch + driver.facts["in_y"]
         block.port(rwl[row], "met1", edge, input_y)
     for net in bits:
