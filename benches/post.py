@@ -7,7 +7,7 @@ from pathlib import Path
 # signoff runs this with the python3 on PATH, which need not be the project's venv
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "src"))
 
-from lertile import measure  # noqa: E402
+from lertile import measure, rbl as read_line  # noqa: E402
 
 
 def snm(folder, vdd):
@@ -39,7 +39,14 @@ def offset(folder, vdd):
     return {"offset_mv": measure.offset(folder / "steps.txt", vdd) * 1000}
 
 
-FIGURES = {"snm": snm, "wsnm": wsnm, "trip": trip, "leakage": leakage, "delay": delay, "offset": offset}
+def rbl(folder, vdd):
+    found = read_line.figures(folder, vdd)
+    return {"swing_mv": found.swing * 1000, "swing_column": found.column, "sag_mv": found.sag * 1000,
+            "sag_row": found.sagging_row, "droop_mv": found.droop * 1000, "droop_bare_mv": found.droop_bare * 1000,
+            "sink_ma": found.sink * 1000, "source_ma": found.source * 1000, "slope_bare_v_ns": found.slope_bare * 1e-9}
+
+
+FIGURES = {"snm": snm, "wsnm": wsnm, "trip": trip, "leakage": leakage, "delay": delay, "offset": offset, "rbl": rbl}
 
 
 def main(argv):

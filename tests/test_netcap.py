@@ -64,3 +64,23 @@ def test_core_bias_holds_the_cells():
     bias = core_bias(["WL0", "RWL0", "WL12", "BL0", "BLB0", "RBL0", "VDD", "VSS"], 1.62)
     assert bias == {"WL0": 0, "RWL0": 1.62, "WL12": 0, "BL0": 1.62, "BLB0": 1.62, "RBL0": 1.62,
                     "VDD": 1.62, "VSS": 0}
+
+
+def test_an_operating_point_that_misses_its_nodeset_fails():
+    from lertile.netcap import _held
+    nodeset = {"row0_column0_q": 0.0, "row0_column0_qb": 1.8}
+    _held("v(xblock.row0_column0_q) = 2.0E-03\nv(xblock.row0_column0_qb) = 1.79\n", nodeset)
+    with pytest.raises(NetError, match="holds row0_column0_q at 0.900"):
+        _held("v(xblock.row0_column0_q) = 0.9\nv(xblock.row0_column0_qb) = 0.9\n", nodeset)
+    with pytest.raises(NetError, match="no level for row0_column0_qb"):
+        _held("v(xblock.row0_column0_q) = 0.0\n", nodeset)
+    with pytest.raises(NetError, match="no level"):
+        _held("v(xblock.row0_column0_q) = 0.0\nv(xblock.row0_column0_qb) = x\n", nodeset)
+
+
+def test_the_load_run_checks_its_nodeset(tmp_path):
+    bias = {"A": 1.8, "B": 1.8, "VSS": 0}
+    assert load_ff(_case("block.spice"), "block", "A", bias, {"A__n1": 1.8}, tmp_path / "held") == \
+        pytest.approx(3.5, rel=0.01)
+    with pytest.raises(NetError, match="holds A__n1 at 1.800"):
+        load_ff(_case("block.spice"), "block", "A", bias, {"A__n1": 0.0}, tmp_path / "missed")

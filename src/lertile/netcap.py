@@ -88,8 +88,13 @@ def wiring_ff(path, subckt, net):
     return total * 1e15
 
 
-def load_deck(path, subckt, net, bias, nodeset=None):
-    """An AC run at tt, 1.8 V and 27 C that drives the net alone and holds every other port at its bias."""
+# a node set by .nodeset counts as held once it is this close to the level set, in volts
+HELD = 0.1
+
+
+def load_deck(path, subckt, net, bias, nodeset=None, corner=("tt", 1.8, 27)):
+    """An AC run at the corner (process, VDD, temperature) that drives the net alone and holds every other port
+    at its bias; an operating point first prints each node that the nodeset sets."""
     ports, _ = _lines(path, subckt)
     missing = [port for port in ports if port not in bias]
     if missing:
@@ -98,19 +103,40 @@ def load_deck(path, subckt, net, bias, nodeset=None):
     for port in ports:
         drive = " ac 1" if port == net else ""
         body.append(f"vport_{port} {port} 0 dc {bias[port]}{drive}")
+    body.append(".control")
     if nodeset:
-        body.append(".nodeset " + " ".join(f"v(xblock.{node})={value}" for node, value in nodeset.items()))
-    body += [".control", f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
+        body.insert(-1, ".nodeset " + " ".join(f"v(xblock.{node})={value}" for node, value in nodeset.items()))
+        # into a file of its own, since the model's warnings on stderr can split a line of the log
+        body += ["op", f"print {' '.join(f'v(xblock.{node})' for node in nodeset)} > held.txt"]
+    body += [f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
              f"let load = -imag(i(vport_{net})) / (2 * pi * {FREQUENCY:g})",
              "print load", ".endc"]
-    return deck(f"load of {net}", body, [str(Path(path).resolve())], "tt", 1.8, 27)
+    return deck(f"load of {net}", body, [str(Path(path).resolve())], *corner)
 
 
-def load_ff(path, subckt, net, bias, nodeset=None, folder=None):
+def _held(text, nodeset):
+    """Refuses an operating point where a node that the nodeset sets is not near its level, from what print
+    wrote of the nodes."""
+    found = {name.lower(): value for name, value in re.findall(r"^v\(xblock\.(\S+)\)\s*=\s*(\S+)\s*$", text, re.M)}
+    for node, value in nodeset.items():
+        level = found.get(node.lower())
+        if level is None or not NUMBER.match(level):
+            raise NetError(f"the operating point printed no level for {node}")
+        if abs(float(level) - value) > HELD:
+            raise NetError(f"the operating point holds {node} at {float(level):.3f} V, where the nodeset "
+                           f"set {value:g} V")
+
+
+def load_ff(path, subckt, net, bias, nodeset=None, folder=None, corner=("tt", 1.8, 27)):
     """The whole capacitance that the net presents, wiring, junctions and gates, in fF."""
-    text = load_deck(path, subckt, net, bias, nodeset)
+    text = load_deck(path, subckt, net, bias, nodeset, corner)
     with tempfile.TemporaryDirectory() as scratch:
         log = Run(folder or scratch, text).finish()
+        if nodeset:
+            held = Path(folder or scratch, "held.txt")
+            if not held.is_file():
+                raise NetError(f"the operating point wrote no {held}")
+            _held(held.read_text(), nodeset)
     found = re.findall(r"^load\s*=\s*(\S+)", log, re.M)
     if len(found) != 1 or not NUMBER.match(found[0]):
         raise NetError(f"the AC run printed no single load for {net}")
