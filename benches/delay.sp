@@ -1,5 +1,5 @@
 read and write delays of bitcell9t
-* read: a copy holding Q = 0, whose read device discharges RBL onto the column's load
+* read: a copy holding Q = 0, whose read device discharges RBL onto the rest of the column's load
 xread vdd vdd rbl 0 rwl q_r qb_r vdd vss bitcell9t
 cload rbl 0 {cload}
 * write: one copy holding Q = 1 is written 0, one holding Q = 0 is written 1, both on one word line
@@ -11,8 +11,9 @@ vvss vss 0 0
 vrwl rwl 0 pwl(0 {vdd} {start} {vdd} {start + edge} 0)
 vwl wl 0 pwl(0 0 {start} 0 {start + edge} {vdd})
 
-* about 5 fF: eight read drains, 20 um of met2 and the precharge drain of an 8-row column
-.param cload=5f
+* one column of the extracted array8x8 less the lone cell's own RBL, 9.32 less 1.05 fF, from
+* python -m lertile.rbl --delay-load at commit 4d8dc5d
+.param cload=8.27f
 * both word lines move in 10 ps, from 0 to 100%
 .param edge=10p
 .param start=50p

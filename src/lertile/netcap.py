@@ -162,6 +162,8 @@ def main(argv=None):
     parser.add_argument("nets", nargs="+")
     parser.add_argument("--rows", type=int, default=8)
     parser.add_argument("--columns", type=int, default=8)
+    parser.add_argument("--prefix", default="", help="the core's instance path in the netlist's node names, xcore_ "
+                        "for array8x8")
     args = parser.parse_args(argv)
     ports, _ = _lines(args.netlist, args.subckt)
     bias = core_bias(ports)
@@ -169,8 +171,8 @@ def main(argv=None):
     nodeset = {}
     for row in range(args.rows):
         for column in range(args.columns):
-            nodeset[f"row{row}_column{column}_q"] = 0
-            nodeset[f"row{row}_column{column}_qb"] = 1.8
+            nodeset[f"{args.prefix}row{row}_column{column}_q"] = 0
+            nodeset[f"{args.prefix}row{row}_column{column}_qb"] = 1.8
     print(f"{'net':8} {'wiring fF':>10} {'load fF':>10}")
     for net in args.nets:
         print(f"{net:8} {wiring_ff(args.netlist, args.subckt, net):10.2f} "
