@@ -56,7 +56,7 @@ Three readers with no part in the plan worked through the specification and the 
      - No bench printed a read or write delay, and write margin had no definition. The 9T read bench has no meaning on a 6T cell, which has no ``RWL`` and is disturbed through ``WL`` in a read.
      - minor
      - ``delay`` and ``wsnm`` benches for both cells, and a ``read6t`` bench with ``WL`` high (the plan's Benches and Views sections).
-     - Partly built. For bitcell9t the ``delay`` bench and the ``wsnm`` bench give the project's stretch rows ``read_delay``, ``write_delay`` and ``write_snm``. The read delay runs from the 50% point of ``RWL`` to 100 mV of drop on ``RBL``, which carries 5 fF. The write delay runs from the 50% point of ``WL`` to the crossing of Q and QB, and the slower of writing 0 and writing 1 is kept. The write margin is the largest square of the single lobe with ``WL`` at VDD, ``BL`` at 0 and ``BLB`` at VDD. Covered by the delay and write-margin cases in ``tests/test_measure.py``, and by ``test_read_delay_matches_hand_estimate`` and ``test_delays_agree_with_a_finer_run`` in ``tests/test_benches.py``. Not built yet are bitcell6t with its ``read6t``, ``delay`` and ``wsnm`` runs, open under ``lertile:cell:bitcell6t``, and the SEQM computation, open under ``lertile:view:datasheet``.
+     - Partly built. For bitcell9t the ``delay`` bench and the ``wsnm`` bench give the project's stretch rows ``read_delay``, ``write_delay`` and ``write_snm``. The read delay runs from the 50% point of ``RWL`` to 100 mV of drop on ``RBL``, which carries 8.27 fF, one column of the extracted ``array8x8`` less the lone cell's own (DR20). The write delay runs from the 50% point of ``WL`` to the crossing of Q and QB, and the slower of writing 0 and writing 1 is kept. The write margin is the largest square of the single lobe with ``WL`` at VDD, ``BL`` at 0 and ``BLB`` at VDD. Covered by the delay and write-margin cases in ``tests/test_measure.py``, and by ``test_read_delay_matches_hand_estimate`` and ``test_delays_agree_with_a_finer_run`` in ``tests/test_benches.py``. Not built yet are bitcell6t with its ``read6t``, ``delay`` and ``wsnm`` runs, open under ``lertile:cell:bitcell6t``, and the SEQM computation, open under ``lertile:view:datasheet``.
    * - DR9
      - On a clean checkout ``make test`` ran the layout check before any GDS existed.
      - minor
@@ -66,7 +66,7 @@ Three readers with no part in the plan worked through the specification and the 
      - The edge of the precharge gate can lift ``RBL`` above VDD before a read, so a swing taken from the level before the read overstates the margin for a 0.
      - minor
      - ``swing_mv`` is VDD - V(``RBL``) 2 ns after the 50% point of ``RWL`` (the plan's Benches section).
-     - Not built yet. Open under ``sram9t:spec:rbl_swing*``.
+     - Built. The ``rbl`` bench takes ``swing_mv`` as VDD less V(``RBL``) 2 ns after the read pin's 50% point, after the precharge gate's edge, and the specification's row ``rbl_swing`` holds it at every corner on the extracted ``array8x8`` (the array's description, Read bench).
 
 Review of the revised plan
 --------------------------
@@ -116,7 +116,7 @@ The plan was revised after the first cell was measured. The revision brought a d
      - An ``RWL`` pin sinks the read current of every column that reads a 0, up to 2.4 mA at the fast cold corner.
      - not rated
      - The benches drive ``RWL`` from an inverter of stated strength, and the datasheet and Liberty state the current (the plan's Sense amplifier section).
-     - Not built yet. Open under ``sram9t:spec:rbl_swing*`` and ``lertile:view:liberty``.
+     - Built in the ``rbl`` bench, which drives every line of the extracted ``array8x8`` from the macro's own drivers and prints the current a driver sinks and sources 2 ns into a read, at most 1.55 and 0.96 mA at ff (the array's description, Read bench). The Liberty view is open under ``lertile:view:liberty``.
    * - DR15d
      - A fixed reference would move by 360 mV against VDD over the supply range.
      - not rated
@@ -141,7 +141,7 @@ The plan was revised after the first cell was measured. The revision brought a d
 Review of the read-column step
 ------------------------------
 
-Before the precharge row and the read-bitline bench were built, one reader who had no part in the plan read the step, the plan and the measured core, and worked cases through them with short schematic runs of a column. DR19 and DR20 belong to the read-bitline bench and are not in this table yet.
+Before the precharge row and the read-bitline bench were built, one reader who had no part in the plan read the step, the plan and the measured core, and worked cases through them with short schematic runs of a column.
 
 .. list-table::
    :header-rows: 1
@@ -156,7 +156,7 @@ Before the precharge row and the read-bitline bench were built, one reader who h
      - An unselected ``RWL`` line sources the clamp current of every column in which its row holds a 0. Driven by a weak inverter it sags by about a threshold, and a column that reads 1 is pulled down through that row's read device.
      - serious
      - Each line has its own driver inside the macro, sized so that an unselected line sags by under 200 mV at every corner with one row holding all the zeros (the plan's Sense amplifier and Array8x8 sections).
-     - Built in ``array8x8``. Each ``rwl_driver`` ends in a 12/24 um inverter. The schematic deck ``tests/cases/column/sag.sp`` sags the unselected line by 160 mV at most, at sf, while 8/16 um sagged 265 mV. ``tests/test_column.py`` runs it at tt and holds it to the lone driver at the same current. The same case on the extracted array is open under ``sram9t:spec:rbl_swing*``.
+     - Built in ``array8x8``. Each ``rwl_driver`` ends in a 12/30 um inverter. The ``rbl`` bench runs the failing case on the extracted array at every corner, and the project's row ``rwl_sag`` holds the far end of the unselected line to 200 mV. It sags 163 mV at most, at ff, where a 12/24 um inverter sagged 199 mV. The schematic deck ``tests/cases/column/sag.sp`` and ``tests/test_column.py`` stay as the second method.
    * - DR17
      - The precharge charges the amplifier's hold capacitance through its pass device as well as the column, and sized on the bare column it is about ten times too slow.
      - serious
@@ -167,6 +167,16 @@ Before the precharge row and the read-bitline bench were built, one reader who h
      - serious
      - The precharge and every pFET-limited time are sized and timed at all five corners, with sf named as the slow pFET corner (the plan's Array8x8 section).
      - Built. The precharge deck runs at the five corners, and sf gives the longest time, 1.42 ns against 1.36 ns at ss. The kick bench times ``SAE`` at every corner on the node behind the pass device, whose swing is least at sf.
+   * - DR19
+     - The swing 2 ns into a read is the clamp's settled level and does not depend on the load, so a hand figure of current times time over load is wrong, and an operating point agrees with the bench by construction.
+     - serious
+     - The steepest slope of ``RBL`` is compared with the selected device's current over the extracted load, and the settled level with a balance of lone-device currents. Data in an operating point is set with ``.nodeset`` and checked (the plan's Benches section).
+     - Built in ``python -m lertile.rbl``, which runs the bench at ss and ff beside lone kit devices and the AC load of the extracted column. The slope agrees within 10% and the level within 3% (the array's description, Second methods). The load's operating point prints its storage nodes and ``load_ff`` refuses one that is more than 0.1 V from its ``.nodeset``, which ``test_the_load_run_checks_its_nodeset`` in ``tests/test_netcap.py`` covers.
+   * - DR20
+     - The droop of a released ``RBL`` that holds a 1 is mostly the selected line's coupling, not leakage. A driver's peak current measures the bench's stimulus, not the pin. The delay bench's load double-counts the selected cell's read drain and misses the precharge drain.
+     - minor
+     - ``droop_mv`` is printed with its cause and with the amplifier's input attached and not. The current a driver sinks and sources is taken 2 ns into the read. The delay bench takes one column's load from the extracted array less the lone cell's own (the plan's Benches section).
+     - Built. The ``rbl`` bench prints the droop with the amplifier's input (9 mV at most) and without it (72 mV at most), and the drivers' currents 2 ns into the read. The ``delay`` bench carries 8.27 fF, the load of ``RBL0`` in the extracted array less that of the lone cell's ``RBL``, measured by ``python -m lertile.rbl --delay-load``.
 
 The same reading also checked three points that hold as planned and need no change. A slow ``SAE`` edge does not kick ``RBL`` through the pass devices, the read device delivers about 100 uA at the slow hot corner, and a released ``RBL`` holding a 1 droops by under 1 mV over 5 ns.
 

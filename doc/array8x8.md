@@ -1,6 +1,6 @@
 # array8x8
 
-`array8x8` is the macro as far as its read column: `core8x8` with a column of read word-line drivers on its left and a row of precharge devices on its top, one block drawn by `lertile.cells.array8x8` with the sizes of `cells/array8x8.toml`. The write drivers and the sense amplifiers come in a later step, and until then the bit lines are pins. This page describes the array, its core, the drivers and the precharge, and holds the rules that the array's benches and behavioural model must follow. The array's open items are `sram9t:spec:rbl_swing*`, `sram9t:spec:pattern*` and `lertile:view:verilog` in `signoff/pending`.
+`array8x8` is the macro as far as its read column: `core8x8` with a column of read word-line drivers on its left and a row of precharge devices on its top, one block drawn by `lertile.cells.array8x8` with the sizes of `cells/array8x8.toml`. The write drivers and the sense amplifiers come in a later step, and until then the bit lines are pins. This page describes the array, its core, the drivers and the precharge, and holds the rules that the array's benches and behavioural model must follow. The array's open items are `sram9t:spec:pattern*`, `lertile:bench:read_margin` and `lertile:view:verilog` in `signoff/pending`.
 
 ## The read column
 
@@ -14,46 +14,102 @@ Each row's read word line is driven by its own `rwl_driver`, and each column's `
 | `PRE_N` | met1 | Precharge, active low, across the precharge row |
 | `VDD`, `VSS` | met1 | Rails and lines across every row |
 
-The lines from the drivers to the rows are internal nets, labelled `RWL_LINE0`..`RWL_LINE7`.
+The lines from the drivers to the rows are internal nets, labelled `RWL_LINE0`..`RWL_LINE7` at their far end from the driver, at the array's right edge.
 
 ### Read word-line drivers
 
-A driver is two inverters from its pin through `INB` to its line, so that the line falls while the pin is low. The first has 2 um of nFET and 4 um of pFET, the second 12 um and 24 um, all 0.15 um long, in fingers of 1.0 and 1.5 um that fit the row's 2.335 um pitch. Each driver is mirrored in y with its row and carries its own p+ and n+ taps.
+A driver is two inverters from its pin through `INB` to its line, so that the line falls while the pin is low. The first has 2 um of nFET and 4 um of pFET, the second 12 um and 30 um, all 0.15 um long, in fingers of 1.0 and 1.5 um that fit the row's 2.335 um pitch. Each driver is mirrored in y with its row and carries its own p+ and n+ taps.
 
-The second inverter is sized for an unselected line (DR16). Such a line sources the clamp current of every column in which its row holds a 0 while another row is read, and where one row alone holds the zeros of seven columns it sources all of it. If the line sagged by about a threshold, its row's read device in a column that reads 1 would pull that `RBL` down. The deck `tests/cases/column/sag.sp`, typed out by `write.py` beside it, holds eight rows and eight columns of `bitcell9t` twins, a driver on every line, a precharge device and the sense amplifier's twin with `SAE` low on every column, and 4.6 fF of wiring on each `RBL`. Row 7 is read, reading 0 in seven columns and 1 in the eighth, row 0 holds zeros and rows 1 to 6 hold ones. `python -m lertile.column` runs it at the five corners and gives the largest sag of `RWL0` within 2 ns of the pin's fall, the current its driver sources then, and how far the column that reads 1 stands below VDD 2 ns into the read. The run at commit 1db03ce gave:
+The second inverter is sized for an unselected line (DR16). Such a line sources the clamp current of every column in which its row holds a 0 while another row is read, and where one row alone holds the zeros of seven columns it sources all of it. If the line sagged by about a threshold, its row's read device in a column that reads 1 would pull that `RBL` down. The `rbl` bench (below) runs this case on the extracted array, and the project's row `rwl_sag` holds the far end of the line to 200 mV at every corner. With 24 um of output pFET the far end sagged 199 mV at ff in that bench. The extracted devices carry the resistance of their diffusion, some hundreds of ohms a finger, which the twin lacks. The pFET therefore has 20 fingers, 30 um, and the far end sags 163 mV at most, at ff.
+
+The deck `tests/cases/column/sag.sp`, typed out by `write.py` beside it, is the schematic form of the same case. It holds eight rows and eight columns of `bitcell9t` twins, a driver on every line, a precharge device and the sense amplifier's twin with `SAE` low on every column, and 4.6 fF of wiring on each `RBL`. Row 7 is read, reading 0 in seven columns and 1 in the eighth, row 0 holds zeros and rows 1 to 6 hold ones. `python -m lertile.column` runs it at the five corners and gives the largest sag of `RWL0` within 2 ns of the pin's fall, the current its driver sources then, and how far the column that reads 1 stands below VDD 2 ns into the read. The run at commit 4d8dc5d gave:
 
 | Corner | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| Sag of the unselected line (mV) | 106 | 63 | 158 | 160 | 56 |
+| Sag of the unselected line (mV) | 84 | 50 | 124 | 124 | 45 |
 | Current its driver sources (mA) | 0.69 | 0.33 | 1.21 | 0.73 | 0.36 |
 | Column that reads 1, below VDD (mV) | -22 | -22 | -23 | -16 | -23 |
 
-The largest sag is 160 mV at sf, under the plan's 200 mV. The column that reads 1 stands above VDD, lifted about 20 mV by the precharge pFET's gate as `PRE_N` rises, and the sagging line does not pull it down. With the second inverter at 8/16 um the same deck on scratch twins sagged 265 mV at sf and 250 mV at ff, and at 16/32 um 116 mV at both, so 12/24 um is the smallest of the three that holds the bound at every corner. As the second method, `tests/test_column.py` holds the lone driver, with its line sourcing the same current in an operating point (`tests/cases/column/driver_dc.sp`), to the sag of the deck within 5% at tt. Run by hand before that commit on a twin of the same devices, it drooped 106.6 mV at tt and 161.5 mV at sf against the deck's 106 and 160 mV.
+The twins sag 19 to 39 mV less than the extracted array although their lines source more current, 1.21 against 0.96 mA at ff, since the extracted driver's output resistance is about 170 ohms at ff against the twin's 100. The column that reads 1 stands above VDD, lifted about 20 mV by the precharge pFET's gate as `PRE_N` rises, and the sagging line does not pull it down. As the second method, `tests/test_column.py` holds the lone driver, with its line sourcing the same current in an operating point (`tests/cases/column/driver_dc.sp`), to the sag of the deck within 5% at tt.
 
 ### Precharge
 
 A precharge is one pFET a column from `VDD` to `RBL`, two fingers of 1.0/0.15 um under the gate `PRE_N`, mirrored in x with its column. Its rail and n-well merge with the core's top rail and well, and its n+ tap is shared with the next column's.
 
-The precharge charges the column together with the amplifier's input, since the pass device joins the hold capacitance to `RBL` while `SAE` is low (DR17), and it is slowest where the pFET is slow, at sf (DR18). The deck `tests/cases/column/precharge.sp` holds one column of eight cells with the amplifier's twin attached. Row 7 reads a 0 for 2.8 ns with no other cell clamping `RBL`, which leaves the node behind the pass device at its lowest, and then `PRE_N` falls. The precharge time runs from `PRE_N`'s 50% point until that node stays within 10 mV of VDD. The run at commit 1db03ce gave:
+The precharge charges the column together with the amplifier's input, since the pass device joins the hold capacitance to `RBL` while `SAE` is low (DR17), and it is slowest where the pFET is slow, at sf (DR18). The deck `tests/cases/column/precharge.sp` holds one column of eight cells with the amplifier's twin attached. Row 7 reads a 0 for 2.8 ns with no other cell clamping `RBL`, which leaves the node behind the pass device at its lowest, and then `PRE_N` falls. The precharge time runs from `PRE_N`'s 50% point until that node stays within 10 mV of VDD. The run of `python -m lertile.column` at commit 4d8dc5d gave:
 
 | Corner | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| Lowest level behind the pass device (mV) | 791 | 691 | 832 | 981 | 531 |
-| Precharge time (ps) | 1117 | 1364 | 965 | 1419 | 1138 |
+| Lowest level behind the pass device (mV) | 792 | 691 | 833 | 981 | 532 |
+| Precharge time (ps) | 1120 | 1367 | 968 | 1423 | 1139 |
 
 `RBL` itself falls to within 7 mV of 0 V, but the pass device stops following it once its overdrive is gone, so the node behind it stays well above. On scratch twins a 1 um precharge took up to 2.30 ns and a 4 um one 1.02 ns, both at sf. The 2 um device brings the column back in 1.42 ns at worst.
+
+### Read bench
+
+The `rbl` bench reads the extracted `array8x8` at the five corners, and the specification's row `rbl_swing` and the project's row `rwl_sag` judge it. Its deck, `benches/rbl.sp`, is typed out by `benches/write_rbl.py` and holds three copies of the array, each with its own supplies. The deck's sources hold every `WL` pin at 0 V, every `BL` and `BLB` pin and the `RWL` pins of the unselected rows at VDD, and drive `PRE_N` and the `RWL0` pin. Row 0 lies farthest from the precharge row. The macro's own drivers drive every line. On every `RBL` of the first two copies sits the amplifier's input at the sizes of `cells/senseamp.toml`, two 1.0/0.15 um pFET fingers with their gate at 0 V into four 1.5/1.0 um nFET gates, about 50 fF of kit devices, which stand in until the amplifier is placed.
+
+| Copy | Data | Amplifier's input |
+|---|---|---|
+| swing | every cell holds Q = 0, so every read device is on | attached |
+| sag | row 0 reads 0 in columns 0 to 6 and 1 in column 7, row 7 holds zeros, rows 1 to 6 hold ones | attached |
+| bare | as the sag copy | none |
+
+Each cell's data is set by `.ic` on its extracted storage nodes, which the extracted netlist allows without `uic`. `PRE_N` is low until 1 ns and rises in 50 ps. The `RWL0` pin falls from 1.2 ns in 50 ps, and the figures are read 2 ns after its 50% point, after the precharge gate's edge (DR10). The post script `benches/post.py rbl` reads every cell's Q and QB at the read's start and when the figures are read, and fails the run when a cell is less than 0.9 VDD apart or holds the other state. It also fails a run whose pin or selected line never falls, or that ends before the figures are read. KLU solves the three copies in 85 to 255 s a corner on one thread, and the ff corner takes the longest, in its operating point.
+
+| Figure | Copy | Meaning |
+|---|---|---|
+| `swing_mv` | swing | VDD less `RBL` 2 ns into the read, the least over the columns, with `swing_column` its column |
+| `sag_mv` | sag | VDD less the lowest level of an unselected line's far end during the read, the largest over the lines, with `sag_row` its row |
+| `droop_mv`, `droop_bare_mv` | sag, bare | VDD less the `RBL` of column 7, which reads 1, 2 ns into the read |
+| `sink_ma` | swing | the current into the copy's `VSS` 2 ns into the read, which the selected driver sinks from eight columns |
+| `source_ma` | sag | the current out of the copy's `VDD` 2 ns into the read, which the line of row 7 sources into seven columns |
+| `slope_bare_v_ns` | bare | the steepest fall of `RBL0` during the read |
+
+The supply currents 2 ns into the read carry only the drivers' line currents and leakage of a few nanoamperes, since the lines have settled and the first inverters draw nothing. The whole `signoff run signoff/sram9t.toml` at commit 4d8dc5d gave:
+
+| Corner | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| Least swing (mV), row `rbl_swing` at least 200 | 1049 | 1008 | 1062 | 955 | 1032 |
+| Largest sag (mV), row `rwl_sag` at most 200 | 110 | 64 | 163 | 143 | 60 |
+| Droop with the amplifier's input (mV) | 4.6 | 2.7 | 5.7 | 8.8 | 1.1 |
+| Droop of the bare column (mV) | 52.8 | 34.0 | 72.4 | 68.8 | 33.5 |
+| Current the selected driver sinks (mA) | 0.96 | 0.51 | 1.55 | 0.98 | 0.54 |
+| Current an unselected driver sources (mA) | 0.58 | 0.29 | 0.96 | 0.60 | 0.32 |
+
+The least swing is 955 mV at sf, in column 7 at every corner, the far end of the line from the driver. It is the level at which the seven unselected cells, whose read devices conduct from their lines at VDD once `RBL` is a threshold below, balance the selected one. The largest sag is 163 mV at ff, on row 7's line.
+
+The droop of a released `RBL` that holds a 1 has three causes (DR20). Leakage, 76 pA at the fast hot corner by the review's figure, moves 9.3 fF by about 16 uV in 2 ns. The selected line couples onto `RBL` as it falls, about 30 mV on the bare column by the review's estimate, close to the 34 mV at ss and fs, where the unselected line sags about 60 mV. At ff and sf the line of row 7 sags 143 to 163 mV, and row 7's read device in column 7, on with its source on that line, pulls the bare column about 35 mV lower still. This split is read from the corners, not separately simulated. With the amplifier's input attached the droop is 8.8 mV at most, and the read margin for a 1 counts it.
+
+The drivers' figures are the currents still flowing 2 ns into the read, not their peaks. A pin's driver sinks up to 1.55 mA at ff when its row reads 0 in all eight columns, and an unselected one sources up to 0.96 mA when its row holds all the zeros.
+
+### Second methods for the swing
+
+The swing 2 ns into the read is the clamp's settled level and does not depend on the load, so the bench's figures are compared with two hand figures that do (DR19). `python -m lertile.rbl` runs the bench's deck at ss and ff on the extracted array of a sign-off run, beside lone kit devices of the read device's size.
+
+- The steepest fall of `RBL0` in the bare copy is compared with the selected device's current over the extracted load. The current is a lone device's, with its drain and source at the levels that `RBL0` and the selected line have at the steepest fall. The load is the AC load of `RBL0` in the extracted array from `lertile.netcap`, with every port in hold and the bare copy's data set by `.nodeset`. It is taken at tt, since at ff the operating point left cells at their metastable point, which `load_ff` refuses.
+- The swing is compared with a balance of lone devices. The selected device runs from `RBL` to 0 V with VDD on its gate, and seven unselected ones from VDD to `RBL`, each with a gate drive equal to the swing, and the balance is the level at which their currents meet.
+
+The run at commit 4d8dc5d gave:
+
+| Corner | Steepest fall (V/ns) | `RBL` then (V) | Line then (V) | Read current (uA) | Load (fF) | Current over load (V/ns) | Ratio | Swing (mV) | Balance (mV) | Ratio |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss | 7.41 | 1.188 | 0.103 | 76.2 | 9.32 | 8.18 | 0.906 | 1008 | 1035 | 0.973 |
+| ff | 22.10 | 1.238 | 0.196 | 214.8 | 9.32 | 23.06 | 0.958 | 1062 | 1085 | 0.979 |
+
+The command fails when a slope ratio lies outside 0.75 to 1.33 or a swing ratio outside 0.9 to 1.1, which a factor of 2 in the load or the current, or a swapped sense, would cross. The balance lies above the bench's swing because the selected line stands 50 to 92 mV above 0 V while it sinks the column's current, and the extracted read device carries the resistance of its diffusion. The steepest fall comes while the selected line is still falling, so the current is taken at the line's level then, not at 0 V, which would give 100 uA at ss and a ratio of 0.69. `tests/test_rbl.py` covers the measure and the balance, with the least swing and the largest sag picked in both orders, runs that end just before the figures are read, missing, cut and garbled files, and a deck that sets one cell's state wrong on the array's twin, which the post script refuses.
 
 ### Size
 
 | Block | Outline | Area | Area per bit |
 |---|---|---|---|
-| `array8x8` | 45.02 by 20.42 um | 919.31 um2 | 14.36 um2 |
-| `rwl_driver` | 19.63 by 2.335 um | 45.84 um2 | |
+| `array8x8` | 46.74 by 20.42 um | 954.43 um2 | 14.91 um2 |
+| `rwl_driver` | 21.35 by 2.335 um | 49.85 um2 | |
 | `precharge` | 2.885 by 1.74 um | 5.02 um2 | |
 
-The driver column takes 44% of the array's width, 16 pFET and 8 nFET fingers with a contact on every node, their taps and the first inverter. Each output strip's gates join on a poly bar about 7 um long that is contacted at one end.
+The driver column takes 46% of the array's width, 20 pFET and 8 nFET fingers with a contact on every node, their taps and the first inverter. Each output strip's gates join on a poly bar about 7 um long that is contacted at one end.
 
-In the whole `signoff run signoff/sram9t.toml` at commit 1db03ce, `array8x8` passed drc, lvs (832 devices and 43 ports) and pex, extracted with wire resistance (455.1 fF and 5,768 resistors of wiring), and so did `rwl_driver` (30 devices, 18.23 fF) and `precharge` (2 devices, 1.88 fF). Signoff's `area_um2` of `precharge` is 5.69 um2, its bounding box, since the shared tap overhangs the outline. `tests/test_array.py` finds every diffusion of the built array within 15 um of a contacted tap of its well, and fails once the driver's tap contacts are removed.
+In the whole `signoff run signoff/sram9t.toml` at commit 4d8dc5d, `array8x8` passed drc, lvs (864 devices and 43 ports) and pex, extracted with wire resistance (470.7 fF and 6,034 resistors of wiring), and so did `rwl_driver` (34 devices, 20.28 fF) and `precharge` (2 devices, 1.88 fF). Signoff's `area_um2` of `precharge` is 5.69 um2, its bounding box, since the shared tap overhangs the outline. `tests/test_array.py` finds every diffusion of the built array within 15 um of a contacted tap of its well, and fails once the driver's tap contacts are removed.
 
 ![array8x8](pictures/array8x8.png)
 
@@ -122,7 +178,9 @@ The figures below come from the extracted `core8x8` of `make` on a clean clone a
 | `BL0` | 4.54 | 4.51 | 1.98 | 1.99, eight access drains | 6.52 |
 | `WL0` | 9.72 | 10.0 | 7.28 | 4.1 to 14.5, sixteen access gates | 17.00 |
 
-`RBL4`, in the first column after the middle tap column, gave the figures of `RBL0` to the printed digit. The `rbl` bench drives the extracted array itself, so it carries this load without being told. The bitcell's `delay` bench still puts the 5 fF of the plan's estimate on `RBL`.
+`RBL4`, in the first column after the middle tap column, gave the figures of `RBL0` to the printed digit. The `rbl` bench drives the extracted array itself, so it carries this load without being told.
+
+The bitcell's `delay` bench reads the lone cell onto the load of one column less the cell's own `RBL` (DR20). `python -m lertile.rbl --delay-load` at commit 4d8dc5d gave 9.32 fF on `RBL0` of the extracted `array8x8`, in hold with every cell holding Q = 0 and the storage nodes checked after their `.nodeset`, and 1.05 fF on `RBL` of the extracted lone `bitcell9t`, so the bench carries 8.27 fF. By hand the lone cell's `RBL` is one read drain, 0.39 fF by the core's estimate below, and one row of met2, 0.59 fF, 0.98 fF in all against the run's 1.05 fF. In the array's column `python -m lertile.netcap` on the same netlist with `--prefix xcore_`, at commit b08b065, finds 5.30 fF of wiring, 0.69 fF more than the core's, and 4.02 fF of devices, 0.88 fF more than the core's eight read drains, which is the precharge drain. The precharge drain was not estimated by hand.
 
 The hand estimate was worked on the drawing at commit 6f0bfd0, whose rows were 2.3 um high and whose access devices were 0.42 um wide. The same run of `netcap` on that drawing gave 4.56, 4.50 and 9.72 fF of wiring and 3.14, 1.62 and 5.89 fF of devices. The sized cell's rows are 1.5% taller, and its wiring moved by about 1%. The access drains and gates grow with the access width, so their estimates below are scaled by 0.52 / 0.42.
 

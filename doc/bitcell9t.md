@@ -80,7 +80,7 @@ Hold. The stacked pull-up and a 0.55 um pull-down give each inverter an n to p s
 
 Leakage. In hold with Q = 0 three paths from the supplies to ground are off: the stacked pull-up from VDD onto Q, pd_qb under QB, and access_q from BL onto Q. Every other device conducts with no voltage across it or has both of its sides at one level. With Q = VDD the mirror images of the same three paths are off. The PPN stack is the study's remedy for leakage, so the pull-up paths are expected to be small, and the cell's figure should be the sum of these three paths' off currents.
 
-Reading. The read device, 0.42/0.15 with VDD on its gate, sinks on the order of 100 uA from `RBL`, which needs only a few hundred nanoamperes to swing 200 mV in 2 ns on about 5 fF. A minimum read device is enough.
+Reading. The read device, 0.42/0.15 with VDD on its gate, sinks on the order of 100 uA from `RBL`, which needs only about a microampere to swing 200 mV in 2 ns on the column's 9.3 fF. A minimum read device is enough.
 
 Area. The columns are as narrow as the drawing allows at these sizes, and the next section gives the chains that set the area. The study's first trial, with 0.84 um access and 5.25 um pull-down devices, draws 12.255 by 2.30 um, 28.2 um2 (the size sweep's record at commit 2e2d786).
 
@@ -179,14 +179,14 @@ Each bench feeds the cell from ideal sources at the corner's VDD and sets both s
 | write | Q = VDD, WL = RWL = BLB = RBL = VDD, BL swept from VDD down to -0.4 V | `trip_mv`, BL at the first falling crossing of Q - QB |
 | disturb | WL = BL = BLB = VDD, each storage node forced in turn | `margin_mv` |
 | leakage | hold bias, one copy of the cell in each state | `cell_pa`, the current from the sources at VDD in the greater state |
-| delay | a copy holding Q = 0 reads onto 5 fF on RBL, and two copies are written 0 and 1 | `read_ps`, `write_ps` |
+| delay | a copy holding Q = 0 reads onto 8.27 fF on RBL, and two copies are written 0 and 1 | `read_ps`, `write_ps` |
 | wsnm | WL = RWL = RBL = BLB = VDD, BL = 0, each storage node forced in turn | `snm_mv`, the largest square of the single lobe |
 
 A start at the metastable point fails the measure. The hold, read and leakage benches need Q and QB at least 0.9 VDD apart with the sign of the state set. The write bench starts with WL high, where the low node sits near 0.15 VDD, so it needs Q - QB of at least 0.5 VDD. A write sweep that never crosses fails and names the lowest BL it reached, and a BL below 0 V is a valid trip, so a cell that is hard to write still prints a failing figure.
 
 The leakage bench sets ngspice's gmin to 1e-15 S. ngspice places gmin across every junction, and its default of 1e-12 S passes 1.8 pA through each junction reverse-biased at 1.8 V. The cell has at least six such junctions in either state, which would swamp the devices' own leakage. The measure also refuses a state whose current from the sources at VDD and current into VSS and WL differ by more than 1%.
 
-The read delay runs from the falling 50% point of RWL to RBL 100 mV below VDD. RBL starts at VDD and carries 5 fF, the estimate for an 8-row column (eight read drains, about 20 um of met2 and the precharge drain). RWL and WL move in 10 ps. The write delay runs from the rising 50% point of WL to the crossing of Q and QB, and the slower of writing 0 and writing 1 is the figure. The write margin is the largest square of the lobe around the written state. A cell that keeps its old state under the write bias prints minus the side of that state's square instead.
+The read delay runs from the falling 50% point of RWL to RBL 100 mV below VDD. RBL starts at VDD and carries 8.27 fF, the load of one column of the extracted `array8x8` less the lone cell's own `RBL`, so that with the cell's own drain and wiring it sees the whole column (the array's description, Capacitance of the lines). RWL and WL move in 10 ps. The write delay runs from the rising 50% point of WL to the crossing of Q and QB, and the slower of writing 0 and writing 1 is the figure. The write margin is the largest square of the lobe around the written state. A cell that keeps its old state under the write bias prints minus the side of that state's square instead.
 
 ## Results
 
@@ -199,7 +199,7 @@ From `make` (`signoff run signoff/sram9t.toml`) on a clean clone at commit 7f54a
 | Write trip (mV) | 803 | 651 | 964 | 786 | 572 | at least 250 |
 | WL disturb margin (mV) | 556 | 508 | 603 | 508 | 575 | at least 100, the project's |
 | Write SNM (mV) | 816 | 723 | 907 | 749 | 753 | none, a stretch row |
-| Read delay (ps) | 5.0 | 7.5 | 3.7 | 5.2 | 7.3 | none, a stretch row |
+| Read delay (ps), 8.27 fF | 7.1 | 11.4 | 5.0 | 7.2 | 10.8 | none, a stretch row |
 | Write delay (ps) | 33.9 | 54.4 | 23.1 | 28.2 | 56.3 | none, a stretch row |
 
 | Figure | Value | Limit |
@@ -210,7 +210,7 @@ From `make` (`signoff run signoff/sram9t.toml`) on a clean clone at commit 7f54a
 | Area from the LEF outline (um2) | 6.74 (2.885 by 2.335 um) | |
 | Area as signoff's cell_area row reads it, the bounding box (um2) | 7.46 | 6.75, a stretch row, missed |
 
-The read SNM equals the hold SNM at every corner, because a read moves only RWL, which reaches no storage node. The write trip is least at fs, at 1.62 V and 125 C, and it still has 322 mV over the specification's limit, as the hand calculation expected. Writing 1 is the slower write at every corner (30.4 ps for a 0 and 33.9 ps for a 1 at tt), since QB, which falls when a 1 is written, also carries the read device's gate. At 5 fF the read delay is comparable with the 10 ps edge of RWL. Both data states leak alike.
+The read SNM equals the hold SNM at every corner, because a read moves only RWL, which reaches no storage node. The write trip is least at fs, at 1.62 V and 125 C, and it still has 322 mV over the specification's limit, as the hand calculation expected. Writing 1 is the slower write at every corner (30.4 ps for a 0 and 33.9 ps for a 1 at tt), since QB, which falls when a 1 is written, also carries the read device's gate. The read delay is comparable with the 10 ps edge of RWL. Its row was taken with 5 fF on RBL until the array was extracted, which gave 5.0 ps at tt and 7.5 ps at ss. The figures above with 8.27 fF come from `signoff sim signoff/sram9t.toml delay` at commit b08b065, whose write delays equal the table's. Both data states leak alike.
 
 The hold SNM of the butterfly agrees with a noise-source simulation of a loop-broken copy of the cell to within a few microvolts at tt (the test of the second method). The disturb bench confirms the hand calculation's direction but not its value. At tt the low node sits at 0.30 V against the 0.38 V that the hand calculation gives at CR 1.09, and the opposite inverter's threshold, with its access device pulling up, is 0.85 V.
 
