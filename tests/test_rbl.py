@@ -274,3 +274,25 @@ def test_the_lone_devices_agree_where_their_biases_meet(tmp_path):
     selected = -read_wrdata(tmp_path / "lone.txt", ["i(vselected)"])["i(vselected)"][-1]
     assert found.steep == pytest.approx(selected, rel=1e-3) and 50e-6 < found.steep < 500e-6
     assert 0.3 < found.swing < VDD - 0.3
+
+
+@pytest.mark.parametrize("copy", ["sag", "bare"])
+def test_a_column_that_reads_0_and_stays_high_fails(tmp_path, copy):
+    levels = [VDD - 1.0] * 7 + [VDD - 0.004]
+    levels[3] = VDD / 2 + 0.01
+    with pytest.raises(MeasureError, match=f"column 3 of the {copy} copy reads 0"):
+        rbl.figures(bench_folder(tmp_path, **{copy: {"bit_lines": levels}}), VDD)
+    levels[3] = VDD / 2 - 0.01
+    rbl.figures(bench_folder(tmp_path, **{copy: {"bit_lines": levels}}), VDD)
+
+
+@pytest.mark.parametrize("meter", ["i(vvdd_sag)", "i(vvss_swing)"])
+def test_a_supply_current_of_the_wrong_sense_fails(tmp_path, meter):
+    folder = bench_folder(tmp_path)
+    text = (folder / "lines.txt").read_text().split("\n")
+    index = text[0].split().index(meter)
+    rows = [" ".join(f"{-float(word):.9e}" if number == index else word for number, word in enumerate(line.split()))
+            for line in text[1:] if line]
+    (folder / "lines.txt").write_text("\n".join([text[0], *rows]) + "\n")
+    with pytest.raises(MeasureError, match="drivers source and sink"):
+        rbl.figures(folder, VDD)

@@ -46,6 +46,12 @@ def sag_data(row, column):
 COPIES = {"swing": (swing_data, True), "sag": (sag_data, True), "bare": (sag_data, False)}
 
 
+def nodeset(data, vdd, prefix="xcore_"):
+    """Each storage node of the extracted array at the level the data sets."""
+    return {f"{prefix}row{row}_column{column}_{node}": vdd * (data(row, column) == (node == "q"))
+            for row in range(ROWS) for column in range(COLUMNS) for node in ("q", "qb")}
+
+
 def stored_name(copy, row, column, node):
     return f"v(x{copy}.xcore_row{row}_column{column}_{node})"
 
@@ -143,8 +149,18 @@ def figures(folder, vdd):
     folder = Path(folder)
     reads = {copy: read_copy(folder / "lines.txt", copy, vdd) for copy in COPIES}
     for copy, (data, _) in COPIES.items():
-        read = reads[copy][0]
+        read, vectors = reads[copy]
         check_stored(folder / f"stored_{copy}.txt", copy, data, (read.start, read.end), vdd)
+        # with one row clamping them, the columns that read 0 fall about 1.2 V, so one above half VDD was not
+        # read and draws no clamp current from the line whose sag is measured; the swing copy has its own row
+        for column in range(COLUMNS):
+            if copy != "swing" and data(READ, column) == 0 and read.bit_lines[column] > vdd / 2:
+                raise MeasureError(f"{folder / 'lines.txt'}: column {column} of the {copy} copy reads 0 but stands "
+                                   f"at {read.bit_lines[column]:.3f} V 2 ns into the read")
+        if read.sourced <= 0 or read.sunk <= 0:
+            raise MeasureError(f"{folder / 'lines.txt'}: the {copy} copy's VDD gives {read.sourced * 1000:.4g} mA "
+                               f"and its VSS takes {read.sunk * 1000:.4g} mA 2 ns into the read, where the "
+                               "drivers source and sink the read current")
     swing, _ = reads["swing"]
     levels = [vdd - level for level in swing.bit_lines]
     column = int(np.argmin(levels))
@@ -232,12 +248,6 @@ def ratio(found, expected, bounds):
     return value, bounds[0] <= value <= bounds[1]
 
 
-def bare_nodeset(vdd):
-    return {f"xcore_row{row}_column{column}_{node}": (level if node == "q" else vdd - level)
-            for row in range(ROWS) for column in range(COLUMNS)
-            for level in [vdd * sag_data(row, column)] for node in ("q", "qb")}
-
-
 def second_methods(corner, netlist, folder):
     """The bench's figures at a corner, and the hand figures beside them."""
     process, vdd, temp = corner["process"], corner["vdd"], corner["temp"]
@@ -245,7 +255,7 @@ def second_methods(corner, netlist, folder):
     bench = Run(folder / "bench", bench_deck(BENCH, [str(netlist)], process, vdd, temp))
     # at ff the array's operating point with its data set by .nodeset leaves cells at their metastable point,
     # which load_ff refuses, so the load is taken at tt at every corner
-    load = load_ff(netlist, "array8x8", f"RBL{FALLING}", core_bias(array_ports()), bare_nodeset(1.8),
+    load = load_ff(netlist, "array8x8", f"RBL{FALLING}", core_bias(array_ports()), nodeset(sag_data, 1.8),
                    folder / "load") * 1e-15
     bench.finish()
     found = figures(folder / "bench", vdd)
@@ -263,9 +273,8 @@ def array_ports():
 def delay_load(array, cell, folder, vdd=1.8):
     """Farads of RBL0 in the extracted array in hold with every cell holding Q = 0, and of RBL in the extracted
     lone cell holding Q = 0, both at tt; the delay bench's cell brings the second, so its load is the difference."""
-    nodeset = {f"xcore_row{row}_column{column}_{node}": (0 if node == "q" else vdd)
-               for row in range(ROWS) for column in range(COLUMNS) for node in ("q", "qb")}
-    column = load_ff(array, "array8x8", "RBL0", core_bias(array_ports(), vdd), nodeset, Path(folder, "array"))
+    column = load_ff(array, "array8x8", "RBL0", core_bias(array_ports(), vdd), nodeset(swing_data, vdd),
+                     Path(folder, "array"))
     bias = {"BL": vdd, "BLB": vdd, "RBL": vdd, "WL": 0, "RWL": vdd, "Q": 0, "QB": vdd, "VDD": vdd, "VSS": 0}
     own = load_ff(cell, "bitcell9t", "RBL", bias, None, Path(folder, "cell"))
     return column * 1e-15, own * 1e-15
