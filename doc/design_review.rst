@@ -136,7 +136,7 @@ The plan was revised after the first cell was measured. The revision brought a d
      - The CI line for ``rbl`` and ``pattern`` has no slack, at about 8 ns a read at the slow hot corner and about 130 ns of pattern a corner.
      - not rated
      - Both runs are timed once on the CI machine when the amplifier lands, before the line is fixed (the plan's CI section).
-     - Not built yet. Open under ``sram9t:spec:pattern*``.
+     - Partly built. The ``rbl`` bench took 67 to 167 s a corner on one core, 444 s in all, in ``.ci/run`` on a clean clone at commit 799da7c under two cores, which ended in 17 min 3 s. Each run is 3.3 ns of three copies of the extracted array, and the slowest corner, ff, spends most of its time in its first operating point. The ``pattern`` bench is open under ``sram9t:spec:pattern*``.
 
 Review of the read-column step
 ------------------------------
