@@ -55,7 +55,7 @@ The `rbl` bench reads the extracted `array8x8` at the five corners, and the spec
 | sag | row 0 reads 0 in columns 0 to 6 and 1 in column 7, row 7 holds zeros, rows 1 to 6 hold ones | attached |
 | bare | as the sag copy | none |
 
-Each cell's data is set by `.ic` on its extracted storage nodes, which the extracted netlist allows without `uic`. `PRE_N` is low until 1 ns and rises in 50 ps. The `RWL0` pin falls from 1.2 ns in 50 ps, and the figures are read 2 ns after its 50% point, after the precharge gate's edge (DR10). The post script `benches/post.py rbl` reads every cell's Q and QB at the read's start and when the figures are read, and fails the run when a cell is less than 0.9 VDD apart or holds the other state. It also fails a run whose pin or selected line never falls, that ends before the figures are read, in which a column of the sag or bare copy that reads 0 stands above half VDD, or whose supplies do not source and sink current 2 ns into the read. With one row clamping it, such a column falls about 1.2 V, and one that does not was not read. The deck asks for ngspice's KLU solver, which ran a single copy five times faster than the default one. In `.ci/run` on a clean clone at commit 799da7c on two cores the bench took 67 to 167 s a corner on one core, and the ff corner takes the longest, in its first operating point.
+Each cell's data is set by `.ic` on its extracted storage nodes, which the extracted netlist allows without `uic`. `PRE_N` is low until 1 ns and rises in 50 ps. The `RWL0` pin falls from 1.2 ns in 50 ps, and the figures are read 2 ns after its 50% point, after the precharge gate's edge (DR10). The post script `benches/post.py rbl` reads every cell's Q and QB at the read's start and when the figures are read, and fails the run when a cell is less than 0.9 VDD apart or holds the other state. It also fails a run whose pin or selected line never falls, that ends before the figures are read, in which a column of the sag or bare copy that reads 0 stands above half VDD, or whose supplies do not source and sink current 2 ns into the read. With one row clamping it, such a column falls about 1.2 V, and one that does not was not read. The deck asks for ngspice's KLU solver. In a run by hand at commit 652d5bf, 3.5 ns of one copy at tt took 28 s with it and 142 s with the default solver. In `.ci/run` on a clean clone at commit 799da7c on two cores the bench took 67 to 167 s a corner on one core, and the ff corner takes the longest, in its first operating point.
 
 | Figure | Copy | Meaning |
 |---|---|---|
