@@ -105,6 +105,7 @@ def read_copy(path, copy, vdd):
     line = vectors[f"v(x{copy}.rwl_line{READ})"]
     if crossing(time, line, vdd / 2, "fall") is None:
         raise MeasureError(f"{path}: the {copy} copy's read line {READ} never falls through half VDD")
+
     def at(name):
         return float(np.interp(end, time, vectors[name]))
 
