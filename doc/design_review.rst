@@ -156,7 +156,7 @@ Before the precharge row and the read-bitline bench were built, one reader who h
      - An unselected ``RWL`` line sources the clamp current of every column in which its row holds a 0. Driven by a weak inverter it sags by about a threshold, and a column that reads 1 is pulled down through that row's read device.
      - serious
      - Each line has its own driver inside the macro, sized so that an unselected line sags by under 200 mV at every corner with one row holding all the zeros (the plan's Sense amplifier and Array8x8 sections).
-     - Built in ``array8x8``. Each ``rwl_driver`` ends in a 12/30 um inverter. The ``rbl`` bench runs the failing case on the extracted array at every corner, and the project's row ``rwl_sag`` holds the far end of the unselected line to 200 mV. It sags 163 mV at most, at ff, where a 12/24 um inverter sagged 199 mV. The schematic deck ``tests/cases/column/sag.sp`` and ``tests/test_column.py`` stay as the second method.
+     - Built in ``array8x8``. Each ``rwl_driver`` ends in a 12/30 um inverter. The ``rbl`` bench runs the failing case on the extracted array at every corner, and the project's row ``rwl_sag`` holds the far end of the unselected line to 200 mV. It sags 163 mV at most, at ff, where a 12/24 um inverter sagged 199 mV. The planted fault ``rwl_driver_weak`` narrows the pFET to 12 um and fails the row. The schematic deck ``tests/cases/column/sag.sp`` and ``tests/test_column.py`` stay as the second method.
    * - DR17
      - The precharge charges the amplifier's hold capacitance through its pass device as well as the column, and sized on the bare column it is about ten times too slow.
      - serious
