@@ -296,3 +296,12 @@ def test_a_supply_current_of_the_wrong_sense_fails(tmp_path, meter):
     (folder / "lines.txt").write_text("\n".join([text[0], *rows]) + "\n")
     with pytest.raises(MeasureError, match="drivers source and sink"):
         rbl.figures(folder, VDD)
+
+
+def test_a_stored_state_file_that_ends_before_the_figures_fails(tmp_path):
+    folder = bench_folder(tmp_path)
+    early = TIME < END - 5e-12
+    columns = {name: values[early] for name, values in stored("sag", rbl.sag_data).items()}
+    write(folder / "stored_sag.txt", columns, TIME[early])
+    with pytest.raises(MeasureError, match="stored_sag.txt: holds"):
+        rbl.figures(folder, VDD)

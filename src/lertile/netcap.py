@@ -43,6 +43,11 @@ def _lines(path, subckt):
     raise NetError(f"{path}: no whole subcircuit {subckt}")
 
 
+def ports(path, subckt):
+    """The ports of one subcircuit of a netlist, in order."""
+    return _lines(path, subckt)[0]
+
+
 def _value(words, path):
     if len(words) != 4 or not NUMBER.match(words[3]):
         raise NetError(f"{path}: unreadable element line: {' '.join(words)}")
@@ -165,8 +170,7 @@ def main(argv=None):
     parser.add_argument("--prefix", default="", help="the core's instance path in the netlist's node names, xcore_ "
                         "for array8x8")
     args = parser.parse_args(argv)
-    ports, _ = _lines(args.netlist, args.subckt)
-    bias = core_bias(ports)
+    bias = core_bias(ports(args.netlist, args.subckt))
     # every cell holds Q = 0, which turns each read device's gate on
     nodeset = {}
     for row in range(args.rows):

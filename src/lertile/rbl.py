@@ -13,7 +13,7 @@ import numpy as np
 
 from .kick import chosen_corners, corner_parser
 from .measure import SEPARATED_START, MeasureError, crossing, read_wrdata
-from .netcap import core_bias, load_ff
+from .netcap import core_bias, load_ff, ports
 from .simulate import Run, bench_deck, deck
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -256,8 +256,8 @@ def second_methods(corner, netlist, folder):
     bench = Run(folder / "bench", bench_deck(BENCH, [str(netlist)], process, vdd, temp))
     # at ff the array's operating point with its data set by .nodeset leaves cells at their metastable point,
     # which load_ff refuses, so the load is taken at tt at every corner
-    load = load_ff(netlist, "array8x8", f"RBL{FALLING}", core_bias(array_ports()), nodeset(sag_data, 1.8),
-                   folder / "load") * 1e-15
+    load = load_ff(netlist, "array8x8", f"RBL{FALLING}", core_bias(ports(netlist, "array8x8")),
+                   nodeset(sag_data, 1.8), folder / "load") * 1e-15
     bench.finish()
     found = figures(folder / "bench", vdd)
     body = lone_body(*read_device(), vdd, found.steepest_bit_line, found.steepest_line)
@@ -265,17 +265,11 @@ def second_methods(corner, netlist, folder):
     return found, balance(folder / "lone" / "lone.txt", vdd), load
 
 
-def array_ports():
-    return ([f"WL{row}" for row in range(ROWS)] + [f"RWL{row}" for row in range(ROWS)]
-            + [f"{net}{column}" for net in ("BL", "BLB", "RBL") for column in range(COLUMNS)]
-            + ["PRE_N", "VDD", "VSS"])
-
-
 def delay_load(array, cell, folder, vdd=1.8):
     """Farads of RBL0 in the extracted array in hold with every cell holding Q = 0, and of RBL in the extracted
     lone cell holding Q = 0, both at tt; the delay bench's cell brings the second, so its load is the difference."""
-    column = load_ff(array, "array8x8", "RBL0", core_bias(array_ports(), vdd), nodeset(swing_data, vdd),
-                     Path(folder, "array"))
+    column = load_ff(array, "array8x8", "RBL0", core_bias(ports(array, "array8x8"), vdd),
+                     nodeset(swing_data, vdd), Path(folder, "array"))
     bias = {"BL": vdd, "BLB": vdd, "RBL": vdd, "WL": 0, "RWL": vdd, "Q": 0, "QB": vdd, "VDD": vdd, "VSS": 0}
     own = load_ff(cell, "bitcell9t", "RBL", bias, None, Path(folder, "cell"))
     return column * 1e-15, own * 1e-15
