@@ -30,16 +30,19 @@ def write(path, columns, time=TIME, cut=False):
     return path
 
 
-def copy_lines(copy, swings=None, sags=None, bit_lines=None, read_line_falls=True, pin_falls=True):
-    """A copy's vectors: each column's RBL settles at VDD less its swing, each unselected line dips by its sag."""
+def copy_lines(copy, swings=None, sags=None, bit_lines=None, starts=None, read_line_falls=True, pin_falls=True):
+    """A copy's vectors: each column's RBL starts at VDD, or at its level in starts, and settles at VDD less its
+    swing or at its level in bit_lines; each unselected line dips by its sag."""
     swings = swings or [1.0] * rbl.COLUMNS
+    starts = starts or [VDD] * rbl.COLUMNS
     sags = sags or [0.05] * rbl.ROWS
     pin = np.interp(TIME, [0, 1.2e-9, 1.25e-9, TIME[-1]], [VDD, VDD, 0, 0])
     columns = {f"v(pin_{copy})": pin if pin_falls else np.full_like(TIME, VDD)}
     for column in range(rbl.COLUMNS):
         level = VDD - swings[column] if bit_lines is None else bit_lines[column]
-        # a fall at 10 V/ns from VDD, then the settled level
-        columns[f"v(rbl{column}_{copy})"] = np.maximum(level, VDD - np.clip(TIME - 1.25e-9, 0, None) * 1e10)
+        # a fall at 10 V/ns from the start, then the settled level
+        columns[f"v(rbl{column}_{copy})"] = np.maximum(level, starts[column]
+                                                       - np.clip(TIME - 1.25e-9, 0, None) * 1e10)
     for row in range(rbl.ROWS):
         if row == rbl.READ:
             columns[f"v(x{copy}.rwl_line{row})"] = step(0.02) if read_line_falls else np.full_like(TIME, VDD)
@@ -305,3 +308,30 @@ def test_a_stored_state_file_that_ends_before_the_figures_fails(tmp_path):
     write(folder / "stored_sag.txt", columns, TIME[early])
     with pytest.raises(MeasureError, match="stored_sag.txt: holds"):
         rbl.figures(folder, VDD)
+
+
+@pytest.mark.parametrize("copy", ["swing", "sag"])
+def test_bit_lines_that_sit_low_from_the_start_fail(tmp_path, copy):
+    # a broken precharge: every line at 0.3 V before the read and never moving, which gave a swing of 1500 mV
+    levels = [0.3] * rbl.COLUMNS
+    with pytest.raises(MeasureError, match=f"column 0 of the {copy} copy stands at 0.300 V when the read starts"):
+        rbl.figures(bench_folder(tmp_path, **{copy: {"bit_lines": levels, "starts": levels}}), VDD)
+
+
+@pytest.mark.parametrize("copy", list(rbl.COPIES))
+def test_a_line_just_inside_and_just_past_the_precharged_level(tmp_path, copy):
+    (tmp_path / "inside").mkdir()
+    (tmp_path / "past").mkdir()
+    starts = [VDD] * rbl.COLUMNS
+    starts[4] = VDD - rbl.PRECHARGED + 0.001
+    rbl.figures(bench_folder(tmp_path / "inside", **{copy: {"starts": starts}}), VDD)
+    starts[4] = VDD - rbl.PRECHARGED - 0.001
+    with pytest.raises(MeasureError, match=f"column 4 of the {copy} copy .* so it was not precharged"):
+        rbl.figures(bench_folder(tmp_path / "past", **{copy: {"starts": starts}}), VDD)
+
+
+def test_a_line_lifted_over_vdd_by_the_precharge_edge_is_precharged(tmp_path):
+    lifted = [VDD + 0.18] * rbl.COLUMNS
+    found = rbl.figures(bench_folder(tmp_path, swing={"starts": lifted}, sag={"starts": lifted},
+                                     bare={"starts": lifted}), VDD)
+    assert found.swing == pytest.approx(1.0, abs=1e-6)

@@ -28,6 +28,9 @@ READS_ONE = 7
 FALLING = 0
 # the swing is read this long after the pin's 50% point (DR10)
 READ_AT = 2e-9
+# PRE_N's edge leaves every precharged line 19 to 183 mV over VDD when the read starts, in the extracted runs at
+# the five corners, so a line further than this under VDD was not precharged and would inflate the swing
+PRECHARGED = 0.05
 
 
 def swing_data(row, column):
@@ -102,6 +105,11 @@ def read_copy(path, copy, vdd):
     end = start + READ_AT
     if time[-1] < end:
         raise MeasureError(f"{path}: ends at {time[-1]:.4g} s, before {READ_AT:g} s into the read")
+    for column in range(COLUMNS):
+        level = float(np.interp(start, time, vectors[f"v(rbl{column}_{copy})"]))
+        if level < vdd - PRECHARGED:
+            raise MeasureError(f"{path}: column {column} of the {copy} copy stands at {level:.3f} V when the read "
+                               f"starts, more than {PRECHARGED * 1000:g} mV under VDD, so it was not precharged")
     line = vectors[f"v(x{copy}.rwl_line{READ})"]
     if crossing(time, line, vdd / 2, "fall") is None:
         raise MeasureError(f"{path}: the {copy} copy's read line {READ} never falls through half VDD")

@@ -55,7 +55,7 @@ The `rbl` bench reads the extracted `array8x8` at the five corners, and the spec
 | sag | row 0 reads 0 in columns 0 to 6 and 1 in column 7, row 7 holds zeros, rows 1 to 6 hold ones | attached |
 | bare | as the sag copy | none |
 
-Each cell's data is set by `.ic` on its extracted storage nodes, which the extracted netlist allows without `uic`. `PRE_N` is low until 1 ns and rises in 50 ps. The `RWL0` pin falls from 1.2 ns in 50 ps, and the figures are read 2 ns after its 50% point, after the precharge gate's edge (DR10). The post script `benches/post.py rbl` reads every cell's Q and QB at the read's start and when the figures are read, and fails the run when a cell is less than 0.9 VDD apart or holds the other state. It also fails a run whose pin or selected line never falls, that ends before the figures are read, in which a column of the sag or bare copy that reads 0 stands above half VDD, or whose supplies do not source and sink current 2 ns into the read. With one row clamping it, such a column falls about 1.2 V, and one that does not was not read. The deck asks for ngspice's KLU solver. In a run by hand at commit 652d5bf, 3.5 ns of one copy at tt took 28 s with it and 142 s with the default solver. In `.ci/run` on a clean clone at commit 799da7c on two cores the bench took 67 to 167 s a corner on one core, and the ff corner takes the longest, in its first operating point.
+Each cell's data is set by `.ic` on its extracted storage nodes, which the extracted netlist allows without `uic`. `PRE_N` is low until 1 ns and rises in 50 ps. The `RWL0` pin falls from 1.2 ns in 50 ps, and the figures are read 2 ns after its 50% point, after the precharge gate's edge (DR10). The post script `benches/post.py rbl` reads every cell's Q and QB at the read's start and when the figures are read, and fails the run when a cell is less than 0.9 VDD apart or holds the other state. It also fails a run whose pin or selected line never falls, that ends before the figures are read, in which a column of the sag or bare copy that reads 0 stands above half VDD, or whose supplies do not source and sink current 2 ns into the read. With one row clamping it, such a column falls about 1.2 V, and one that does not was not read. A column of any copy that stands more than 50 mV under VDD when the read starts fails the run too, since a line that the precharge left low would add its shortfall to the swing. In the bench's runs of `make` at commit 137b80c, `PRE_N`'s edge left every line 19 to 28 mV over VDD at that time with the amplifier's input attached and 143 to 183 mV over on the bare column. The deck asks for ngspice's KLU solver. In a run by hand at commit 652d5bf, 3.5 ns of one copy at tt took 28 s with it and 142 s with the default solver. In `.ci/run` on a clean clone at commit 799da7c on two cores the bench took 67 to 167 s a corner on one core, and the ff corner takes the longest, in its first operating point.
 
 | Figure | Copy | Meaning |
 |---|---|---|
@@ -97,7 +97,7 @@ The run at commit 4d8dc5d gave:
 | ss | 7.41 | 1.188 | 0.103 | 76.2 | 9.32 | 8.18 | 0.906 | 1008 | 1035 | 0.973 |
 | ff | 22.10 | 1.238 | 0.196 | 214.8 | 9.32 | 23.06 | 0.958 | 1062 | 1085 | 0.979 |
 
-The command fails when a slope ratio lies outside 0.75 to 1.33 or a swing ratio outside 0.9 to 1.1, which a factor of 2 in the load or the current, or a swapped sense, would cross. The balance lies above the bench's swing because the selected line stands 50 to 92 mV above 0 V while it sinks the column's current, and the extracted read device carries the resistance of its diffusion. The steepest fall comes while the selected line is still falling, so the current is taken at the line's level then. At 0 V the lone device gives about 100 uA at ss, the review's figure, and the ratio would be about 0.69. `tests/test_rbl.py` covers the measure and the balance, with the least swing and the largest sag picked in both orders, runs that end just before the figures are read, missing, cut and garbled files, and a deck that sets one cell's state wrong on the array's twin, which the post script refuses.
+The command fails when a slope ratio lies outside 0.75 to 1.33 or a swing ratio outside 0.9 to 1.1, which a factor of 2 in the load or the current, or a swapped sense, would cross. The balance lies above the bench's swing because the selected line stands 50 to 92 mV above 0 V while it sinks the column's current, and the extracted read device carries the resistance of its diffusion. The steepest fall comes while the selected line is still falling, so the current is taken at the line's level then. At 0 V the lone device gives about 100 uA at ss, the review's figure, and the ratio would be about 0.69. `tests/test_rbl.py` covers the measure and the balance, with the least swing and the largest sag picked in both orders, runs that end just before the figures are read, lines that sit at 0.3 V from the start, a line just inside and just past 50 mV under VDD at the read's start, missing, cut and garbled files, and a deck that sets one cell's state wrong on the array's twin, which the post script refuses.
 
 ### Size
 
