@@ -26,13 +26,13 @@ def dip(centre, depth):
     return depth * np.exp(-((TIME - centre) / 0.2e-9) ** 2)
 
 
-def sag_trace(tmp_path, dips=((2e-9, 0.15),), current=0.7e-3, name="sag.txt"):
+def sag_trace(tmp_path, dips=((2e-9, 0.15),), current=0.7e-3, falling=0.6, name="sag.txt"):
     line = VDD - sum(dip(centre, depth) for centre, depth in dips)
     return written(tmp_path, {
         "v(vpin)": np.where(TIME < 1.2e-9, VDD, 0.0),
         "v(rwl0)": line,
         "v(rwl7)": np.where(TIME < 1.25e-9, VDD, 0.0),
-        "v(rbl0)": np.where(TIME < 1.3e-9, VDD, 0.6),
+        "v(rbl0)": np.where(TIME < 1.3e-9, VDD, falling),
         "v(rbl7)": np.full_like(TIME, VDD - 0.01),
         "i(vline0)": np.full_like(TIME, current),
     }, name)
@@ -64,6 +64,18 @@ def test_sag_after_the_window_is_not_counted(tmp_path):
 def test_a_driver_that_sinks_fails(tmp_path):
     with pytest.raises(MeasureError, match="sinks"):
         column.sag(sag_trace(tmp_path, current=-0.1e-3), VDD)
+
+
+def test_a_column_that_reads_0_just_above_half_vdd_fails(tmp_path):
+    with pytest.raises(MeasureError, match="column 0 reads 0 but stands at 0.910 V"):
+        column.sag(sag_trace(tmp_path, falling=VDD / 2 + 0.01, name="above.txt"), VDD)
+    assert column.sag(sag_trace(tmp_path, falling=VDD / 2 - 0.01, name="below.txt"), VDD).sag > 0
+
+
+def test_a_trace_in_which_no_column_fell_fails(tmp_path):
+    # the read row storing ones: no column falls and the line does not sag, which once gave a sag of 0
+    with pytest.raises(MeasureError, match="column 0 reads 0"):
+        column.sag(sag_trace(tmp_path, dips=((2e-9, 2e-8),), falling=VDD), VDD)
 
 
 def test_precharge_time_follows_the_settling(tmp_path):

@@ -43,8 +43,9 @@ def _read_start(path, time, pin, vdd):
 
 
 def sag(path, vdd):
-    """The sag of RWL0, which holds the zeros, and the droop of RBL7, which reads 1, from the sag deck."""
-    vectors = read_wrdata(path, ["v(vpin)", "v(rwl0)", "v(rwl7)", "v(rbl7)", "i(vline0)"])
+    """The sag of RWL0, which holds the zeros, and the droop of RBL7, which reads 1, from the sag deck; a run in
+    which column 0, which reads 0, stays above half VDD is refused."""
+    vectors = read_wrdata(path, ["v(vpin)", "v(rwl0)", "v(rwl7)", "v(rbl0)", "v(rbl7)", "i(vline0)"])
     time = vectors["scale"]
     start = _read_start(path, time, vectors["v(vpin)"], vdd)
     end = start + READ_AT
@@ -52,6 +53,11 @@ def sag(path, vdd):
         raise MeasureError(f"{path}: ends at {time[-1]:.4g} s, before {READ_AT:g} s into the read")
     if crossing(time, vectors["v(rwl7)"], vdd / 2, "fall") is None:
         raise MeasureError(f"{path}: the selected line RWL7 never falls through half VDD")
+    # with row 0 alone clamping it, column 0 reads 0 and falls about 1.2 V; one above half VDD was not read and
+    # drew no clamp current from RWL0, so the line's sag says nothing
+    falling = float(np.interp(end, time, vectors["v(rbl0)"]))
+    if falling > vdd / 2:
+        raise MeasureError(f"{path}: column 0 reads 0 but stands at {falling:.3f} V {READ_AT:g} s into the read")
     during = np.flatnonzero((time >= start) & (time <= end))
     deepest = during[np.argmin(vectors["v(rwl0)"][during])]
     current = float(vectors["i(vline0)"][deepest])

@@ -22,7 +22,7 @@ A driver is two inverters from its pin through `INB` to its line, so that the li
 
 The second inverter is sized for an unselected line (DR16). Such a line sources the clamp current of every column in which its row holds a 0 while another row is read, and where one row alone holds the zeros of seven columns it sources all of it. If the line sagged by about a threshold, its row's read device in a column that reads 1 would pull that `RBL` down. The `rbl` bench (below) runs this case on the extracted array, and the project's row `rwl_sag` holds the far end of the line to 200 mV at every corner. With 24 um of output pFET, as at commit 652d5bf, a run by hand of the bench's sag copy at ff with a probe on row 7's read device in column 7 put the far end of the line 199 mV under VDD. The extracted devices carry the resistance of their diffusion, some hundreds of ohms a finger, which the twin lacks. The pFET therefore has 20 fingers, 30 um, and the far end sags 163 mV at most, at ff. The planted fault `rwl_driver_weak` (`tests/faults/rwl_driver_weak.patch`) gives it 8 fingers, 12 um, and the row catches it. `signoff sim signoff/sram9t.toml rbl --corner ff` on a copy with the patch, at commit a137d69, gave 393 mV.
 
-The deck `tests/cases/column/sag.sp`, typed out by `write.py` beside it, is the schematic form of the same case. It holds eight rows and eight columns of `bitcell9t` twins, a driver on every line, a precharge device and the sense amplifier's twin with `SAE` low on every column, and 4.6 fF of wiring on each `RBL`. Row 7 is read, reading 0 in seven columns and 1 in the eighth, row 0 holds zeros and rows 1 to 6 hold ones. `python -m lertile.column` runs it at the five corners and gives the largest sag of `RWL0` within 2 ns of the pin's fall, the current its driver sources then, and how far the column that reads 1 stands below VDD 2 ns into the read. The run at commit 4d8dc5d gave:
+The deck `tests/cases/column/sag.sp`, typed out by `write.py` beside it, is the schematic form of the same case. It holds eight rows and eight columns of `bitcell9t` twins, a driver on every line, a precharge device and the sense amplifier's twin with `SAE` low on every column, and 4.6 fF of wiring on each `RBL`. Row 7 is read, reading 0 in seven columns and 1 in the eighth, row 0 holds zeros and rows 1 to 6 hold ones. `python -m lertile.column` runs it at the five corners and gives the largest sag of `RWL0` within 2 ns of the pin's fall, the current its driver sources then, and how far the column that reads 1 stands below VDD 2 ns into the read. It fails a run in which column 0, which reads 0, stands above half VDD 2 ns into the read, since no column then drew the clamp current and the line did not sag. The run at commit 4d8dc5d gave:
 
 | Corner | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
