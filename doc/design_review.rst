@@ -200,7 +200,7 @@ These cases were found by reading the plan and the specification. Each was check
    * - 2
      - The margin for a 1 is measured with data that helps it, and no row holds either margin.
      - Built on the schematic column, open for the array
-     - The kick bench reads each data value with the other seven cells all on and all off, reports the lesser, and ``python -m lertile.kick`` exits 1 when either is under 200 mV at any corner (``test_margin_just_under_the_budget_is_named`` in ``tests/test_kick.py``). Open under ``lertile:bench:read_margin`` for the extracted array.
+     - The kick bench reads each data value with the other seven cells all on and all off, reports the lesser, and ``python -m lertile.kick`` exits 1 when either is under 200 mV at any corner (``test_margin_just_under_the_budget_is_named`` in ``tests/test_kick.py``) or when any read decides against its data, whatever difference it held (``test_a_wrong_decision_with_a_wide_margin_fails_at_two_corners``). Open under ``lertile:bench:read_margin`` for the extracted array.
    * - 3
      - ``DOUT`` falls to 0 when ``SAE`` falls, where a user expects it to hold.
      - Built in the amplifier, open for the array

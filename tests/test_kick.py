@@ -83,7 +83,6 @@ def test_unresolved_outputs_and_a_dout_that_disagrees_fail(tmp_path):
         kick.read(trace(tmp_path, 1, started=VDD), VDD, 1)
 
 
-
 def test_garbled_truncated_and_missing_traces_fail(tmp_path):
     path = trace(tmp_path, 1)
     text = path.read_text()
@@ -110,6 +109,38 @@ def test_margin_just_under_the_budget_is_named(tmp_path, capsys, monkeypatch):
     assert kick.main(["--corner", "tt"]) == 1
     err = capsys.readouterr().err
     assert "margin for a 1 at tt" in err and "margin for a 0" not in err
+
+
+@pytest.mark.parametrize("hold", [[], ["--hold", "5f"]])
+def test_a_wrong_decision_with_a_wide_margin_fails_at_two_corners(capsys, monkeypatch, hold):
+    wrong = {("tt", 0, 1), ("ss", 1, 0)}
+
+    def fake(corner, data, others, folder, build, netlist=None):
+        # every read holds 300 mV in the direction of its data, and two decide the other value
+        held = 0.3 if data else -0.3
+        decided = 1 - data if (corner["name"], data, others) in wrong else data
+        return kick.Read(data, 0.5, held, held, decided, 1e-9)
+
+    monkeypatch.setattr(kick, "run", fake)
+    monkeypatch.setattr(kick, "amplifier", lambda build, hold=None: "senseamp.spice")
+    assert kick.main(["--corner", "tt", "--corner", "ss", *hold]) == 1
+    err = capsys.readouterr().err
+    if hold:
+        assert "read of a 0 at tt with 5f, the other cells holding 1, decided 1" in err
+        assert "at ss" not in err
+    else:
+        assert "read of a 0 at tt, the other cells holding 1, decided 1" in err
+        assert "read of a 1 at ss, the other cells holding 0, decided 0" in err
+        assert "margin" not in err
+
+
+def test_right_decisions_with_a_wide_margin_pass(monkeypatch):
+    def fake(corner, data, others, folder, build, netlist=None):
+        held = 0.3 if data else -0.3
+        return kick.Read(data, 0.5, held, held, data, 1e-9)
+
+    monkeypatch.setattr(kick, "run", fake)
+    assert kick.main(["--corner", "tt", "--corner", "ss"]) == 0
 
 
 def test_unknown_corner_is_refused():

@@ -179,7 +179,13 @@ def main(argv=None):
               if least([one for one in reads if one.data == data]).margin < MARGIN]
     for name, data in misses:
         print(f"kick: the margin for a {data} at {name} is under {MARGIN * 1000:.0f} mV", file=sys.stderr)
-    return 1 if misses and not args.hold else 0
+    # a read that decides against its data fails whatever difference it held, with ideal capacitors too
+    wrong = [(hold, name, data, others) for (hold, name, data, others), job in jobs.items()
+             if job.result().decided != data]
+    for hold, name, data, others in wrong:
+        print(f"kick: the read of a {data} at {name}{f' with {hold}' if hold else ''}, the other cells holding "
+              f"{others}, decided {1 - data}", file=sys.stderr)
+    return 1 if (misses and not args.hold) or wrong else 0
 
 
 if __name__ == "__main__":

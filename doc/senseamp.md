@@ -74,7 +74,7 @@ The output inverters switch low because `X` and `Y` sag together before they spl
 | fs | 0 | 889 | -641 | -587 | 91.5% | 0 | 587 |
 | fs | 1 | -25 | 273 | 271 | 99.3% | 1 | 271 |
 
-The least margin is 244 mV for a 0 and 245 mV for a 1, both at sf, against the plan's 200 mV. A read of 1 shows a negative swing because the precharge pFET lifts `RBL` about 20 mV over `VDD` when it turns off. `tests/test_kick.py` runs the four reads at tt and compares each one's access time and held difference at `SAE` with ngspice's own `meas` of the same run.
+The least margin is 244 mV for a 0 and 245 mV for a 1, both at sf, against the plan's 200 mV. A read of 1 shows a negative swing because the precharge pFET lifts `RBL` about 20 mV over `VDD` when it turns off. The command exits 1 when a least margin is under 200 mV or when any read decides against its data, whatever difference it held. `tests/test_kick.py` runs the four reads at tt and compares each one's access time and held difference at `SAE` with ngspice's own `meas` of the same run.
 
 ### Second method for the kept share
 
