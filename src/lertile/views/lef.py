@@ -31,6 +31,12 @@ def write_lef(block, gds, lef, site=None):
     """Run Magic in batch on a built GDS and write the block's LEF."""
     if shutil.which("magic") is None:
         raise RuntimeError("magic is not on PATH")
+    # Magic reads a missing GDS as an empty cell of the given name and writes its LEF
+    if not os.path.isfile(gds):
+        raise RuntimeError(f"{gds} is missing")
+    # a LEF left by an earlier run would pass the check below after a run that wrote nothing
+    if os.path.exists(lef):
+        os.remove(lef)
     uses = [f"port {port.name} use {port.use}" for port in block.ports if port.use != "signal"]
     lines = SCRIPT.format(
         gds=os.path.abspath(gds), cell=block.name, lef=os.path.abspath(lef),
@@ -47,6 +53,9 @@ def write_lef(block, gds, lef, site=None):
         raise RuntimeError(f"magic did not write {lef}:\n{done.stdout[-2000:]}\n{done.stderr[-2000:]}")
     with open(lef) as handle:
         text = handle.read()
+    # this finds only a run that wrote no macro; a LEF of an empty cell passes it, and signoff's lef check judges
+    # the pins, size and site of each LEF that the configuration lists, the bitcell's and the tap's, while the
+    # other blocks' LEFs are judged by this line alone
     if f"MACRO {block.name}" not in text:
         raise RuntimeError(f"{lef} holds no MACRO {block.name}")
 
