@@ -20,27 +20,15 @@ rforce_qb force_qb qb 1e15
 .csparam top={vdd}
 
 .control
-* the inverter onto QB: its threshold, and the low level it holds while its input is at VDD
+set wr_singlescale
+set wr_vecnames
+* the inverter onto QB, and the low level QB holds while Q is forced to VDD
 dc vforce_q 0 $&top 1m
-meas dc qb_threshold when v(qb)=v(q)
-let qb_low = v(qb)[length(v(qb)) - 1]
+wrdata forced_q.txt v(q) v(qb)
 alter rforce_q 1e15
 alter rforce_qb 1
-* the inverter onto Q, the same two figures
+* the inverter onto Q, and the low level Q holds
 dc vforce_qb 0 $&top 1m
-meas dc q_threshold when v(q)=v(qb)
-let q_low = v(q)[length(v(q)) - 1]
-* a state survives while its low node stays under the threshold of the inverter it drives
-* the first sweep's figures live in its own plot, dc1
-let margin_q_low = (dc1.qb_threshold - q_low) * 1000
-let margin_q_high = (q_threshold - dc1.qb_low) * 1000
-if margin_q_low < margin_q_high
-  let margin_mv = margin_q_low
-else
-  let margin_mv = margin_q_high
-end
-print q_low dc1.qb_low dc1.qb_threshold q_threshold
-print margin_q_low margin_q_high
-print margin_mv
+wrdata forced_qb.txt v(q) v(qb)
 .endc
 .end

@@ -23,6 +23,11 @@ def trip(folder, vdd):
     return {"trip_mv": measure.write_trip(folder / "write.txt", vdd) * 1000}
 
 
+def disturb(folder, vdd):
+    result = measure.disturb(folder / "forced_q.txt", folder / "forced_qb.txt", vdd)
+    return {"margin_mv": result.margin * 1000, "q_low_mv": result.q_low * 1000, "qb_low_mv": result.qb_low * 1000}
+
+
 def leakage(folder, vdd):
     result = measure.leakage(folder / "leakage.txt", vdd)
     return {"q_low_pa": result.q_low * 1e12, "q_high_pa": result.q_high * 1e12, "cell_pa": result.cell * 1e12}
@@ -46,7 +51,8 @@ def rbl(folder, vdd):
             "sink_ma": found.sink * 1000, "source_ma": found.source * 1000, "slope_bare_v_ns": found.slope_bare * 1e-9}
 
 
-FIGURES = {"snm": snm, "wsnm": wsnm, "trip": trip, "leakage": leakage, "delay": delay, "offset": offset, "rbl": rbl}
+FIGURES = {"snm": snm, "wsnm": wsnm, "trip": trip, "disturb": disturb, "leakage": leakage, "delay": delay,
+           "offset": offset, "rbl": rbl}
 
 
 def main(argv):

@@ -7,7 +7,7 @@ import pytest
 
 from lertile.build import load_sizes
 from lertile.cells.bitcell9t import bitcell9t
-from lertile.measure import (MeasureError, leakage, read_delay, read_printed, read_wrdata, write_delay,
+from lertile.measure import (MeasureError, disturb, leakage, read_delay, read_printed, read_wrdata, write_delay,
                              write_margin, write_trip)
 from lertile.simulate import Run, bench_body, bench_deck, deck
 from lertile.tech import DEVICE_MODELS
@@ -22,6 +22,10 @@ CORNERS = {"tt": ("tt", 1.8, 27), "fs": ("fs", 1.62, 125)}
 Q_LOW = {"Q": 0, "QB": VDD, "BL": VDD, "BLB": VDD, "RBL": VDD, "RWL": VDD, "WL": 0, "VDD": VDD, "VSS": 0}
 # the paths that are off in that state: each device, or each series stack, from a node at VDD to one at 0 V
 OFF_PATHS = {"pd_qb": ["pd_qb"], "access_q": ["access_q"], "pull_up_q": ["pu_q_top", "pu_q_bottom"]}
+# the square-law threshold of the bitcell description's hand calculation, and the bounds within which the disturb
+# bench's low node must lie against it, which a factor of 2 either way leaves
+HAND_THRESHOLD = 0.45
+LIFT_BOUNDS = (0.6, 1.4)
 # a load far above the cell's own capacitance on RBL, so that the RWL edge and the brief droop of QB as RWL falls
 # weigh little and the read delay is C dV / I
 HAND_LOAD = 1e-12
@@ -99,6 +103,10 @@ def runs(tmp_path_factory):
     decks["leakage_lower_gmin"] = (lower.replace(".option gmin=1e-15", ".option gmin=1e-18"), VDD)
     decks["hand"] = (deck("off paths", off_paths(twin)), VDD)
     decks["delay"] = (bench_deck(BENCHES / "delay.sp", cells), VDD)
+    decks["disturb"] = (bench_deck(BENCHES / "disturb.sp", cells), VDD)
+    low = bench_deck(BENCHES / "disturb.sp", cells)
+    assert low.count("vwl wl 0 {vdd}") == 1, "the disturb bench no longer holds its word line at VDD"
+    decks["disturb_word_line_low"] = (low.replace("vwl wl 0 {vdd}", "vwl wl 0 0"), VDD)
     decks["wsnm"] = (bench_deck(BENCHES / "wsnm.sp", cells), VDD)
     decks["delay_fine"] = (deck("delay, fine", fine_delay(delay_body), cells), VDD)
     decks["delay_loaded"] = (bench_deck(BENCHES / "delay.sp", cells, params={"cload": f"{HAND_LOAD:g}"}), VDD)
@@ -186,6 +194,27 @@ def test_write_margin_matches_the_corner_at_qb_low(runs):
         middle = (low + high) / 2
         low, high = (middle, high) if gap(middle) > 0 else (low, middle)
     assert write_margin(folder / "forced_q.txt", folder / "forced_qb.txt", VDD) == pytest.approx(low, abs=0.001)
+
+
+def test_disturb_with_the_word_line_low_fails(runs):
+    # the margin of this run was 772 mV against 556 mV with the word line high, and passed both rows
+    folder, _, _ = runs["disturb_word_line_low"]
+    with pytest.raises(MeasureError, match="word line was not high"):
+        disturb(folder / "forced_q.txt", folder / "forced_qb.txt", VDD)
+
+
+def test_disturb_low_node_matches_the_hand_calculation(runs):
+    """The access device in saturation feeds the pull-down in its linear region, as the bitcell's description
+    works it: CR [(VDD - Vt) V - V^2 / 2] = (VDD - V - Vt)^2 / 2, whose root under the overdrive is the low node."""
+    sizes = load_sizes(ROOT / "cells" / "bitcell9t.toml")
+    ratio = lambda role: sizes[role]["w"] / sizes[role]["l"]
+    cell_ratio = ratio("pull_down") / ratio("access")
+    overdrive = VDD - HAND_THRESHOLD
+    hand = overdrive * (1 - np.sqrt(1 - 1 / (1 + cell_ratio)))
+    folder, _, _ = runs["disturb"]
+    found = disturb(folder / "forced_q.txt", folder / "forced_qb.txt", VDD)
+    for low in (found.q_low, found.qb_low):
+        assert LIFT_BOUNDS[0] < low / hand < LIFT_BOUNDS[1], f"bench {low:.3f} V, hand calculation {hand:.3f} V"
 
 
 @pytest.mark.parametrize("bench, measure, says", [

@@ -6,8 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lertile.measure import (LOBE_FLOOR, MeasureError, butterfly, crossing, leakage, read_delay, write_delay,
-                             write_margin, write_trip)
+from lertile.measure import (DISTURB_LIFT, LOBE_FLOOR, MeasureError, butterfly, crossing, disturb, leakage,
+                             read_delay, write_delay, write_margin, write_trip)
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "measure"
@@ -184,6 +184,75 @@ def test_write_margin_fails_on_a_missing_sweep(tmp_path):
     (tmp_path / "forced_qb.txt").unlink()
     with pytest.raises(MeasureError, match="forced_qb.txt"):
         write_margin(tmp_path / "forced_q.txt", tmp_path / "forced_qb.txt", VDD)
+
+
+# disturb: the word line lifts each low node to its floor, and each inverter switches where its output meets its input
+
+def switching(knee):
+    return (VDD + GAIN * knee) / (1 + GAIN)
+
+
+def disturb_sweeps(folder, knee_q=0.7, knee_qb=0.7, lift_q=0.3, lift_qb=0.3):
+    """Both sweeps rising; knee_q is where QB starts to fall as Q rises, and lift_q the floor of Q as QB rises."""
+    # samples at the knees and the switching points make the measure's linear interpolation exact
+    rising = np.unique(np.round(np.concatenate([np.linspace(0, VDD, 1801),
+                                                [knee_q, knee_qb, switching(knee_q), switching(knee_qb)]]), 9))
+    write_sweep(folder / "forced_q.txt", rising, rising, np.clip(VDD - (rising - knee_q) * GAIN, lift_qb, VDD))
+    write_sweep(folder / "forced_qb.txt", rising, np.clip(VDD - (rising - knee_qb) * GAIN, lift_q, VDD), rising)
+    return folder / "forced_q.txt", folder / "forced_qb.txt"
+
+
+@pytest.mark.parametrize("knee_q, knee_qb", [(0.6, 0.8), (0.8, 0.6)])
+def test_disturb_margin_is_the_lesser_state_in_both_orders(tmp_path, knee_q, knee_qb):
+    found = disturb(*disturb_sweeps(tmp_path, knee_q, knee_qb), VDD)
+    assert found.qb_threshold == pytest.approx(switching(knee_q), abs=1e-6)
+    assert found.q_threshold == pytest.approx(switching(knee_qb), abs=1e-6)
+    assert found.margin == pytest.approx(switching(0.6) - 0.3, abs=1e-6)
+
+
+@pytest.mark.parametrize("lift_q, lift_qb", [(0.25, 0.35), (0.35, 0.25)])
+def test_disturb_margin_takes_the_higher_low_node_in_both_orders(tmp_path, lift_q, lift_qb):
+    found = disturb(*disturb_sweeps(tmp_path, lift_q=lift_q, lift_qb=lift_qb), VDD)
+    assert (found.q_low, found.qb_low) == (pytest.approx(lift_q), pytest.approx(lift_qb))
+    assert found.margin == pytest.approx(switching(0.7) - 0.35, abs=1e-6)
+
+
+@pytest.mark.parametrize("side", [1, -1])
+def test_disturb_low_node_just_either_side_of_the_lift(tmp_path, side):
+    sweeps = disturb_sweeps(tmp_path, lift_q=DISTURB_LIFT * VDD + side * 1e-4)
+    if side > 0:
+        assert disturb(*sweeps, VDD).q_low == pytest.approx(DISTURB_LIFT * VDD + 1e-4)
+    else:
+        with pytest.raises(MeasureError, match="forced_qb.txt: v\\(q\\) sits at .* the word line was not high"):
+            disturb(*sweeps, VDD)
+
+
+def test_disturb_fails_on_a_stuck_inverter_and_bad_files(tmp_path):
+    forced_q, forced_qb = disturb_sweeps(tmp_path)
+    rising = np.linspace(0, VDD, 1801)
+    write_sweep(forced_q, rising, rising, np.full_like(rising, VDD))
+    with pytest.raises(MeasureError, match="v\\(qb\\) never falls through the forced node"):
+        disturb(forced_q, forced_qb, VDD)
+    disturb_sweeps(tmp_path)
+    forced_qb.write_text(forced_qb.read_text()[:-30])
+    with pytest.raises(MeasureError, match="cut short"):
+        disturb(forced_q, forced_qb, VDD)
+    forced_qb.unlink()
+    with pytest.raises(MeasureError, match="forced_qb.txt: cannot be read"):
+        disturb(forced_q, forced_qb, VDD)
+    with pytest.raises(MeasureError, match="not 0 to 1.98 V"):
+        disturb(*disturb_sweeps(tmp_path), 1.98)
+
+
+def test_post_script_prints_the_disturb_figures(tmp_path):
+    disturb_sweeps(tmp_path, lift_q=0.25, lift_qb=0.35)
+    done = run_post(tmp_path, "disturb")
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.strip().split("\n") == [f"margin_mv = {(switching(0.7) - 0.35) * 1000:.3f}",
+                                               "q_low_mv = 250.000", "qb_low_mv = 350.000"]
+    (tmp_path / "forced_q.txt").unlink()
+    done = run_post(tmp_path, "disturb")
+    assert done.returncode != 0 and "forced_q.txt" in done.stderr and "margin_mv" not in done.stdout
 
 
 # write trip: BL falls from VDD to -0.4 V in 1 mV steps and Q - QB falls linearly through 0 V at the trip

@@ -8,9 +8,8 @@ import pytest
 
 from lertile import sizing
 from lertile.build import load_sizes
-from lertile.measure import MeasureError
 from lertile.sizing import (FIRST, Drawn, Outcome, Refused, Setting, Study, TrialFailed, Unmet, conclude, device,
-                            draw, evaluate, least, load_setting, printed, ratios, sizes_at)
+                            draw, evaluate, least, load_setting, ratios, sizes_at)
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "sizing"
@@ -140,16 +139,6 @@ def test_failed_trials_are_counted_and_never_chosen():
         conclude(study.trials, SETTING)
     with pytest.raises(Unmet, match="no trial was drawn"):
         conclude([], SETTING)
-
-
-def test_printed_value_is_read_once():
-    assert printed("x = 1\nmargin_mv = 5.364079e+02\n", "margin_mv") == pytest.approx(536.4079)
-    with pytest.raises(MeasureError, match="0 times"):
-        printed("margin_q_low = 3\n", "margin_mv")
-    with pytest.raises(MeasureError, match="2 times"):
-        printed("margin_mv = 1\nmargin_mv = 2\n", "margin_mv")
-    with pytest.raises(MeasureError, match="not a number"):
-        printed("margin_mv = nan\n", "margin_mv")
 
 
 NARROW = {"pr": 1.0, "cr": 1.0, "access_w": 0.42, "access_l": 0.15}

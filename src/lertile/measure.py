@@ -14,6 +14,9 @@ LOBE_FLOOR = 0.001
 WORD_LINE_HIGH_START = 0.5
 # a sweep's forced node reaches 0 and VDD within this share of VDD, and follows the sweep as closely
 SPAN_TOLERANCE = 0.01
+# with the word line low the low node sits within 20 uV of 0 V; the access device lifts it by 250 mV or more at
+# the chosen sizes, and by 48 mV with the write fault's 2 um channel, so a node under this share of VDD was not lifted
+DISTURB_LIFT = 0.01
 
 
 class MeasureError(Exception):
@@ -185,6 +188,52 @@ def write_trip(path, vdd, bl="v(bl)", q="v(q)", qb="v(qb)"):
     after = crossed[0]
     high, low = difference[after - 1], difference[after]
     return float(line[after - 1] + (line[after] - line[after - 1]) * high / (high - low))
+
+
+@dataclass(frozen=True)
+class Disturb:
+    """Volts of the disturb bench: the lesser margin of the two states, each state's low node as the word line
+    lifts it, and the threshold of each inverter.
+
+    q_low is Q in the state Q = 0, where QB is forced to VDD, and q_threshold the input QB at which the inverter
+    onto Q gives Q = QB; qb_low and qb_threshold are the converse.
+    """
+
+    margin: float
+    q_low: float
+    qb_low: float
+    q_threshold: float
+    qb_threshold: float
+
+
+def _threshold(path, forced, read, name):
+    """The forced node's level where the read node falls through it, from a sweep in rising order."""
+    level = crossing(forced, read - forced, 0.0, "fall")
+    if level is None:
+        raise MeasureError(f"{path}: {name} never falls through the forced node, so the inverter onto it never "
+                           "switches")
+    return level
+
+
+def disturb(forced_q, forced_qb, vdd, q="v(q)", qb="v(qb)"):
+    """Margins of a bitcell with its word line and both bit lines at VDD, from the two forced-node sweeps.
+
+    Each state survives while its low node, lifted by the access device, stays under the threshold of the
+    inverter it drives. A low node under DISTURB_LIFT VDD was not lifted, so the word line was not high.
+    """
+    if not vdd > 0:
+        raise MeasureError(f"VDD of {vdd} V given for {forced_q} and {forced_qb}")
+    q_sweep, qb_read = _forced_sweep(forced_q, q, qb, vdd)
+    qb_sweep, q_read = _forced_sweep(forced_qb, qb, q, vdd)
+    qb_threshold = _threshold(forced_q, q_sweep, qb_read, qb)
+    q_threshold = _threshold(forced_qb, qb_sweep, q_read, q)
+    # each state's low node where the other node is forced to VDD, the sweep's last point
+    q_low, qb_low = float(q_read[-1]), float(qb_read[-1])
+    for path, name, low in ((forced_qb, q, q_low), (forced_q, qb, qb_low)):
+        if low < DISTURB_LIFT * vdd:
+            raise MeasureError(f"{path}: {name} sits at {low * 1000:.4g} mV with the other node at VDD, under "
+                               f"{DISTURB_LIFT:g} VDD, so no access device lifted it and the word line was not high")
+    return Disturb(min(qb_threshold - q_low, q_threshold - qb_low), q_low, qb_low, q_threshold, qb_threshold)
 
 
 def read_printed(path, names):

@@ -3,7 +3,6 @@
 import argparse
 import math
 import os
-import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -16,7 +15,7 @@ from .build import load_sizes, read_toml
 from .cells.bitcell9t import ROLES, bitcell9t
 from .cells.bitcell_tap import bitcell_tap
 from .cells.core import core8x8
-from .measure import MeasureError, butterfly, write_trip
+from .measure import MeasureError, butterfly, disturb, write_trip
 from .netlist import write
 from .simulate import HANG_MINUTES, SimulationError, batch, bench_deck
 from .tech import MIN_DEVICE_WIDTH, rule, snap
@@ -152,27 +151,13 @@ def draw(sizes):
     return cell, Drawn(cell.width, cell.height, box.width() * box.height(), reach)
 
 
-def printed(text, name):
-    """A value that ngspice's print wrote once into a log as 'name = number'."""
-    found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)\s*$", text)
-    if len(found) != 1:
-        raise MeasureError(f"the log names {name} {len(found)} times, not once")
-    try:
-        value = float(found[0])
-    except ValueError:
-        value = math.nan
-    if not math.isfinite(value):
-        raise MeasureError(f"the log gives {name} as {found[0]!r}, not a number")
-    return value
-
-
-def figure(bench, folder, vdd, log):
+def figure(bench, folder, vdd):
     if bench in ("hold", "read"):
         return butterfly(folder / "forced_q.txt", folder / "forced_qb.txt", vdd).snm * 1000
     if bench == "write":
         return write_trip(folder / "write.txt", vdd) * 1000
     if bench == "disturb":
-        return printed(log, "margin_mv")
+        return disturb(folder / "forced_q.txt", folder / "forced_qb.txt", vdd).margin * 1000
     raise MeasureError(f"no figure is read from the bench {bench}")
 
 
@@ -182,8 +167,8 @@ def evaluate(twin, folder, rows, corners, workers, benches=ROOT / "benches", han
         run = Path(folder, corner["name"], row.bench)
         deck = bench_deck(Path(benches, f"{row.bench}.sp"), [Path(twin).resolve()], corner["process"],
                           corner["vdd"], corner["temp"])
-        log = batch(run, deck, hang_minutes=hang_minutes)
-        return figure(row.bench, run, corner["vdd"], log)
+        batch(run, deck, hang_minutes=hang_minutes)
+        return figure(row.bench, run, corner["vdd"])
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {(row.name, corner["name"]): pool.submit(one, row, corner) for corner in corners for row in rows}

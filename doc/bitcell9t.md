@@ -177,12 +177,14 @@ Each bench feeds the cell from ideal sources at the corner's VDD and sets both s
 | hold | WL = 0, RWL = BL = BLB = RBL = VDD, each storage node forced in turn | `snm_mv`, the largest square of the lesser lobe |
 | read | as hold, with RWL = 0 | `snm_mv` |
 | write | Q = VDD, WL = RWL = BLB = RBL = VDD, BL swept from VDD down to -0.4 V | `trip_mv`, BL at the first falling crossing of Q - QB |
-| disturb | WL = BL = BLB = VDD, each storage node forced in turn | `margin_mv` |
+| disturb | WL = BL = BLB = VDD, each storage node forced in turn | `margin_mv`, the lesser of each state's low node below the threshold of the inverter it drives, and the low nodes `q_low_mv` and `qb_low_mv` |
 | leakage | hold bias, one copy of the cell in each state | `cell_pa`, the current from the sources at VDD in the greater state |
 | delay | a copy holding Q = 0 reads onto 8.27 fF on RBL, and two copies are written 0 and 1 | `read_ps`, `write_ps` |
 | wsnm | WL = RWL = RBL = BLB = VDD, BL = 0, each storage node forced in turn | `snm_mv`, the largest square of the single lobe |
 
 A start at the metastable point fails the measure. The hold, read and leakage benches need Q and QB at least 0.9 VDD apart with the sign of the state set. The write bench starts with WL high, where the low node sits near 0.15 VDD, so it needs Q - QB of at least 0.5 VDD. A write sweep that never crosses fails and names the lowest BL it reached, and a BL below 0 V is a valid trip, so a cell that is hard to write still prints a failing figure.
+
+The disturb figure counts only if the word line lifted the low node. In runs by hand of the deck on the twin at commit 137b80c, WL held at 0 V gave 772 mV against 556 mV at tt, so a deck whose word line never rose would have passed both rows. `benches/post.py disturb` therefore computes the margin through `lertile.measure.disturb` and fails a run in which either low node, read where the other node is forced to VDD, sits under 0.01 VDD. In the same runs the low node sat within 20 uV of 0 V with WL low at every corner, and with WL high the access device lifted it by 252 mV or more, and by 48 mV with the write fault's 2 um access channel. `test_disturb_with_the_word_line_low_fails` in `tests/test_benches.py` runs the deck with WL low and is refused.
 
 The leakage bench sets ngspice's gmin to 1e-15 S. ngspice places gmin across every junction, and its default of 1e-12 S passes 1.8 pA through each junction reverse-biased at 1.8 V. The cell has at least six such junctions in either state, which would swamp the devices' own leakage. The measure also refuses a state whose current from the sources at VDD and current into VSS and WL differ by more than 1%.
 
@@ -212,7 +214,7 @@ From `make` (`signoff run signoff/sram9t.toml`) on a clean clone at commit 7f54a
 
 The read SNM equals the hold SNM at every corner, because a read moves only RWL, which reaches no storage node. The write trip is least at fs, at 1.62 V and 125 C, and it still has 322 mV over the specification's limit, as the hand calculation expected. Writing 1 is the slower write at every corner (30.4 ps for a 0 and 33.9 ps for a 1 at tt), since QB, which falls when a 1 is written, also carries the read device's gate. The read delay is comparable with the 10 ps edge of RWL. Its row was taken with 5 fF on RBL until the array was extracted, which gave 5.0 ps at tt and 7.5 ps at ss. The figures above with 8.27 fF come from `signoff sim signoff/sram9t.toml delay` at commit b08b065, whose write delays equal the table's. Both data states leak alike.
 
-The hold SNM of the butterfly agrees with a noise-source simulation of a loop-broken copy of the cell to within a few microvolts at tt (the test of the second method). The disturb bench confirms the hand calculation's direction but not its value. At tt the low node sits at 0.30 V against the 0.38 V that the hand calculation gives at CR 1.09, and the opposite inverter's threshold, with its access device pulling up, is 0.85 V.
+The hold SNM of the butterfly agrees with a noise-source simulation of a loop-broken copy of the cell to within a few microvolts at tt (the test of the second method). The disturb bench's low node is compared with the hand calculation of the Sizes section at the study's CR of 1.09. At tt it sits at 0.30 V against the hand calculation's 0.38 V, a ratio of 0.79, and `test_disturb_low_node_matches_the_hand_calculation` in `tests/test_benches.py` holds that ratio within 0.6 to 1.4, which a factor of 2 either way leaves. The hand calculation leaves out velocity saturation and the access device's body effect, both of which weaken the access device, so the bench's node is expected to lie lower. The opposite inverter's threshold, with its access device pulling up, is 0.85 V.
 
 The other figures are each compared once with a second method in `tests/test_benches.py`, on the schematic at tt, and at fs for the write trip.
 
