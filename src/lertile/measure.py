@@ -132,6 +132,13 @@ def _lobe(across, up, corner_x, corner_y):
     return largest
 
 
+def _both_sweeps(forced_q, forced_qb, vdd, q, qb):
+    """Q as forced and QB as read from forced_q, then QB as forced and Q as read from forced_qb."""
+    if not vdd > 0:
+        raise MeasureError(f"VDD of {vdd} V given for {forced_q} and {forced_qb}")
+    return (*_forced_sweep(forced_q, q, qb, vdd), *_forced_sweep(forced_qb, qb, q, vdd))
+
+
 def butterfly(forced_q, forced_qb, vdd, q="v(q)", qb="v(qb)"):
     """Hold or read static noise margin from the two forced-node sweeps of a bitcell.
 
@@ -139,10 +146,7 @@ def butterfly(forced_q, forced_qb, vdd, q="v(q)", qb="v(qb)"):
     and reads Q; q and qb name their vectors. Both nodes are written in each file.
     The margin is the lesser of the two lobes' largest squares, with sides parallel to the axes.
     """
-    if not vdd > 0:
-        raise MeasureError(f"VDD of {vdd} V given for {forced_q} and {forced_qb}")
-    q_sweep, qb_read = _forced_sweep(forced_q, q, qb, vdd)
-    qb_sweep, q_read = _forced_sweep(forced_qb, qb, q, vdd)
+    q_sweep, qb_read, qb_sweep, q_read = _both_sweeps(forced_q, forced_qb, vdd, q, qb)
     q_low = _lobe(q_sweep, qb_read, q_read, qb_sweep)
     # the other lobe is the same construction with the axes exchanged
     q_high = _lobe(qb_sweep, q_read, qb_read, q_sweep)
@@ -221,10 +225,7 @@ def disturb(forced_q, forced_qb, vdd, q="v(q)", qb="v(qb)"):
     Each state survives while its low node, lifted by the access device, stays under the threshold of the
     inverter it drives. A low node under DISTURB_LIFT VDD was not lifted, so the word line was not high.
     """
-    if not vdd > 0:
-        raise MeasureError(f"VDD of {vdd} V given for {forced_q} and {forced_qb}")
-    q_sweep, qb_read = _forced_sweep(forced_q, q, qb, vdd)
-    qb_sweep, q_read = _forced_sweep(forced_qb, qb, q, vdd)
+    q_sweep, qb_read, qb_sweep, q_read = _both_sweeps(forced_q, forced_qb, vdd, q, qb)
     qb_threshold = _threshold(forced_q, q_sweep, qb_read, qb)
     q_threshold = _threshold(forced_qb, qb_sweep, q_read, q)
     # each state's low node where the other node is forced to VDD, the sweep's last point
