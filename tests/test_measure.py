@@ -240,8 +240,16 @@ def test_disturb_fails_on_a_stuck_inverter_and_bad_files(tmp_path):
     forced_qb.unlink()
     with pytest.raises(MeasureError, match="forced_qb.txt: cannot be read"):
         disturb(forced_q, forced_qb, VDD)
+    disturb_sweeps(tmp_path)
+    lines = forced_q.read_text().split("\n")
+    lines[900] = lines[900].replace(lines[900].split()[1], "x1.2", 1)
+    forced_q.write_text("\n".join(lines))
+    with pytest.raises(MeasureError, match="forced_q.txt.*not a number"):
+        disturb(forced_q, forced_qb, VDD)
     with pytest.raises(MeasureError, match="not 0 to 1.98 V"):
         disturb(*disturb_sweeps(tmp_path), 1.98)
+    with pytest.raises(MeasureError, match="VDD of 0 V"):
+        disturb(*disturb_sweeps(tmp_path), 0)
 
 
 def test_post_script_prints_the_disturb_figures(tmp_path):
