@@ -208,7 +208,7 @@ These cases were found by reading the plan and the specification. Each was check
    * - 4
      - Lowering ``WE`` before ``WL`` leaves ``WL`` high with both bit lines at VDD, and no row or sizing limit covers it.
      - Fixed in the cell, the write bench and sizing
-     - The ``disturb`` bench and the project's rows ``wl_disturb_margin`` (five corners) and ``wl_disturb_margin_mc`` (40 samples at tt). At the present sizes (CR 1.31) the low node sits at 0.22 to 0.29 V against thresholds of 0.76 to 0.93 V, a margin of at least 532 mV, and 473 mV at mean minus three sigma. The case's concern for the write bench held: in that bias the low node is 0.14 to 0.15 VDD, so a start check of 0.9 VDD would reject it. The write bench is now built, and its start check is the word-line-high one in ``lertile.measure.write_trip``, which asks Q - QB to be at least 0.5 VDD and of the right sign. The disturb margin is a constraint of the sizing study, not a score (``test_disturb_bound_is_not_scored`` in ``tests/test_sizing.py``). ``lertile.measure.disturb`` refuses a run whose low node sits under 0.01 VDD, since a deck with ``WL`` low printed a wider margin and passed both rows (``test_disturb_with_the_word_line_low_fails`` in ``tests/test_benches.py``). The order of ``WE`` and ``WL`` is stated in the array's description.
+     - The ``disturb`` bench and the project's rows ``wl_disturb_margin`` (five corners) and ``wl_disturb_margin_mc`` (40 samples at tt). At the present sizes (CR 1.09), in ``.ci/run`` at commit ef55d7b, the low node sits at 0.25 to 0.34 V against thresholds of 0.76 to 0.94 V, a margin of at least 508 mV, and 459 mV at mean minus three sigma. The case's concern for the write bench held: in that bias the low node is 0.155 to 0.171 VDD, so a start check of 0.9 VDD would reject it. The write bench is now built, and its start check is the word-line-high one in ``lertile.measure.write_trip``, which asks Q - QB to be at least 0.5 VDD and of the right sign. The disturb margin is a constraint of the sizing study, not a score (``test_disturb_bound_is_not_scored`` in ``tests/test_sizing.py``). ``lertile.measure.disturb`` refuses a run whose low node sits under 0.01 VDD, since a deck with ``WL`` low printed a wider margin and passed both rows (``test_disturb_with_the_word_line_low_fails`` in ``tests/test_benches.py``). The order of ``WE`` and ``WL`` is stated in the array's description.
    * - 5
      - The pattern cannot detect swapped columns or a read of the wrong row.
      - Not built yet

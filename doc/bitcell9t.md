@@ -214,7 +214,7 @@ From `make` (`signoff run signoff/sram9t.toml`) on a clean clone at commit 7f54a
 
 The read SNM equals the hold SNM at every corner, because a read moves only RWL, which reaches no storage node. The write trip is least at fs, at 1.62 V and 125 C, and it still has 322 mV over the specification's limit, as the hand calculation expected. Writing 1 is the slower write at every corner (30.4 ps for a 0 and 33.9 ps for a 1 at tt), since QB, which falls when a 1 is written, also carries the read device's gate. The read delay is comparable with the 10 ps edge of RWL. Its row was taken with 5 fF on RBL until the array was extracted, which gave 5.0 ps at tt and 7.5 ps at ss. The figures above with 8.27 fF come from `signoff sim signoff/sram9t.toml delay` at commit b08b065, whose write delays equal the table's. Both data states leak alike.
 
-The hold SNM of the butterfly agrees with a noise-source simulation of a loop-broken copy of the cell to within a few microvolts at tt (the test of the second method). The disturb bench's low node is compared with the hand calculation of the Sizes section at the study's CR of 1.09. At tt it sits at 0.30 V against the hand calculation's 0.38 V, a ratio of 0.79, and `test_disturb_low_node_matches_the_hand_calculation` in `tests/test_benches.py` holds that ratio within 0.6 to 1.4, which a factor of 2 either way leaves. The hand calculation leaves out velocity saturation and the access device's body effect, both of which weaken the access device, so the bench's node is expected to lie lower. The opposite inverter's threshold, with its access device pulling up, is 0.85 V.
+The hold SNM of the butterfly agrees with a noise-source simulation of a loop-broken copy of the cell to within a few microvolts at tt (the test of the second method). The disturb bench's low node is compared with the hand calculation of the Sizes section at the study's CR of 1.09. At tt it sits at 0.298 V on the extracted cell in `.ci/run` at commit ef55d7b, against the hand calculation's 0.376 V, a ratio of 0.79, and `test_disturb_low_node_matches_the_hand_calculation` in `tests/test_benches.py` holds the twin's ratio within 0.6 to 1.4, which a factor of 2 either way leaves. The hand calculation leaves out velocity saturation and the access device's body effect, both of which weaken the access device, so the bench's node is expected to lie lower. The opposite inverter's threshold, with its access device pulling up, is 0.85 V.
 
 The other figures are each compared once with a second method in `tests/test_benches.py`, on the schematic at tt, and at fs for the write trip.
 
