@@ -12,6 +12,7 @@ from .cells.core import core2x2, core8x8
 from .cells.precharge import precharge
 from .cells.rwl_driver import rwl_driver
 from .cells.senseamp import senseamp
+from .cells.wl_driver import wl_driver
 from .netlist import write
 from .primitives.samples import samples
 from .tech import GRID
@@ -42,8 +43,9 @@ def blocks(root="."):
     core = core8x8(cell, tap)
     driver = rwl_driver(read_column, cell)
     charge = precharge(read_column, cell)
-    return [cell, tap, core2x2(cell, tap), core, driver, charge, array8x8(core, driver, charge), amplifier,
-            *samples()]
+    write_driver = wl_driver(load_sizes(os.path.join(root, "cells", "sram8x8.toml")), cell)
+    return [cell, tap, core2x2(cell, tap), core, driver, write_driver, charge, array8x8(core, driver, charge),
+            amplifier, *samples()]
 
 
 def build(out, root="."):

@@ -1,4 +1,5 @@
-"""The read word-line driver of one row, two inverters in series, drawn at the row's pitch."""
+"""A row's word-line driver, two inverters in series drawn at the row's pitch: the read word-line driver here, and
+from the same generator the write word-line driver of wl_driver.py."""
 
 from ..block import new_block
 from ..device import CONTACT, TAP_HEIGHT, DiffRow, finger_items, tap_column, wire_node
@@ -9,6 +10,8 @@ from ..tech import rule, snap, snap_up
 
 PORTS = ["IN", "RWL", "VDD", "VSS"]
 ROLES = ("driver_input_n", "driver_input_p", "driver_output_n", "driver_output_p")
+# the devices' names in the twin, one for each of the four roles in their order
+STAGES = ("input_n", "input_p", "output_n", "output_p")
 
 HALF = CONTACT / 2
 CAP = rule("poly.8")
@@ -43,14 +46,19 @@ def gate_bar(canvas, row, top, x_contact, y_contact):
     mcon_met1(canvas, x_contact, y_contact, along="h")
 
 
-def rwl_driver(sizes, cell, name="rwl_driver"):
-    """One driver at the height of cell's row, reading its rails and the RWL line from cell's facts."""
-    sizes_of = {role: fingered_size(sizes, role, name) for role in ROLES}
+def row_driver(sizes, cell, name, line, line_fact, roles):
+    """One driver at the height of cell's row, reading its rails from cell's facts: its output line is the net
+    line, a met3 line at the height cell.facts[line_fact] that reaches the right edge, and roles name the sizes
+    of the input nFET, input pFET, output nFET and output pFET in sizes."""
+    if len(roles) != len(STAGES):
+        raise ValueError(f"{name}: roles takes {len(STAGES)} names, for {', '.join(STAGES)}")
+    sizes_of = {role: fingered_size(sizes, role, name) for role in roles}
+    role_of = dict(zip(STAGES, roles))
     facts = cell.facts
     height = cell.height
-    rail, vdd_y, vss_y, line = facts["vdd_rail"], facts["vdd_y"], facts["vss_y"], facts["met1_line"]
-    rwl_y, met3_line = facts["rwl_y"], facts["met3_line"]
-    block = new_block(name, PORTS)
+    rail, vdd_y, vss_y, line_width = facts["vdd_rail"], facts["vdd_y"], facts["vss_y"], facts["met1_line"]
+    line_y, met3_line = facts[line_fact], facts["met3_line"]
+    block = new_block(name, ["IN", line, "VDD", "VSS"])
     canvas = block.canvas
 
     # every strip ends under the row's top edge, its poly poly.2 clear of the copy mirrored above,
@@ -62,29 +70,33 @@ def rwl_driver(sizes, cell, name="rwl_driver"):
             raise ValueError(f"{name}: {role} fingers of {w} um do not fit a {height} um row, which takes "
                              f"{widest:.3f} um; use more and narrower fingers")
 
-    # INB runs between the VDD rail and the VSS line, IN and RWL above the VSS line
-    low_track = snap((rail + vss_y - line / 2) / 2)
+    # INB runs between the VDD rail and the VSS line, IN and the output above the VSS line
+    low_track = snap((rail + vss_y - line_width / 2) / 2)
     if low_track - MET1_LINE / 2 < rail + rule("m1.2") - 1e-9:
         raise ValueError(f"{name}: no met1 track between the VDD rail and the VSS line")
-    high_track = snap_up(vss_y + line / 2 + rule("m1.2") + VIA_PAD)
+    high_track = snap_up(vss_y + line_width / 2 + rule("m1.2") + VIA_PAD)
+    # the met2 jumper runs down from the output's track to its met3 line
+    if line_y > high_track - 1e-9:
+        raise ValueError(f"{name}: the {line} line at {line_y} um is not below the output's met1 track at "
+                         f"{high_track} um, where this drawing's jumper runs down to it")
 
     # n and p strips side by side along the row, so that a finger can be as wide as the row allows,
     # with a gate contact beside each strip and the taps between them
     first_tap = IMPLANT
-    input_n = DiffRow("nfet", finger_items("input_n", *sizes_of["driver_input_n"], "IN", "INB", "VSS"),
+    input_n = DiffRow("nfet", finger_items("input_n", *sizes_of[role_of["input_n"]], "IN", "INB", "VSS"),
                       snap(first_tap + TAP_HEIGHT + DIFF_SPACE), top, "top")
     input_n_gate = snap(input_n.x_right + CONTACT_BESIDE["nfet"])
     left_well_tap = snap(max(input_n_gate + HALF + CONTACT_TO_TAP,
                              input_n.x_right + rule("difftap.9") + rule("difftap.10")))
-    input_p = DiffRow("pfet", finger_items("input_p", *sizes_of["driver_input_p"], "IN", "INB", "VDD"),
+    input_p = DiffRow("pfet", finger_items("input_p", *sizes_of[role_of["input_p"]], "IN", "INB", "VDD"),
                       snap(left_well_tap + TAP_HEIGHT + DIFF_SPACE), top, "top")
     input_p_gate = snap(input_p.x_right + CONTACT_BESIDE["pfet"])
     output_p_gate = snap(input_p_gate + PAD_NARROW + POLY_SPACE)
-    output_p = DiffRow("pfet", finger_items("output_p", *sizes_of["driver_output_p"], "INB", "RWL", "VDD"),
+    output_p = DiffRow("pfet", finger_items("output_p", *sizes_of[role_of["output_p"]], "INB", line, "VDD"),
                        snap(output_p_gate + CONTACT_BESIDE["pfet"]), top, "top")
     right_well_tap = snap(output_p.x_right + DIFF_SPACE)
     output_n_gate = snap(right_well_tap + TAP_HEIGHT + CONTACT_TO_TAP + HALF)
-    output_n = DiffRow("nfet", finger_items("output_n", *sizes_of["driver_output_n"], "INB", "RWL", "VSS"),
+    output_n = DiffRow("nfet", finger_items("output_n", *sizes_of[role_of["output_n"]], "INB", line, "VSS"),
                        snap(max(output_n_gate + CONTACT_BESIDE["nfet"],
                                 right_well_tap + TAP_HEIGHT + rule("difftap.10") + rule("difftap.9"))), top, "top")
     last_tap = snap(output_n.x_right + DIFF_SPACE)
@@ -108,7 +120,7 @@ def rwl_driver(sizes, cell, name="rwl_driver"):
             canvas.centred("mcon", x, vss_y, rule("ct.1"), rule("ct.1"))
 
     # sources onto the rails, drains onto their tracks
-    tracks = {"INB": [], "RWL": []}
+    tracks = {"INB": [], line: []}
     for row, drain_track in ((input_n, low_track), (input_p, low_track), (output_p, high_track),
                              (output_n, high_track)):
         for index, node in enumerate(row.nodes):
@@ -119,23 +131,23 @@ def rwl_driver(sizes, cell, name="rwl_driver"):
             else:
                 tracks[node.net].append(wire_node(canvas, row, index, drain_track))
 
-    # met1: rails, the INB track to the output gates, IN from the left edge, RWL out to the via stack
+    # met1: rails, the INB track to the output gates, IN from the left edge, the output to the via stack
     reach = HALF + rule("m1.5")
     canvas.rect("met1", 0, 0, width, rail)
-    canvas.rect("met1", 0, vss_y - line / 2, width, vss_y + line / 2)
+    canvas.rect("met1", 0, vss_y - line_width / 2, width, vss_y + line_width / 2)
     canvas.rect("met1", min(tracks["INB"]) - reach, low_track - MET1_LINE / 2, output_n_gate + MET1_LINE / 2,
                 low_track + MET1_LINE / 2)
     canvas.rect("met1", 0, high_track - MET1_LINE / 2, input_p_gate + MET1_LINE / 2, high_track + MET1_LINE / 2)
     # the via stack keeps its met2 m2.2 inside the right edge, whatever met2 the core's tap column has there
     x_via = snap(width - rule("m2.2") - rule("via.1a") / 2 - rule("via.5a"))
-    canvas.rect("met1", min(tracks["RWL"]) - reach, high_track - MET1_LINE / 2, x_via, high_track + MET1_LINE / 2)
+    canvas.rect("met1", min(tracks[line]) - reach, high_track - MET1_LINE / 2, x_via, high_track + MET1_LINE / 2)
     via1_pads(canvas, x_via, high_track, along="h")
     jumper_end = rule("via.1a") / 2 + rule("m2.4")
-    canvas.rect("met2", x_via - JUMPER / 2, rwl_y, x_via + JUMPER / 2, high_track + jumper_end)
-    via2_pads(canvas, x_via, rwl_y)
+    canvas.rect("met2", x_via - JUMPER / 2, line_y, x_via + JUMPER / 2, high_track + jumper_end)
+    via2_pads(canvas, x_via, line_y)
     # long enough for m3.6 in the lone cell, where no core line continues it
     met3_start = min(x_via, snap(width - snap_up(rule("m3.6") / met3_line)))
-    canvas.rect("met3", met3_start, rwl_y - met3_line / 2, width, rwl_y + met3_line / 2)
+    canvas.rect("met3", met3_start, line_y - met3_line / 2, width, line_y + met3_line / 2)
 
     # wells and implants, each implant a column the row's height so that it merges with the mirrored rows
     canvas.rect("nwell", left_well_tap - rule("difftap.10"), 0, right_well_tap + TAP_HEIGHT + rule("difftap.10"),
@@ -155,11 +167,16 @@ def rwl_driver(sizes, cell, name="rwl_driver"):
         canvas.rect(layer, snap(x1), 0, snap(x2), height)
 
     block.port("IN", "met1", MET1_LINE / 2, high_track)
-    block.port("RWL", "met3", width - met3_line / 2, rwl_y)
+    block.port(line, "met3", width - met3_line / 2, line_y)
     block.port("VDD", "met1", width / 2, rail / 2, use="power")
     block.port("VSS", "met1", width / 2, vss_y, use="ground")
     for row in (input_n, input_p, output_n, output_p):
         row.add_to(block.twin)
     check_reach(block.cell)
-    block.facts = {"in_y": high_track}
+    block.facts = {"in_y": high_track, "line_y": line_y}
     return block
+
+
+def rwl_driver(sizes, cell, name="rwl_driver"):
+    """The read word-line driver, its line RWL at the height of the cell's RWL line, sized by ROLES."""
+    return row_driver(sizes, cell, name, "RWL", "rwl_y", ROLES)
