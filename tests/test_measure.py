@@ -6,8 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lertile.measure import (DISTURB_LIFT, LOBE_FLOOR, MeasureError, butterfly, crossing, disturb, leakage,
-                             read_delay, write_delay, write_margin, write_trip)
+from lertile.measure import (DISTURB_LIFT, LINE_LOW, LOBE_FLOOR, SEPARATED_START, MeasureError, butterfly, crossing,
+                             disturb, leakage, read_delay, write_delay, write_line, write_margin, write_trip)
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "measure"
@@ -521,6 +521,81 @@ def test_transient_needs_a_time_scale(tmp_path):
     path.write_text("\n".join([lines[0], *reversed(lines[1:])]) + "\n")
     with pytest.raises(MeasureError, match="no transient"):
         write_delay(path, VDD)
+
+
+LINE_NAMES = ["v(we)", "v(wl)", "v(bl)", "v(far)", "v(q)", "v(qb)"]
+
+
+def write_line_trace(path, floor=0.0, peak=0.25, held=VDD, written=True, wl=(0.8e-9, 1.8e-9), back=VDD):
+    """WE high from 0.2 to 2.3 ns, WL within it, the line low from 0.35 ns with a triangle of peak volts at 0.9 ns
+    and back at VDD 0.25 ns after WE falls; the far end stands 20 mV over the pin during the triangle."""
+    time = np.arange(0, 3001) * 1e-12
+    we = np.interp(time, [0.2e-9, 0.25e-9, 2.3e-9, 2.35e-9], [0, VDD, VDD, 0])
+    word = np.interp(time, [wl[0], wl[0] + 50e-12, wl[1], wl[1] + 50e-12], [0, VDD, VDD, 0])
+    line = np.interp(time, [0.25e-9, 0.35e-9, 2.35e-9, 2.55e-9], [VDD, floor, floor, back])
+    bump = np.interp(time, [0.85e-9, 0.9e-9, 0.95e-9], [0, peak, 0])
+    q = np.interp(time, [0.86e-9, 0.96e-9], [(VDD + held) / 2, 0 if written else (VDD + held) / 2])
+    qb = np.interp(time, [0.86e-9, 0.96e-9], [(VDD - held) / 2, VDD if written else (VDD - held) / 2])
+    return write_transient(path, LINE_NAMES, [time, we, word, line + bump, line + bump * 1.08, q, qb])
+
+
+def test_write_line_figures(tmp_path):
+    found = write_line(write_line_trace(tmp_path / "bitline.txt"), VDD, *LINE_NAMES)
+    assert found.high == pytest.approx(0.25, abs=1e-9)
+    assert found.far_high == pytest.approx(0.27, abs=1e-9)
+    # WL is at half VDD at 825 ps and Q and QB cross at 910 ps; WE at half VDD at 225 ps and 2325 ps
+    assert found.cross == pytest.approx(85e-12, abs=1e-16)
+    assert found.fall == pytest.approx(0.34e-9 - 0.225e-9, abs=1e-16)
+    assert found.rise == pytest.approx(2.53e-9 - 2.325e-9, abs=1e-16)
+
+
+@pytest.mark.parametrize("floor, fails", [(LINE_LOW * VDD - 0.002, False), (LINE_LOW * VDD + 0.002, True)])
+def test_write_line_low_just_either_side(tmp_path, floor, fails):
+    path = write_line_trace(tmp_path / "bitline.txt", floor=floor)
+    if fails:
+        with pytest.raises(MeasureError, match="does not fall to 0.1 VDD"):
+            write_line(path, VDD, *LINE_NAMES)
+    else:
+        assert write_line(path, VDD, *LINE_NAMES).high == pytest.approx(floor + 0.25, abs=1e-9)
+
+
+@pytest.mark.parametrize("held, fails", [(SEPARATED_START * VDD + 0.002, False),
+                                         (SEPARATED_START * VDD - 0.002, True)])
+def test_write_line_cell_must_hold_one(tmp_path, held, fails):
+    path = write_line_trace(tmp_path / "bitline.txt", held=held)
+    if fails:
+        with pytest.raises(MeasureError, match="did not hold Q = 1"):
+            write_line(path, VDD, *LINE_NAMES)
+    else:
+        write_line(path, VDD, *LINE_NAMES)
+
+
+def test_write_line_refuses_bad_runs(tmp_path):
+    cases = [
+        (write_line_trace(tmp_path / "stuck.txt", written=False), "was not written"),
+        (write_line_trace(tmp_path / "late.txt", wl=(0.8e-9, 2.4e-9)), r"not within v\(we\)"),
+        (write_line_trace(tmp_path / "early.txt", wl=(0.3e-9, 1.8e-9)), r"between v\(we\) rising and v\(wl\)"),
+        (write_line_trace(tmp_path / "open.txt", back=VDD * (1 - LINE_LOW) - 0.01), "does not return"),
+    ]
+    for path, says in cases:
+        with pytest.raises(MeasureError, match=says):
+            write_line(path, VDD, *LINE_NAMES)
+    with pytest.raises(MeasureError, match="VDD of 0"):
+        write_line(tmp_path / "stuck.txt", 0, *LINE_NAMES)
+
+
+def test_write_line_refuses_missing_and_garbled_files(tmp_path):
+    with pytest.raises(MeasureError, match="cannot be read"):
+        write_line(tmp_path / "none.txt", VDD, *LINE_NAMES)
+    path = write_line_trace(tmp_path / "bitline.txt")
+    lines = path.read_text().split("\n")
+    lines[500] = lines[500].replace("e-10", "e+10", 1)
+    path.write_text("\n".join(lines))
+    with pytest.raises(MeasureError, match="garbled|no transient"):
+        write_line(path, VDD, *LINE_NAMES)
+    path.write_text(path.read_text()[:-40])
+    with pytest.raises(MeasureError, match="cut short"):
+        write_line(path, VDD, *LINE_NAMES)
 
 
 def test_crossing_edges():

@@ -13,6 +13,7 @@ from .cells.precharge import precharge
 from .cells.rwl_driver import rwl_driver
 from .cells.senseamp import senseamp
 from .cells.wl_driver import wl_driver
+from .cells.write_driver import write_driver
 from .netlist import write
 from .primitives.samples import samples
 from .tech import GRID
@@ -43,8 +44,10 @@ def blocks(root="."):
     core = core8x8(cell, tap)
     driver = rwl_driver(read_column, cell)
     charge = precharge(read_column, cell)
-    write_driver = wl_driver(load_sizes(os.path.join(root, "cells", "sram8x8.toml")), cell)
-    return [cell, tap, core2x2(cell, tap), core, driver, write_driver, charge, array8x8(core, driver, charge),
+    macro = load_sizes(os.path.join(root, "cells", "sram8x8.toml"))
+    line_driver = wl_driver(macro, cell)
+    writer = write_driver(macro, cell)
+    return [cell, tap, core2x2(cell, tap), core, driver, line_driver, charge, writer, array8x8(core, driver, charge),
             amplifier, *samples()]
 
 

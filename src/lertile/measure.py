@@ -387,6 +387,73 @@ def write_delay(path, vdd, wl="v(wl)", cells=(("v(q_0)", "v(qb_0)"), ("v(q_1)", 
     return WriteDelay(*delays)
 
 
+
+# a write driver's line counts as low at this share of VDD and as restored at the complement
+LINE_LOW = 0.1
+
+
+@dataclass(frozen=True)
+class WriteLine:
+    """A bit line written low through the write driver, in volts and seconds.
+
+    high and far_high are the highest levels of the line at the driver's pin and at the written cell while WL is
+    high; cross runs from WL's rising 50% point to the crossing of Q and QB, fall from WE's rising 50% point to the
+    line at LINE_LOW VDD, and rise from WE's falling 50% point to the line back at 1 - LINE_LOW VDD.
+    """
+
+    high: float
+    far_high: float
+    cross: float
+    fall: float
+    rise: float
+
+
+def _pulse(path, time, values, vdd, name):
+    if abs(values[0]) > SPAN_TOLERANCE * vdd:
+        raise MeasureError(f"{path}: {name} starts at {values[0]:.4g} V, not at 0 V")
+    start = crossing(time, values, vdd / 2, "rise")
+    end = None if start is None else crossing(time[time > start], values[time > start], vdd / 2, "fall")
+    if end is None:
+        raise MeasureError(f"{path}: {name} does not rise and fall again through half VDD")
+    return start, end
+
+
+def write_line(path, vdd, we="v(we)", wl="v(wl)", bl="v(bl)", far="v(far)", q="v(q)", qb="v(qb)"):
+    """The line that writes a 0 into a cell holding Q = 1, driven low while WE is high and WL pulses within it."""
+    if not vdd > 0:
+        raise MeasureError(f"VDD of {vdd} V given for {path}")
+    time, vectors = _transient(path, [we, wl, bl, far, q, qb], vdd)
+    we_on, we_off = _pulse(path, time, vectors[we], vdd, we)
+    wl_on, wl_off = _pulse(path, time, vectors[wl], vdd, wl)
+    if not we_on < wl_on < wl_off < we_off:
+        raise MeasureError(f"{path}: {wl} is high from {wl_on:.4g} to {wl_off:.4g} s, not within {we} from "
+                           f"{we_on:.4g} to {we_off:.4g} s")
+    line = vectors[bl]
+    if abs(line[0] - vdd) > SPAN_TOLERANCE * vdd:
+        raise MeasureError(f"{path}: {bl} starts at {line[0]:.4g} V, not at VDD {vdd:g} V")
+    low = crossing(time, line, LINE_LOW * vdd, "fall")
+    if low is None or not we_on < low < wl_on:
+        raise MeasureError(f"{path}: {bl} does not fall to {LINE_LOW:g} VDD between {we} rising and {wl} rising")
+    after = time > we_off
+    back = crossing(time[after], line[after], (1 - LINE_LOW) * vdd, "rise")
+    if back is None:
+        raise MeasureError(f"{path}: {bl} does not return to {1 - LINE_LOW:g} VDD after {we} falls")
+    difference = vectors[q] - vectors[qb]
+    held = np.interp(wl_on, time, difference)
+    if held < SEPARATED_START * vdd:
+        raise MeasureError(f"{path}: {q} - {qb} is {held:.4g} V when {wl} rises, not beyond {SEPARATED_START:g} "
+                           f"VDD, so the cell did not hold Q = 1")
+    if -difference[-1] < SEPARATED_START * vdd:
+        raise MeasureError(f"{path}: {q} - {qb} ends at {difference[-1]:.4g} V, not below -{SEPARATED_START:g} VDD, "
+                           f"so the cell was not written")
+    cross = crossing(time, difference, 0.0, "fall")
+    if cross is None or not wl_on < cross < wl_off:
+        raise MeasureError(f"{path}: {q} and {qb} do not cross while {wl} is high")
+    during = (time >= wl_on) & (time <= wl_off)
+    return WriteLine(float(line[during].max()), float(vectors[far][during].max()), cross - wl_on, low - we_on,
+                     back - we_off)
+
+
 # the offset bench tries both ends of its bracket, then halves it this many times
 OFFSET_BRACKET = 0.3
 OFFSET_HALVINGS = 12
