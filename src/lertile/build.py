@@ -12,8 +12,9 @@ from .cells.core import core2x2, core8x8
 from .cells.precharge import precharge
 from .cells.rwl_driver import rwl_driver
 from .cells.senseamp import senseamp
-from .cells.wl_driver import wl_driver
-from .cells.write_driver import write_driver
+from .cells.sram8x8 import sram8x8
+from .cells.wl_driver import wl_column, wl_driver
+from .cells.write_driver import write_driver, write_row
 from .netlist import write
 from .primitives.samples import samples
 from .tech import GRID
@@ -47,8 +48,10 @@ def blocks(root="."):
     macro = load_sizes(os.path.join(root, "cells", "sram8x8.toml"))
     line_driver = wl_driver(macro, cell)
     writer = write_driver(macro, cell)
-    return [cell, tap, core2x2(cell, tap), core, driver, line_driver, charge, writer, array8x8(core, driver, charge),
-            amplifier, *samples()]
+    array = array8x8(core, driver, charge)
+    memory = sram8x8(array, write_row(array, writer), wl_column(array, line_driver), amplifier, line_driver, writer)
+    return [cell, tap, core2x2(cell, tap), core, driver, line_driver, charge, writer, array, amplifier, memory,
+            *samples()]
 
 
 def build(out, root="."):

@@ -25,6 +25,9 @@ LAYERS = {
     "via2": (69, 44),
     "met3": (70, 20),
     "met3_label": (70, 5),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "met4_label": (71, 5),
     "boundary": (235, 4),
 }
 
@@ -33,6 +36,7 @@ LABEL_LAYER = {
     "met1": "met1_label",
     "met2": "met2_label",
     "met3": "met3_label",
+    "met4": "met4_label",
 }
 
 # rule values in um, named as in the kit's rule decks (periphery values, no areaid:ce)
@@ -96,6 +100,13 @@ RULES = {
     "m3.2": 0.3,           # met3 spacing
     "m3.4": 0.065,         # met3 enclosure of via2
     "m3.6": 0.24,          # met3 area
+    "via3.1": 0.2,         # via3 size
+    "via3.2": 0.2,         # via3 spacing
+    "via3.4": 0.06,        # met3 enclosure of via3
+    "via3.5": 0.09,        # met3 enclosure of via3 on two opposite sides
+    "m4.1": 0.3,           # met4 width
+    "m4.2": 0.3,           # met4 spacing
+    "m4.3": 0.065,         # met4 enclosure of via3
     "lu.2": 15.0,          # diffusion to a contacted tap of its well
 }
 
