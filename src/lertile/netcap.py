@@ -77,6 +77,49 @@ def _members(ports, body, net, path, subckt):
     return found
 
 
+def _name(node):
+    """The net a node of Magic's belongs to, from the label its name begins with."""
+    return node.split("__")[0].upper()
+
+
+def couplings_ff(path, subckt, net):
+    """Every wiring capacitor between the net and another net, summed by that net's name, in fF; a capacitor to
+    ground counts under 0. The net need not be a port."""
+    ports, body = _lines(path, subckt)
+    joins = {}
+    for words in body:
+        if words[0][0] in "Rr":
+            _value(words, path)
+            joins.setdefault(words[1], set()).add(words[2])
+            joins.setdefault(words[2], set()).add(words[1])
+    named = {}
+    for words in body:
+        if words[0][0] in "CcRr":
+            for node in words[1:3]:
+                named.setdefault(node, _name(node))
+    members = {node for node, name in named.items() if name == net.upper()}
+    if not members:
+        raise NetError(f"{path}: no node of {net} in {subckt}")
+    waiting = list(members)
+    while waiting:
+        for other in joins.get(waiting.pop(), ()):
+            if other not in members:
+                members.add(other)
+                waiting.append(other)
+    found = {}
+    for words in body:
+        if words[0][0] in "Cc":
+            value = _value(words, path)
+            inside = [node in members for node in words[1:3]]
+            if inside[0] != inside[1]:
+                other = words[2] if inside[0] else words[1]
+                name = named[other]
+                found[name] = found.get(name, 0.0) + value * 1e15
+    if not found:
+        raise NetError(f"{path}: no wiring capacitor touches {net}")
+    return found
+
+
 def wiring_ff(path, subckt, net):
     """Every wiring capacitor with one side on the net, to ground or to another net, in fF."""
     ports, body = _lines(path, subckt)
@@ -97,7 +140,7 @@ def wiring_ff(path, subckt, net):
 HELD = 0.1
 
 
-def load_deck(path, subckt, net, bias, nodeset=None, corner=("tt", 1.8, 27)):
+def load_deck(path, subckt, net, bias, nodeset=None, corner=("tt", 1.8, 27), klu=False):
     """An AC run at the corner (process, VDD, temperature) that drives the net alone and holds every other port
     at its bias; an operating point first prints each node that the nodeset sets."""
     ports, _ = _lines(path, subckt)
@@ -108,6 +151,8 @@ def load_deck(path, subckt, net, bias, nodeset=None, corner=("tt", 1.8, 27)):
     for port in ports:
         drive = " ac 1" if port == net else ""
         body.append(f"vport_{port} {port} 0 dc {bias[port]}{drive}")
+    if klu:
+        body.append(".options klu")
     body.append(".control")
     if nodeset:
         body.insert(-1, ".nodeset " + " ".join(f"v(xblock.{node})={value}" for node, value in nodeset.items()))
@@ -132,10 +177,35 @@ def _held(text, nodeset):
                            f"set {value:g} V")
 
 
-def load_ff(path, subckt, net, bias, nodeset=None, folder=None, corner=("tt", 1.8, 27)):
-    """The whole capacitance that the net presents, wiring, junctions and gates, in fF."""
-    text = load_deck(path, subckt, net, bias, nodeset, corner)
+def exposed(path, subckt, net, folder):
+    """A copy of the netlist in folder whose subcircuit has an inner net as one more port, named as the net."""
+    text = Path(path).read_text()
+    ports, body = _lines(path, subckt)
+    nodes = {node for words in body if words[0][0] in "CcRr" for node in words[1:3]}
+    node = next((node for node in sorted(nodes) if _name(node) == net.upper()), None)
+    if node is None:
+        raise NetError(f"{path}: no node of {net} in {subckt}")
+    lines = text.split("\n")
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == subckt:
+            lines[index] = line + f" {node}"
+            break
+    copy = Path(folder, Path(path).name)
+    copy.write_text("\n".join(lines))
+    return str(copy), node
+
+
+def load_ff(path, subckt, net, bias, nodeset=None, folder=None, corner=("tt", 1.8, 27), inner_bias=None,
+            klu=False):
+    """The whole capacitance that the net presents, wiring, junctions and gates, in fF. A net that is not a
+    port is driven at inner_bias through a copy of the netlist that makes it one."""
     with tempfile.TemporaryDirectory() as scratch:
+        if inner_bias is not None:
+            path, node = exposed(path, subckt, net, scratch)
+            bias = dict(bias, **{node: inner_bias})
+            net = node
+        text = load_deck(path, subckt, net, bias, nodeset, corner, klu)
         log = Run(folder or scratch, text).finish()
         if nodeset:
             held = Path(folder or scratch, "held.txt")

@@ -1,0 +1,114 @@
+"""Crosstalk onto a floating read bit line from the macro's routes, from the extracted netlists of sram8x8 and
+array8x8.
+
+A line that reads 1 floats until SAE, and a neighbour that reads 0 can fall from VDD to 0 V before it, 1.98 V at
+ff. The figure of a column is every coupling of its RBL to a signal net that the macro adds to the array's own,
+taken as falling that far, over the whole load of the line with the amplifier's input attached. The line's own
+held node is left out, since the open pass device joins it to the line until SAE rises.
+"""
+
+import argparse
+import sys
+
+from .netcap import NetError, couplings_ff, load_ff, ports
+
+# the read budget's share for crosstalk onto a floating RBL (the plan's read budget)
+LIMIT_MV = 10.0
+SWING_V = 1.98
+SUPPLIES = {"VDD", "VSS", "0", "GND"}
+COLUMNS = 8
+# the array's nets inside the macro carry the array's instance name, and its word-line pins are the lines
+ARRAY_PREFIX = "XARRAY_"
+RENAMED = {f"WL{row}": f"WL_LINE{row}" for row in range(8)}
+
+
+def signal(couplings):
+    return {net: value for net, value in couplings.items() if net not in SUPPLIES}
+
+
+def added(macro, array):
+    """The couplings the macro adds to those of the array alone, by the macro's names. The extraction in the
+    larger context may find a little less coupling to a net of the array than the array alone, and such a
+    difference counts as none rather than offsetting another."""
+    found = {}
+    for net, value in macro.items():
+        name = net[len(ARRAY_PREFIX):] if net.startswith(ARRAY_PREFIX) else net
+        found[name] = found.get(name, 0.0) + value
+    for net, value in array.items():
+        name = RENAMED.get(net, net)
+        found[name] = found.get(name, 0.0) - value
+    return {net: max(value, 0.0) for net, value in found.items()}
+
+
+def crosstalk_mv(couplings, load, swing=SWING_V):
+    if load <= 0:
+        raise NetError(f"a load of {load} fF")
+    return sum(signal(couplings).values()) * swing / load * 1e3
+
+
+def worst(figures):
+    """The column with the largest figure, and the figure."""
+    if not figures:
+        raise NetError("no column was measured")
+    column = max(figures, key=lambda key: figures[key])
+    return column, figures[column]
+
+
+def judge(figures, limit=LIMIT_MV):
+    column, value = worst(figures)
+    if value > limit:
+        raise NetError(f"column {column} takes {value:.2f} mV of crosstalk, over the budget's {limit:g} mV")
+    return column, value
+
+
+def macro_bias(names, vdd):
+    bias = {}
+    for port in names:
+        if port == "VSS" or port.startswith("WL") or port.startswith("DIN") or port in ("WE", "SAE"):
+            bias[port] = 0
+        elif port == "VREF":
+            bias[port] = vdd - 0.25
+        elif port.startswith("DOUT"):
+            bias[port] = vdd
+        else:
+            bias[port] = vdd
+    return bias
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m lertile.crosstalk")
+    parser.add_argument("--macro", default="build/extracted/sram8x8.spice")
+    parser.add_argument("--array", default="build/extracted/array8x8.spice")
+    args = parser.parse_args(argv)
+    names = ports(args.macro, "sram8x8")
+    bias = macro_bias(names, SWING_V)
+    figures = {}
+    # with SAE high the pass device is off, and the line's own load compares with the array's column
+    isolated = dict(bias, SAE=SWING_V)
+    print(f"{'line':6} {'wiring fF':>9} {'line fF':>8} {'load fF':>8} {'array fF':>8} {'added fF':>8} "
+          f"{'largest':>24} {'mV':>6}")
+    for column in range(COLUMNS):
+        net = f"RBL{column}"
+        macro = couplings_ff(args.macro, "sram8x8", net)
+        array = couplings_ff(args.array, "array8x8", net)
+        extra = added(signal(macro), signal(array))
+        extra.pop(f"XCOLUMN{column}_SENSEAMP_HP", None)
+        load = load_ff(args.macro, "sram8x8", net, bias, corner=("ff", SWING_V, -40), inner_bias=SWING_V,
+                       klu=True)
+        line = load_ff(args.macro, "sram8x8", net, isolated, corner=("ff", SWING_V, -40), inner_bias=SWING_V,
+                       klu=True)
+        figures[column] = crosstalk_mv(extra, load)
+        largest = max(extra, key=lambda key: extra[key])
+        print(f"{net:6} {sum(macro.values()):9.2f} {line:8.2f} {load:8.2f} {sum(signal(array).values()):8.2f} "
+              f"{sum(signal(extra).values()):8.2f} {largest:>18} {extra[largest]:.3f} {figures[column]:6.2f}")
+    try:
+        column, value = judge(figures)
+    except NetError as error:
+        print(f"crosstalk: {error}")
+        return 1
+    print(f"worst column {column}: {value:.2f} mV, within the budget's {LIMIT_MV:g} mV")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
