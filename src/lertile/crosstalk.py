@@ -82,7 +82,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     names = ports(args.macro, "sram8x8")
     bias = macro_bias(names, SWING_V)
-    figures = {}
+    figures, listed = {}, {}
     # with SAE high the pass device is off, and the line's own load compares with the array's column
     isolated = dict(bias, SAE=SWING_V)
     print(f"{'line':6} {'wiring fF':>9} {'line fF':>8} {'load fF':>8} {'array fF':>8} {'added fF':>8} "
@@ -98,9 +98,14 @@ def main(argv=None):
         line = load_ff(args.macro, "sram8x8", net, isolated, corner=("ff", SWING_V, -40), inner_bias=SWING_V,
                        klu=True)
         figures[column] = crosstalk_mv(extra, load)
+        listed[net] = extra
         largest = max(extra, key=lambda key: extra[key])
         print(f"{net:6} {sum(macro.values()):9.2f} {line:8.2f} {load:8.2f} {sum(signal(array).values()):8.2f} "
               f"{sum(signal(extra).values()):8.2f} {largest:>18} {extra[largest]:.3f} {figures[column]:6.2f}")
+    print("signal couplings the macro adds, in fF, over 0.005 fF")
+    for net, extra in listed.items():
+        shown = sorted(((name, value) for name, value in extra.items() if value > 0.005), key=lambda item: -item[1])
+        print(f"{net}: " + ", ".join(f"{name} {value:.3f}" for name, value in shown))
     try:
         column, value = judge(figures)
     except NetError as error:
