@@ -11,16 +11,13 @@ from lertile.cells.core import core8x8
 from lertile.cells.precharge import precharge
 from lertile.cells.rwl_driver import rwl_driver
 from lertile.primitives.arrayer import ArrayError, check_reach, unreached
-from lertile.tech import DBU, LABEL_LAYER, LAYERS
+from lertile.tech import DBU, LAYERS
+
+from gds import labels as labels_of, read as read_gds
 
 SIZES = "cells/array8x8.toml"
 DRIVER_ROLES = {"driver_input_n": "input_n", "driver_input_p": "input_p",
                 "driver_output_n": "output_n", "driver_output_p": "output_p"}
-
-
-@pytest.fixture(scope="module")
-def cell():
-    return bitcell9t(load_sizes("cells/bitcell9t.toml"))
 
 
 @pytest.fixture(scope="module")
@@ -40,19 +37,6 @@ def _fingers(twin, prefix):
     return [device for device in twin.devices if device.name.rstrip("0123456789") == prefix]
 
 
-def _read(path, name):
-    layout = db.Layout()
-    layout.read(path)
-    return layout, layout.cell(name)
-
-
-def _labels(layout, top):
-    """{text: (metal, point)} of the top cell's labels."""
-    found = {}
-    for metal, label in LABEL_LAYER.items():
-        for shape in top.shapes(layout.layer(*LAYERS[label])).each():
-            found[shape.text.string] = (metal, shape.text.trans.disp.to_p())
-    return found
 
 
 def _piece(layout, top, metal, point):
@@ -155,8 +139,8 @@ def test_array_pins_are_named_as_the_macro_wants(parts):
 @pytest.mark.parametrize("name", ["rwl_driver", "precharge", "array8x8"])
 def test_every_port_is_labelled_on_its_metal(built, parts, name):
     block = {"rwl_driver": parts[1], "precharge": parts[2], "array8x8": parts[3]}[name]
-    layout, top = _read(built("gds", f"{name}.gds"), name)
-    labels = _labels(layout, top)
+    layout, top = read_gds(built("gds", f"{name}.gds"), name)
+    labels = labels_of(layout, top)
     assert set(block.twin.ports) <= set(labels)
     for port in block.twin.ports:
         metal, point = labels[port]
@@ -164,8 +148,8 @@ def test_every_port_is_labelled_on_its_metal(built, parts, name):
 
 
 def test_array_pins_sit_on_their_edges(built, parts):
-    layout, top = _read(built("gds", "array8x8.gds"), "array8x8")
-    labels = _labels(layout, top)
+    layout, top = read_gds(built("gds", "array8x8.gds"), "array8x8")
+    labels = labels_of(layout, top)
     width, height = round(parts[3].width / DBU), round(parts[0].height / DBU)
     for row in range(8):
         assert _piece(layout, top, "met3", labels[f"WL{row}"][1]).bbox().right == width
@@ -177,8 +161,8 @@ def test_array_pins_sit_on_their_edges(built, parts):
 
 def test_driver_outputs_join_the_row_lines_and_precharges_the_bit_lines(built, parts):
     core, driver, charge, array = parts
-    layout, top = _read(built("gds", "array8x8.gds"), "array8x8")
-    labels = _labels(layout, top)
+    layout, top = read_gds(built("gds", "array8x8.gds"), "array8x8")
+    labels = labels_of(layout, top)
     x0 = round(driver.width / DBU)
     for row in range(8):
         metal, point = labels[f"RWL_LINE{row}"]
@@ -190,12 +174,12 @@ def test_driver_outputs_join_the_row_lines_and_precharges_the_bit_lines(built, p
 
 
 def test_every_diffusion_of_the_array_is_within_reach_of_a_tap(built):
-    layout, top = _read(built("gds", "array8x8.gds"), "array8x8")
+    layout, top = read_gds(built("gds", "array8x8.gds"), "array8x8")
     assert all(missing.is_empty() for _, missing in unreached(top))
 
 
 def test_driver_taps_without_contacts_leave_its_diffusion_out_of_reach(built):
-    layout, top = _read(built("gds", "array8x8.gds"), "array8x8")
+    layout, top = read_gds(built("gds", "array8x8.gds"), "array8x8")
     driver = layout.cell("rwl_driver")
     taps = db.Region(driver.shapes(layout.layer(*LAYERS["tap"])))
     contacts = driver.shapes(layout.layer(*LAYERS["licon"]))

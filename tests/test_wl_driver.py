@@ -5,29 +5,22 @@ import numpy as np
 import pytest
 
 from lertile import wl_edges
-from lertile.kick import corners
-from lertile.measure import MeasureError
-
 from lertile.build import load_sizes
 from lertile.cells.array8x8 import array8x8
 from lertile.cells.bitcell9t import bitcell9t
-from lertile.cells.bitcell_tap import bitcell_tap
-from lertile.cells.core import core8x8
-from lertile.cells.precharge import precharge
 from lertile.cells.rwl_driver import ROLES as READ_ROLES
 from lertile.cells.rwl_driver import row_driver, rwl_driver
 from lertile.cells.wl_driver import PORTS, ROLES, placement, wl_column, wl_driver
+from lertile.kick import corners
+from lertile.measure import MeasureError
 from lertile.primitives.arrayer import ArrayError, check_reach, unreached
-from lertile.tech import DBU, LABEL_LAYER, LAYERS
+from lertile.tech import DBU, LAYERS
+
+from gds import labels as labels_of, read as read_gds
 
 SIZES = "cells/sram8x8.toml"
 STAGES = {"wl_input_n": "input_n", "wl_input_p": "input_p", "wl_output_n": "output_n", "wl_output_p": "output_p"}
 METALS = {"IN": "met1", "WL": "met3", "VDD": "met1", "VSS": "met1"}
-
-
-@pytest.fixture(scope="module")
-def cell():
-    return bitcell9t(load_sizes("cells/bitcell9t.toml"))
 
 
 @pytest.fixture(scope="module")
@@ -41,13 +34,6 @@ def driver(cell, sizes):
 
 
 @pytest.fixture(scope="module")
-def array(cell):
-    read_column = load_sizes("cells/array8x8.toml")
-    core = core8x8(cell, bitcell_tap(cell))
-    return array8x8(core, rwl_driver(read_column, cell), precharge(read_column, cell))
-
-
-@pytest.fixture(scope="module")
 def column(array, driver):
     return wl_column(array, driver)
 
@@ -56,19 +42,6 @@ def _fingers(twin, prefix):
     return [device for device in twin.devices if device.name.rstrip("0123456789") == prefix]
 
 
-def _read(path, name):
-    layout = db.Layout()
-    layout.read(path)
-    return layout, layout.cell(name)
-
-
-def _labels(layout, top):
-    """{text: (metal, point)} of the top cell's labels."""
-    found = {}
-    for metal, label in LABEL_LAYER.items():
-        for shape in top.shapes(layout.layer(*LAYERS[label])).each():
-            found[shape.text.string] = (metal, shape.text.trans.disp.to_p())
-    return found
 
 
 def _piece(region, point):
@@ -177,8 +150,8 @@ def test_ports_sit_on_their_metals(driver):
 
 
 def test_every_port_is_labelled_on_its_metal(built, driver):
-    layout, top = _read(built("gds", "wl_driver.gds"), "wl_driver")
-    labels = _labels(layout, top)
+    layout, top = read_gds(built("gds", "wl_driver.gds"), "wl_driver")
+    labels = labels_of(layout, top)
     assert set(PORTS) <= set(labels)
     for port in PORTS:
         metal, point = labels[port]
@@ -187,15 +160,15 @@ def test_every_port_is_labelled_on_its_metal(built, driver):
 
 
 def test_built_outline_is_the_row_pitch(built, driver, cell):
-    layout, top = _read(built("gds", "wl_driver.gds"), "wl_driver")
+    layout, top = read_gds(built("gds", "wl_driver.gds"), "wl_driver")
     box = top.bbox_per_layer(layout.layer(*LAYERS["boundary"]))
     assert (box.left, box.bottom) == (0, 0)
     assert (box.width(), box.height()) == (_units(driver.width), _units(cell.height))
 
 
 def test_line_is_met3_at_wl_y_reaching_the_right_edge(built, driver, cell):
-    layout, top = _read(built("gds", "wl_driver.gds"), "wl_driver")
-    metal, point = _labels(layout, top)["WL"]
+    layout, top = read_gds(built("gds", "wl_driver.gds"), "wl_driver")
+    metal, point = labels_of(layout, top)["WL"]
     line = _piece(_metal(layout, top, metal), point).bbox()
     assert line.right == _units(driver.width)
     assert line.center().y == _units(cell.facts["wl_y"])
@@ -204,28 +177,28 @@ def test_line_is_met3_at_wl_y_reaching_the_right_edge(built, driver, cell):
 
 
 def test_in_is_met1_reaching_the_left_edge(built, driver):
-    layout, top = _read(built("gds", "wl_driver.gds"), "wl_driver")
-    metal, point = _labels(layout, top)["IN"]
+    layout, top = read_gds(built("gds", "wl_driver.gds"), "wl_driver")
+    metal, point = labels_of(layout, top)["IN"]
     track = _piece(_metal(layout, top, metal), point).bbox()
     assert track.left == 0
     assert point.y == _units(driver.facts["in_y"])
 
 
 def test_rails_span_the_cell(built, driver):
-    layout, top = _read(built("gds", "wl_driver.gds"), "wl_driver")
-    labels = _labels(layout, top)
+    layout, top = read_gds(built("gds", "wl_driver.gds"), "wl_driver")
+    labels = labels_of(layout, top)
     for rail in ("VDD", "VSS"):
         piece = _piece(_metal(layout, top, "met1"), labels[rail][1]).bbox()
         assert (piece.left, piece.right) == (0, _units(driver.width)), rail
 
 
 def test_every_diffusion_is_within_reach_of_a_tap(built):
-    layout, top = _read(built("gds", "wl_driver.gds"), "wl_driver")
+    layout, top = read_gds(built("gds", "wl_driver.gds"), "wl_driver")
     assert all(missing.is_empty() for _, missing in unreached(top))
 
 
 def test_taps_without_contacts_leave_the_diffusion_out_of_reach(built):
-    layout, top = _read(built("gds", "wl_driver.gds"), "wl_driver")
+    layout, top = read_gds(built("gds", "wl_driver.gds"), "wl_driver")
     taps = db.Region(top.shapes(layout.layer(*LAYERS["tap"])))
     contacts = top.shapes(layout.layer(*LAYERS["licon"]))
     for shape in list(contacts.each()):

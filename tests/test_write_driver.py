@@ -6,28 +6,19 @@ import klayout.db as db
 import pytest
 
 from lertile.build import load_sizes
-from lertile.cells.array8x8 import array8x8
-from lertile.cells.bitcell9t import bitcell9t
-from lertile.cells.bitcell_tap import bitcell_tap
-from lertile.cells.core import core8x8
-from lertile.cells.precharge import precharge
-from lertile.cells.rwl_driver import rwl_driver
 from lertile.cells.write_driver import write_driver, write_row
 from lertile.measure import LINE_LOW, MeasureError, read_printed
 from lertile.primitives.arrayer import ArrayError, check_reach, unreached
 from lertile.simulate import batch, deck
-from lertile.tech import DBU, LABEL_LAYER, LAYERS, rule
+from lertile.tech import DBU, LAYERS, rule
+
+from gds import labels as labels_of, read as read_gds
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZES = "cells/sram8x8.toml"
 VDD = 1.8
 # WE and DIN in each copy of the logic deck
 COMBINATIONS = [(0, 0), (0, 1), (1, 0), (1, 1)]
-
-
-@pytest.fixture(scope="module")
-def cell():
-    return bitcell9t(load_sizes("cells/bitcell9t.toml"))
 
 
 @pytest.fixture(scope="module")
@@ -41,32 +32,14 @@ def driver(cell, sizes):
 
 
 @pytest.fixture(scope="module")
-def array(cell):
-    read_column = load_sizes("cells/array8x8.toml")
-    return array8x8(core8x8(cell, bitcell_tap(cell)), rwl_driver(read_column, cell), precharge(read_column, cell))
-
-
-@pytest.fixture(scope="module")
 def row(array, driver):
     return write_row(array, driver)
 
-
-def _read(path, name):
-    layout = db.Layout()
-    layout.read(path)
-    return layout, layout.cell(name)
 
 
 def _region(cell, layer):
     return db.Region(cell.begin_shapes_rec(cell.layout().layer(*LAYERS[layer]))).merged()
 
-
-def _labels(layout, top):
-    found = {}
-    for metal, label in LABEL_LAYER.items():
-        for shape in top.shapes(layout.layer(*LAYERS[label])).each():
-            found[shape.text.string] = (metal, shape.text.trans.disp.to_p())
-    return found
 
 
 def _piece(cell, metal, point):
@@ -179,8 +152,8 @@ def test_truth_table_refuses_missing_and_garbled_levels(tmp_path):
 # the built layout
 
 def test_every_port_is_labelled_on_its_metal(built, driver):
-    layout, top = _read(built("gds", "write_driver.gds"), "write_driver")
-    labels = _labels(layout, top)
+    layout, top = read_gds(built("gds", "write_driver.gds"), "write_driver")
+    labels = labels_of(layout, top)
     assert {name: metal for name, (metal, _) in labels.items()} == {
         "WE": "met1", "DIN": "met2", "BL": "met2", "BLB": "met2", "VDD": "met1", "VSS": "met1"}
     for name, (metal, point) in labels.items():
@@ -194,8 +167,8 @@ def test_width_is_the_column_pitch(driver, cell):
 
 
 def test_top_edge_continues_the_array(built, driver, cell):
-    layout, top = _read(built("gds", "write_driver.gds"), "write_driver")
-    labels = _labels(layout, top)
+    layout, top = read_gds(built("gds", "write_driver.gds"), "write_driver")
+    labels = labels_of(layout, top)
     width, height = _units(driver.width), _units(driver.height)
     # BL and BLB come down from the top edge at the bitcell's x
     for port in cell.ports:
@@ -214,7 +187,7 @@ def test_top_edge_continues_the_array(built, driver, cell):
 
 
 def test_met2_keeps_out_of_the_band_of_rbl_and_its_shields(built, driver):
-    _, top = _read(built("gds", "write_driver.gds"), "write_driver")
+    _, top = read_gds(built("gds", "write_driver.gds"), "write_driver")
     band = db.Region(db.Box(_units(driver.facts["keep_out"]), -10 ** 6, _units(driver.width), 10 ** 6))
     assert driver.facts["keep_out"] == 1.765
     assert (_region(top, "met2") & band).is_empty()
@@ -225,7 +198,7 @@ def test_met2_keeps_out_of_the_band_of_rbl_and_its_shields(built, driver):
 
 
 def test_din_strip_is_as_long_as_the_cell_and_clear_of_other_met2(built, driver):
-    _, top = _read(built("gds", "write_driver.gds"), "write_driver")
+    _, top = read_gds(built("gds", "write_driver.gds"), "write_driver")
     x, low, high = driver.facts["din"]
     strip = _piece(top, "met2", db.Point(_units(x), _units((low + high) / 2)))
     box = strip.bbox()
@@ -236,12 +209,12 @@ def test_din_strip_is_as_long_as_the_cell_and_clear_of_other_met2(built, driver)
 
 
 def test_every_diffusion_is_within_reach_of_a_tap(built):
-    _, top = _read(built("gds", "write_driver.gds"), "write_driver")
+    _, top = read_gds(built("gds", "write_driver.gds"), "write_driver")
     assert all(missing.is_empty() for _, missing in unreached(top))
 
 
 def test_taps_without_contacts_leave_the_diffusion_out_of_reach(built):
-    layout, top = _read(built("gds", "write_driver.gds"), "write_driver")
+    layout, top = read_gds(built("gds", "write_driver.gds"), "write_driver")
     taps = db.Region(top.shapes(layout.layer(*LAYERS["tap"])))
     contacts = top.shapes(layout.layer(*LAYERS["licon"]))
     for shape in list(contacts.each()):

@@ -62,13 +62,18 @@ def nodes(path, subckt, net):
 def _members(ports, body, net, path, subckt):
     if net not in ports:
         raise NetError(f"{path}: {net} is not a port of {subckt}")
+    return _joined(body, {net}, path)
+
+
+def _joined(body, seeds, path):
+    """The seeds and every node that wire resistors join to them."""
     joins = {}
     for words in body:
         if words[0][0] in "Rr":
             _value(words, path)
             joins.setdefault(words[1], set()).add(words[2])
             joins.setdefault(words[2], set()).add(words[1])
-    found, waiting = {net}, [net]
+    found, waiting = set(seeds), list(seeds)
     while waiting:
         for other in joins.get(waiting.pop(), ()):
             if other not in found:
@@ -85,27 +90,16 @@ def _name(node):
 def couplings_ff(path, subckt, net):
     """Every wiring capacitor between the net and another net, summed by that net's name, in fF; a capacitor to
     ground counts under 0. The net need not be a port."""
-    ports, body = _lines(path, subckt)
-    joins = {}
-    for words in body:
-        if words[0][0] in "Rr":
-            _value(words, path)
-            joins.setdefault(words[1], set()).add(words[2])
-            joins.setdefault(words[2], set()).add(words[1])
+    _, body = _lines(path, subckt)
     named = {}
     for words in body:
         if words[0][0] in "CcRr":
             for node in words[1:3]:
                 named.setdefault(node, _name(node))
-    members = {node for node, name in named.items() if name == net.upper()}
-    if not members:
+    seeds = {node for node, name in named.items() if name == net.upper()}
+    if not seeds:
         raise NetError(f"{path}: no node of {net} in {subckt}")
-    waiting = list(members)
-    while waiting:
-        for other in joins.get(waiting.pop(), ()):
-            if other not in members:
-                members.add(other)
-                waiting.append(other)
+    members = _joined(body, seeds, path)
     found = {}
     for words in body:
         if words[0][0] in "Cc":
