@@ -156,3 +156,9 @@ def test_area_is_the_outline(memory):
     box = memory.cell.bbox_per_layer(memory.cell.layout().layer(*LAYERS["boundary"]))
     assert box.width() * DBU == pytest.approx(memory.width)
     assert box.height() * DBU == pytest.approx(memory.height)
+
+
+@pytest.mark.parametrize("key, port", [("input", "INP"), ("reference", "INN"), ("sae", "SAE")])
+def test_the_amplifier_s_pins_are_where_the_macro_reaches_them(parts, key, port):
+    pin = _port(parts["senseamp"], port)
+    assert (pin.x, pin.y) == pytest.approx(macro.AMPLIFIER[key])

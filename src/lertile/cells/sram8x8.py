@@ -77,32 +77,32 @@ def shields_beside(rbl_x):
     flank; even columns have their read line on the right, and each pair shares the track between them."""
     inner, outer = INNER_SHIELD, EDGE_SHIELD
     found = []
-    for c in range(0, COLUMNS, 2):
-        left, right = rbl_x[c], rbl_x[c + 1]
-        found.append(((snap(left - inner[1]), snap(left - inner[0])), [c]))
-        found.append(((snap(left + outer[0]), snap(right - outer[0])), [c, c + 1]))
-        found.append(((snap(right + inner[0]), snap(right + inner[1])), [c + 1]))
+    for column in range(0, COLUMNS, 2):
+        left, right = rbl_x[column], rbl_x[column + 1]
+        found.append(((snap(left - inner[1]), snap(left - inner[0])), [column]))
+        found.append(((snap(left + outer[0]), snap(right - outer[0])), [column, column + 1]))
+        found.append(((snap(right + inner[0]), snap(right + inner[1])), [column + 1]))
     return found
 
 
-def sram8x8(array, row, column, amplifier, wl_driver, write_driver, name="sram8x8"):
-    """array8x8 with row (the write drivers, drawn with its top at y = 0) under it, column (the write word-line
-    drivers, drawn in the array's frame) on its right and four rows of two amplifiers below, the read lines fanned
-    into a shielded channel between the amplifiers."""
-    wl = [f"WL{r}" for r in range(ROWS)]
-    rwl = [f"RWL{r}" for r in range(ROWS)]
-    din = [f"DIN{c}" for c in range(COLUMNS)]
-    dout = [f"DOUT{c}" for c in range(COLUMNS)]
+def sram8x8(array, writers, drivers, amplifier, wl_driver, write_driver, name="sram8x8"):
+    """array8x8 with writers (the row of write drivers, drawn with its top at y = 0) under it, drivers (the write
+    word-line drivers, drawn in the array's frame) on its right and four rows of two amplifiers below, the read
+    lines fanned into a shielded channel between the amplifiers."""
+    wl = [f"WL{row}" for row in range(ROWS)]
+    rwl = [f"RWL{row}" for row in range(ROWS)]
+    din = [f"DIN{column}" for column in range(COLUMNS)]
+    dout = [f"DOUT{column}" for column in range(COLUMNS)]
     block = new_block(name, wl + rwl + ["PRE_N", "WE"] + din + ["SAE", "VREF"] + dout + ["VDD", "VSS"])
     canvas, top = block.canvas, block.cell
     layout = canvas.layout
     children = {}
-    for part in (array, row, column, amplifier):
+    for part in (array, writers, drivers, amplifier):
         child = layout.create_cell(part.name)
         child.copy_tree(part.cell)
         children[part.name] = child.cell_index()
 
-    rbl_x = [_port(array, f"RBL{c}").x for c in range(COLUMNS)]
+    rbl_x = [_port(array, f"RBL{column}").x for column in range(COLUMNS)]
     centre = snap((rbl_x[3] + rbl_x[4]) / 2)
     first_track = snap(centre - (CHANNEL_TRACKS // 2) * PITCH)
     track_x = [snap(first_track + index * PITCH) for index in range(CHANNEL_TRACKS)]
@@ -112,42 +112,42 @@ def sram8x8(array, row, column, amplifier, wl_driver, write_driver, name="sram8x
 
     # heights, from the bottom up
     bottom_margin = 1.5
-    amp_bottoms = [snap(bottom_margin + (len(AMPLIFIER_ROWS) - 1 - k) * amp_height)
-                   for k in range(len(AMPLIFIER_ROWS))]
+    amp_bottoms = [snap(bottom_margin + (len(AMPLIFIER_ROWS) - 1 - place) * amp_height)
+                   for place in range(len(AMPLIFIER_ROWS))]
     fan_bottom = snap(amp_bottoms[0] + amp_height + rule("m3.2"))
-    shields = [snap(fan_bottom + MET3 / 2 + (4 - j) * 2 * LEVEL) for j in range(5)]
-    levels = [snap(shields[j] - LEVEL) for j in range(4)]
+    shields = [snap(fan_bottom + MET3 / 2 + (4 - line) * 2 * LEVEL) for line in range(5)]
+    levels = [snap(shields[line] - LEVEL) for line in range(4)]
     row_bottom = snap(shields[0] + MET3 / 2 + rule("m3.2"))
-    array_y = snap(row_bottom + row.facts["height"])
+    array_y = snap(row_bottom + writers.facts["height"])
     height = snap(array_y + array.height)
 
     # parts
     top.insert(db.CellInstArray(children[array.name], db.Trans(0, _units(array_y))))
-    top.insert(db.CellInstArray(children[row.name], db.Trans(0, _units(array_y))))
-    top.insert(db.CellInstArray(children[column.name], db.Trans(0, _units(array_y))))
+    top.insert(db.CellInstArray(children[writers.name], db.Trans(0, _units(array_y))))
+    top.insert(db.CellInstArray(children[drivers.name], db.Trans(0, _units(array_y))))
     amplifiers = {}
-    for k, (left_column, right_column) in enumerate(AMPLIFIER_ROWS):
-        y = amp_bottoms[k]
+    for place, (left_column, right_column) in enumerate(AMPLIFIER_ROWS):
+        y = amp_bottoms[place]
         top.insert(db.CellInstArray(children[amplifier.name],
                                     db.Trans(db.Trans.M90, _units(left_x + amp_width), _units(y))))
         top.insert(db.CellInstArray(children[amplifier.name], db.Trans(_units(right_x), _units(y))))
         amplifiers[left_column] = (left_x, y, True)
         amplifiers[right_column] = (right_x, y, False)
 
-    def at(column_index, local):
+    def at(column, local):
         """A point of a column's amplifier, from its own frame."""
-        x0, y0, mirrored = amplifiers[column_index]
+        x0, y0, mirrored = amplifiers[column]
         x, y = local
         return (snap(x0 + amp_width - x) if mirrored else snap(x0 + x)), snap(y0 + y)
 
     # the read lines' drops from the row to their levels, each between its column's shields
     shield_x = shields_beside(rbl_x)
-    for c in range(COLUMNS):
-        level_y = levels[LEVELS[c]]
-        canvas.rect("met2", rbl_x[c] - TRACK / 2, level_y, rbl_x[c] + TRACK / 2, row_bottom)
-        via2_pads(canvas, rbl_x[c], level_y)
+    for column in range(COLUMNS):
+        level_y = levels[LEVELS[column]]
+        canvas.rect("met2", rbl_x[column] - TRACK / 2, level_y, rbl_x[column] + TRACK / 2, row_bottom)
+        via2_pads(canvas, rbl_x[column], level_y)
     for x, columns in shield_x:
-        low = min(levels[LEVELS[c]] for c in columns)
+        low = min(levels[LEVELS[column]] for column in columns)
         canvas.rect("met2", x[0], snap(low - LEVEL + MET3 / 2), x[1], row_bottom)
 
     # the fan's shields across, and each level's runs into the channel
@@ -156,39 +156,39 @@ def sram8x8(array, row, column, amplifier, wl_driver, write_driver, name="sram8x
     for y in shields:
         canvas.rect("met3", fan_left, y - MET3 / 2, fan_right, y + MET3 / 2)
         for x, columns in shield_x:
-            low = min(levels[LEVELS[c]] for c in columns)
+            low = min(levels[LEVELS[column]] for column in columns)
             if y >= snap(low - LEVEL):
                 via2_pads(canvas, (x[0] + x[1]) / 2, y)
-    for c in range(COLUMNS):
-        level_y = levels[LEVELS[c]]
-        x_track = track_x[TRACKS[c]]
-        canvas.rect("met3", min(rbl_x[c], x_track) - MET3_PAD / 2, level_y - MET3_PAD / 2,
-                    max(rbl_x[c], x_track) + MET3_PAD / 2, level_y + MET3_PAD / 2)
+    for column in range(COLUMNS):
+        level_y = levels[LEVELS[column]]
+        x_track = track_x[TRACKS[column]]
+        canvas.rect("met3", min(rbl_x[column], x_track) - MET3_PAD / 2, level_y - MET3_PAD / 2,
+                    max(rbl_x[column], x_track) + MET3_PAD / 2, level_y + MET3_PAD / 2)
         via2_pads(canvas, x_track, level_y)
 
     # the channel: each read line down its track to its amplifier's row, between grounded tracks
     peel = {}
-    for c in range(COLUMNS):
-        x_track = track_x[TRACKS[c]]
-        y_peel = at(c, AMPLIFIER["input"])[1]
-        peel[c] = y_peel
-        canvas.rect("met2", x_track - TRACK / 2, y_peel, x_track + TRACK / 2, levels[LEVELS[c]])
+    for column in range(COLUMNS):
+        x_track = track_x[TRACKS[column]]
+        y_peel = at(column, AMPLIFIER["input"])[1]
+        peel[column] = y_peel
+        canvas.rect("met2", x_track - TRACK / 2, y_peel, x_track + TRACK / 2, levels[LEVELS[column]])
         via1_pads(canvas, x_track, y_peel, along="h")
-        canvas.label("met2", f"RBL{c}", x_track, snap((y_peel + levels[LEVELS[c]]) / 2))
+        canvas.label("met2", f"RBL{column}", x_track, snap((y_peel + levels[LEVELS[column]]) / 2))
     deepest = min(peel.values())
     for index in range(0, CHANNEL_TRACKS, 2):
-        beside = [c for c in range(COLUMNS) if abs(TRACKS[c] - index) == 1]
-        top_y = shields[min(LEVELS[c] for c in beside)]
+        beside = [column for column in range(COLUMNS) if abs(TRACKS[column] - index) == 1]
+        top_y = shields[min(LEVELS[column] for column in beside)]
         x = track_x[index]
         canvas.rect("met2", x - TRACK / 2, snap(deepest - 1.0), x + TRACK / 2, top_y)
         via2_pads(canvas, x, top_y)
 
     # from the channel into each amplifier's input, between grounded met1 lines tied to the channel's tracks
-    for c in range(COLUMNS):
-        x_track = track_x[TRACKS[c]]
-        x_pin, y_pin = at(c, AMPLIFIER["input"])
+    for column in range(COLUMNS):
+        x_track = track_x[TRACKS[column]]
+        x_pin, y_pin = at(column, AMPLIFIER["input"])
         canvas.rect("met1", min(x_pin, x_track), y_pin - MET1 / 2, max(x_pin, x_track), y_pin + MET1 / 2)
-        mirrored = amplifiers[c][2]
+        mirrored = amplifiers[column][2]
         inner = snap(x_pin + (1 if mirrored else -1) * (AMPLIFIER["pad_half"] + rule("m1.2") + 0.06))
         outer = snap(x_track + (0.2 if mirrored else -0.2))
         crossed = [track_x[index] for index in range(0, CHANNEL_TRACKS, 2)
@@ -218,41 +218,41 @@ def sram8x8(array, row, column, amplifier, wl_driver, write_driver, name="sram8x
         via2_pads(canvas, x, bottom_margin / 2)
     canvas.rect("met4", sae_x - MET4 / 2, 0, sae_x + MET4 / 2, at(0, AMPLIFIER["sae"])[1] + MET4_PAD / 2)
 
-    for k, (left_column, right_column) in enumerate(AMPLIFIER_ROWS):
+    for place, (left_column, right_column) in enumerate(AMPLIFIER_ROWS):
         # the reference from the outer trunk into each input pad
-        for c, x_trunk in ((left_column, trunk_vref_left), (right_column, trunk_vref_right)):
-            x_pin, y_pin = at(c, AMPLIFIER["reference"])
+        for column, x_trunk in ((left_column, trunk_vref_left), (right_column, trunk_vref_right)):
+            x_pin, y_pin = at(column, AMPLIFIER["reference"])
             canvas.rect("met1", min(x_pin, x_trunk), y_pin - MET1 / 2, max(x_pin, x_trunk), y_pin + MET1 / 2)
             via1_pads(canvas, x_trunk, y_pin, along="h")
         # sense enable across the row
         y_sae = at(left_column, AMPLIFIER["sae"])[1]
         x_end = at(right_column, AMPLIFIER["sae"])[0]
         canvas.rect("met4", sae_x - MET4 / 2, y_sae - MET4_PAD / 2, x_end + MET4_PAD / 2, y_sae + MET4_PAD / 2)
-        for c in (left_column, right_column):
-            via3_pads(canvas, at(c, AMPLIFIER["sae"])[0], y_sae)
+        for column in (left_column, right_column):
+            via3_pads(canvas, at(column, AMPLIFIER["sae"])[0], y_sae)
         # the outer supply tracks of both amplifiers to the trunks
         for key, x_trunk, track in (("vdd", trunk_vdd, "vdd_track"), ("vss", trunk_vss, "vss_track")):
             y = at(left_column, AMPLIFIER[key])[1]
             ends = []
-            for c in (left_column, right_column):
-                x, _ = at(c, AMPLIFIER[key])
+            for column in (left_column, right_column):
+                x, _ = at(column, AMPLIFIER[key])
                 low, high = AMPLIFIER[track]
-                x_low, _ = at(c, (low, 0))
-                x_high, _ = at(c, (high, 0))
+                x_low, _ = at(column, (low, 0))
+                x_high, _ = at(column, (high, 0))
                 canvas.rect("met2", min(x_low, x_high), y - 0.25, max(x_low, x_high), y + 0.25)
                 stack_to_met4(canvas, x, y, met4_along="h")
                 ends.append(x)
             canvas.rect("met4", x_trunk - TRUNK / 2, y - MET4_PAD / 2, max(ends) + MET4_PAD / 2, y + MET4_PAD / 2)
             stack_to_met4(canvas, x_trunk, y, met4_along="h")
         # the outputs, met4 pads over each amplifier
-        for c in (left_column, right_column):
-            x, y = at(c, AMPLIFIER["dout"])
+        for column in (left_column, right_column):
+            x, y = at(column, AMPLIFIER["dout"])
             via1_pads(canvas, x, y, along="v")
             stack_to_met4(canvas, x, y, met4_along="h")
-            block.port(dout[c], "met4", x, y)
+            block.port(dout[column], "met4", x, y)
 
     # the write drivers' enable and ground from the left edge
-    facts = row.facts
+    facts = writers.facts
     centres = sorted(snap((x[0] + x[1]) / 2) for x, _ in shield_x)
     if centres != sorted(facts["shields_x"]):
         raise ValueError(f"{name}: the shields under the array stand at {centres} and the write row's at "
@@ -266,53 +266,53 @@ def sram8x8(array, row, column, amplifier, wl_driver, write_driver, name="sram8x
 
     # data from the left edge for the left half and from the right edge for the right half, one met3 track a
     # column, so that the halves share the track heights
-    width = snap(max(column.width, trunk_vref_right + 0.5))
-    for c in range(COLUMNS):
-        x_strip, low, high = facts["din"][c]
-        index = c if c < COLUMNS // 2 else COLUMNS - 1 - c
+    width = snap(max(drivers.width, trunk_vref_right + 0.5))
+    for column in range(COLUMNS):
+        x_strip, low, high = facts["din"][column]
+        index = column if column < COLUMNS // 2 else COLUMNS - 1 - column
         y = snap(array_y + high - 0.3 - index * DIN_PITCH)
         if y < array_y + low + MET3_PAD / 2 + rule("via2.5"):
-            raise ValueError(f"{name}: the DIN strip of column {c} does not reach its track")
-        x_edge = 0 if c < COLUMNS // 2 else width
+            raise ValueError(f"{name}: the DIN strip of column {column} does not reach its track")
+        x_edge = 0 if column < COLUMNS // 2 else width
         canvas.rect("met3", min(x_edge, x_strip - MET3_PAD / 2), y - MET3 / 2, max(x_edge, x_strip + MET3_PAD / 2),
                     y + MET3 / 2)
         via2_pads(canvas, x_strip, y)
-        block.port(din[c], "met3", 0.2 if c < COLUMNS // 2 else width - 0.2, y)
+        block.port(din[column], "met3", 0.2 if column < COLUMNS // 2 else width - 0.2, y)
 
     # the macro's edges, and the word-line pins carried to the right edge
     block.outline(width, height)
-    for r in range(ROWS):
-        pin = _port(column, f"IN{r}")
+    for row in range(ROWS):
+        pin = _port(drivers, f"IN{row}")
         canvas.rect("met1", pin.x, array_y + pin.y - MET1 / 2, width, array_y + pin.y + MET1 / 2)
-        block.port(wl[r], "met1", width - 0.1, array_y + pin.y)
-    for r in range(ROWS):
-        port = _port(array, rwl[r])
-        block.port(rwl[r], "met1", port.x, array_y + port.y)
+        block.port(wl[row], "met1", width - 0.1, array_y + pin.y)
+    for row in range(ROWS):
+        port = _port(array, rwl[row])
+        block.port(rwl[row], "met1", port.x, array_y + port.y)
     pre_n = _port(array, "PRE_N")
     block.port("PRE_N", "met1", pre_n.x, array_y + pre_n.y)
     block.port("SAE", "met4", sae_x, 0.2)
     block.port("VREF", "met3", (trunk_vref_left + trunk_vref_right) / 2, bottom_margin / 2)
     block.port("VDD", "met2", trunk_vdd, 0.2, use="power")
     block.port("VSS", "met2", trunk_vss, 0.2, use="ground")
-    for c in range(COLUMNS):
-        canvas.label("met2", f"BL{c}", _port(array, f"BL{c}").x, array_y + 0.1)
-        canvas.label("met2", f"BLB{c}", _port(array, f"BLB{c}").x, array_y + 0.1)
+    for column in range(COLUMNS):
+        canvas.label("met2", f"BL{column}", _port(array, f"BL{column}").x, array_y + 0.1)
+        canvas.label("met2", f"BLB{column}", _port(array, f"BLB{column}").x, array_y + 0.1)
 
     # the twin
     twin = block.twin
-    lines = [f"WL_LINE{r}" for r in range(ROWS)]
-    nets = {**{f"WL{r}": lines[r] for r in range(ROWS)}}
+    lines = [f"WL_LINE{row}" for row in range(ROWS)]
+    nets = {**{f"WL{row}": lines[row] for row in range(ROWS)}}
     twin.place("array", array.twin, [nets.get(port, port) for port in array.twin.ports])
-    for r in range(ROWS):
-        nets = {"IN": wl[r], "WL": lines[r], "VDD": "VDD", "VSS": "VSS"}
-        twin.place(f"row{r}_wl_driver", wl_driver.twin, [nets[port] for port in wl_driver.twin.ports])
-    for c in range(COLUMNS):
-        nets = {"WE": "WE", "DIN": din[c], "BL": f"BL{c}", "BLB": f"BLB{c}", "VDD": "VDD", "VSS": "VSS"}
-        twin.place(f"column{c}_write_driver", write_driver.twin, [nets[port] for port in write_driver.twin.ports])
-    for c in range(COLUMNS):
-        nets = {"INP": f"RBL{c}", "INN": "VREF", "SAE": "SAE", "OUT": f"OUT{c}", "OUTB": f"OUTB{c}",
-                "DOUT": dout[c], "VDD": "VDD", "VSS": "VSS"}
-        twin.place(f"column{c}_senseamp", amplifier.twin, [nets[port] for port in amplifier.twin.ports])
+    for row in range(ROWS):
+        nets = {"IN": wl[row], "WL": lines[row], "VDD": "VDD", "VSS": "VSS"}
+        twin.place(f"row{row}_wl_driver", wl_driver.twin, [nets[port] for port in wl_driver.twin.ports])
+    for column in range(COLUMNS):
+        nets = {"WE": "WE", "DIN": din[column], "BL": f"BL{column}", "BLB": f"BLB{column}", "VDD": "VDD", "VSS": "VSS"}
+        twin.place(f"column{column}_write_driver", write_driver.twin, [nets[port] for port in write_driver.twin.ports])
+    for column in range(COLUMNS):
+        nets = {"INP": f"RBL{column}", "INN": "VREF", "SAE": "SAE", "OUT": f"OUT{column}", "OUTB": f"OUTB{column}",
+                "DOUT": dout[column], "VDD": "VDD", "VSS": "VSS"}
+        twin.place(f"column{column}_senseamp", amplifier.twin, [nets[port] for port in amplifier.twin.ports])
     check_reach(top)
     block.facts = {"array_y": array_y, "amplifiers": amplifiers, "channel": track_x, "fan": levels,
                    "area_um2": round(width * height, 2)}
