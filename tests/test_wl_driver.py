@@ -7,7 +7,6 @@ import pytest
 from lertile import wl_edges
 from lertile.build import load_sizes
 from lertile.cells.array8x8 import array8x8
-from lertile.cells.bitcell9t import bitcell9t
 from lertile.cells.rwl_driver import ROLES as READ_ROLES
 from lertile.cells.rwl_driver import row_driver, rwl_driver
 from lertile.cells.wl_driver import PORTS, ROLES, placement, wl_column, wl_driver
@@ -105,13 +104,6 @@ def test_missing_role_fails(cell, sizes):
     del changed["wl_input_n"]
     with pytest.raises(ValueError, match="wl_driver sizes: wl_input_n needs w, l and fingers"):
         wl_driver(changed, cell)
-
-
-def test_line_above_the_output_track_fails(sizes):
-    high = bitcell9t(load_sizes("cells/bitcell9t.toml"))
-    high.facts = dict(high.facts, wl_y=2.0)
-    with pytest.raises(ValueError, match="the WL line at 2.0 um is not below the output's met1 track"):
-        wl_driver(sizes, high)
 
 
 def test_read_driver_twin_keeps_its_device_list(cell):

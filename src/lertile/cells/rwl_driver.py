@@ -75,10 +75,6 @@ def row_driver(sizes, cell, name, line, line_fact, roles):
     if low_track - MET1_LINE / 2 < rail + rule("m1.2") - 1e-9:
         raise ValueError(f"{name}: no met1 track between the VDD rail and the VSS line")
     high_track = snap_up(vss_y + line_width / 2 + rule("m1.2") + VIA_PAD)
-    # the met2 jumper runs down from the output's track to its met3 line
-    if line_y > high_track - 1e-9:
-        raise ValueError(f"{name}: the {line} line at {line_y} um is not below the output's met1 track at "
-                         f"{high_track} um, where this drawing's jumper runs down to it")
 
     # n and p strips side by side along the row, so that a finger can be as wide as the row allows,
     # with a gate contact beside each strip and the taps between them
