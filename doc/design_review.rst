@@ -213,3 +213,73 @@ These cases were found by reading the plan and the specification. Each was check
      - The pattern cannot detect swapped columns or a read of the wrong row.
      - Not built yet
      - Words 0x33 and 0x0F added, complementary words in rows 0 and 7 before either is read, and the Verilog model run over all eight rows (the array's description, Pattern bench). Open under ``sram9t:spec:pattern*`` and ``lertile:view:verilog``.
+
+Review of the macro's periphery
+-------------------------------
+
+Before ``sram8x8`` and the ``pattern`` bench were filed, one reader who had no part in the plan read the step against the specification, the plan, the measured array and amplifier, and signoff's documentation, and a second reader read the step's work items against the locked files and the project as built. Both worked cases through by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - Id
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Status and coverage
+   * - DR21
+     - The locked rows ``pattern_errors`` and ``pattern_bits`` named ``array8x8``, while the ``pattern`` deck instantiates the extracted ``sram8x8``. signoff gives a row a value only from a bench that holds the row's cell, so both rows would fail for ever.
+     - serious
+     - Both rows are locked on ``sram8x8`` with their limits unchanged (the plan's Sign-off section).
+     - Fixed in the lock. ``signoff/sram9t.limits.toml`` is the locked file, whose rows name ``sram8x8``, and ``sram8x8`` is now a sign-off cell. The ``pattern`` bench is the step after the timing table, and both rows stay open under ``sram9t:spec:pattern*``.
+   * - DR22
+     - Eight amplifiers in four rows put read lines up to 70 um past one another. A line that reads 1 floats at about 70 fF until ``SAE`` while an unshielded neighbour that reads 0 falls, at about 2.4 mV of margin a micrometre, so a long run loses most of the margin for a 1.
+     - serious
+     - Each ``RBL`` route runs between grounded ``VSS`` tracks on its own layer from the array's edge to the amplifier, and the read budget holds crosstalk onto a floating ``RBL`` to 10 mV (the plan's Sram8x8 section).
+     - Built in ``sram8x8``. Each line runs between grounded tracks through the write row, the fan and the channel, and into its amplifier between grounded met1 lines, and no read line crosses another (``test_no_read_line_crosses_another_on_any_layer`` in ``tests/test_sram8x8.py``). ``python -m lertile.crosstalk`` gives the couplings that the macro adds to the array's own and fails a column over 10 mV. Its worst column took 7.80 mV in the run of the macro's description, Load and crosstalk, with every added signal coupling taken as a full fall. Its cases are in ``tests/test_crosstalk.py``. The comparison of the worst column with a transient of the extracted macro is part of the timing step that follows. The two read lines of a mirrored pair inside the array are not shielded, which the description states with its figures.
+   * - DR23
+     - The margins were to be taken when the tail turns on, at one read, with no history set, so a 200 mV figure there is about 180 mV at the decision and the reads with two falling neighbours were never measured.
+     - serious
+     - The margins are taken at the decision, as the kick bench measures them, at every read and column, and the read before the margin read is 0x10 (the plan's Benches section).
+     - Not built yet. The ``pattern`` bench is the step after the timing table, and the rows stay open under ``lertile:bench:read_margin``.
+   * - DR24
+     - A write pulse that ends at the crossing of Q and QB leaves the cell on its separatrix, and ``SAE`` to ``DOUT`` timed to 50% leaves ``DOUT`` near 0.8 V at the sample, so the pattern would pass or fail by chance.
+     - serious
+     - Each limit of the timing table is defined by a settled result: the least ``WL`` pulse by Q - QB past 0.9 VDD after ``WL`` falls, ``SAE`` to ``DOUT`` to 0.9 or 0.1 VDD, the precharge to 10 mV of VDD, and the recommended timing adds 20% (the plan's Sram8x8 section).
+     - Not built yet. The macro's timing table is the next step, on the extracted ``sram8x8`` that this step signs off.
+   * - DR25
+     - In the pattern's DR16 read the background rows share the clamp current with row 7, so its line sources about half the current of the ``rbl`` bench's sag case.
+     - minor
+     - The pattern's description says so, and ``rwl_sag`` on ``array8x8`` stays the judge of the sag (the plan's Benches section).
+     - ``rwl_sag`` is built and met (the array's description). The ``pattern`` bench's note waits for that bench, open under ``sram9t:spec:pattern*``.
+   * - DR26
+     - The route's load was to be compared with 8.27 fF, the column without its precharge drain, not with the 9.32 fF that the macro's ``RBL`` holds.
+     - minor
+     - The comparison is with 9.32 fF (the plan's Sram8x8 section).
+     - Built. ``python -m lertile.crosstalk`` prints each line's AC load with ``SAE`` high, and the macro's description compares it with 9.32 fF.
+   * - DR27
+     - The plan called the held node behind the pass device ``INP``, the built amplifier's input pin, which is ``RBL`` itself. Timed on it, ``RWL`` to ``SAE`` comes out about 50 ps where ``HP`` needs about 1.2 ns at sf.
+     - serious
+     - ``SAE``, the precharge time and the margins are taken on ``HP``, and the macro keeps ``HP`` named (the plan's Sram8x8 section).
+     - Partly built. The macro's extracted netlist names each held node, such as ``xcolumn0_senseamp_hp`` (the macro's description, Ports). Timing on it is part of the timing step, and the margins of the pattern step.
+   * - DR28
+     - The example sequence read 0x10 from row 0 and then 0x00 from row 7 before the margin read, so the read before 0xCC was not the one the condition asks for.
+     - serious
+     - 0x00 from row 7 is read before 0x10 from row 0, then 0xCC (the plan's Benches section).
+     - Not built yet. Part of the ``pattern`` step, open under ``sram9t:spec:pattern*``.
+   * - DR29
+     - The hand figure for the margin of a 1 took the swing at ``SAE`` times the kept share, about -35 mV for a line that hardly moves, against about 245 mV measured.
+     - serious
+     - For a 1 the hand figure is the 250 mV by which ``VREF`` sits below VDD, less droop and crosstalk, times the kept share, about 213 mV (the plan's Sram8x8 section).
+     - Not built yet. Part of the ``pattern`` step, open under ``lertile:bench:read_margin``.
+   * - DR30
+     - A precharge that starts and ends while ``SAE`` is high passes the behavioural model, while on the macro the held node of a read of 0 then sits below ``VREF`` and the next read of 1 decides 0.
+     - serious
+     - The model flags ``PRE_N`` rising before ``SAE`` has fallen or sooner after it than the least precharge time (the plan's Sram8x8 section).
+     - Not built yet. Part of the views step, open under ``lertile:view:verilog``.
+   * - DR31
+     - The crosstalk budget took a neighbour's fall of 1.5 V at sf, but at ff a column that reads 0 with its other cells off falls from 1.98 V nearly to ground, about 13 mV on a line held to 10 mV at 1.5 V.
+     - serious
+     - The budget takes the fall from VDD to 0 V at 1.98 V (the plan's Sram8x8 section).
+     - Built. ``lertile.crosstalk`` takes every added signal coupling as a fall of 1.98 V over the load at ff (``test_the_macro_adds_to_the_array_by_the_array_names`` in ``tests/test_crosstalk.py`` checks the arithmetic at 1.98 V).

@@ -12,7 +12,7 @@ import klayout.lay as lay
 HERE = os.path.dirname(os.path.abspath(__file__))
 # the drawn layers only; labels and the outline would hide the shapes at this scale
 SHOWN = ["64/20", "65/20", "65/44", "66/20", "66/44", "67/20", "67/44", "68/20", "68/44", "69/20", "69/44", "70/20",
-         "235/4"]
+         "70/44", "71/20", "235/4"]
 PICTURES = [
     ("core2x2", None, "core2x2.png", 1000, 640),
     ("core8x8", (0.0, 0.0, 7.5, 5.0), "core8x8_corner.png", 1000, 667),
@@ -23,6 +23,9 @@ PICTURES = [
     ("sample_common_centroid_pair", None, "sample_common_centroid_pair.png", 1000, 639),
     ("sample_current_mirror", None, "sample_current_mirror.png", 1000, 443),
     ("senseamp", None, "senseamp.png", 1000, 1148),
+    ("sram8x8", None, "sram8x8.png", 600, 1287),
+    ("sram8x8", (20.0, 90.0, 48.0, 110.0), "sram8x8_fan.png", 1000, 714),
+    ("sram8x8", (8.0, 88.0, 60.0, 98.0), "sram8x8_channel.png", 1000, 192),
 ]
 
 

@@ -1,6 +1,6 @@
 # array8x8
 
-`array8x8` is the macro as far as its read column: `core8x8` with a column of read word-line drivers on its left and a row of precharge devices on its top, one block drawn by `lertile.cells.array8x8` with the sizes of `cells/array8x8.toml`. The write drivers and the sense amplifiers come in a later step, and until then the bit lines are pins. This page describes the array, its core, the drivers and the precharge, and holds the rules that the array's benches and behavioural model must follow. The array's open items are `sram9t:spec:pattern*`, `lertile:bench:read_margin` and `lertile:view:verilog` in `signoff/pending`.
+`array8x8` is the macro as far as its read column: `core8x8` with a column of read word-line drivers on its left and a row of precharge devices on its top, one block drawn by `lertile.cells.array8x8` with the sizes of `cells/array8x8.toml`. The bit lines are the array's pins, and the macro `sram8x8` joins them to its write drivers and sense amplifiers, as its description gives. This page describes the array, its core, the drivers and the precharge, and holds the rules that the array's benches and behavioural model must follow. The array's open items are `sram9t:spec:pattern*`, `lertile:bench:read_margin` and `lertile:view:verilog` in `signoff/pending`.
 
 ## The read column
 

@@ -101,6 +101,15 @@ The offset of each sample of that run, drawn by `.venv/bin/python doc/pictures/o
 
 The amplifier is extracted with capacitance alone, as `signoff/sram9t.toml` states, because its rc netlist with 2,833 resistors simulates about seven times slower. With no mismatch at tt the offset bench gave -0.07 mV on the c netlist and -2.71 mV on the rc netlist of the same layout, built at commit f808b9e, so the rows see the wire resistance's share of the systematic offset, about 3 mV, only through this comparison.
 
+The offset rows were run once on the "rc" extraction, outside CI, on a scratch copy of the configuration without the amplifier's `parasitics = "c"` line: `signoff sim signoff/sram9t_rc.toml offset --corner tt --samples 40` at commit bb4b9ac, 27 minutes on two cores. The amplifier's drawing and sizes are those of the macro `sram8x8`.
+
+| Row | Limit | Figure on "rc" |
+|---|---|---|
+| `sa_offset_sigma` | at most 15 mV | 11.63 mV |
+| `sa_offset_3sigma` | from -45 mV to 45 mV | -37.62 mV to 32.14 mV |
+
+The samples lay between -32.15 and 17.51 mV, and a run recorded at commit 137b80c gave the same figures to the digits it printed, 11.63 mV and -37.6 to 32.1 mV.
+
 ### Second method for the offset
 
 The same test draws input device B 10% narrower in a copy of the twin, with no mismatch, and bisects its offset with the bench. A square-law pair offsets by half its overdrive times the width difference. The overdrive is taken as twice the input device's current over its transconductance, each integrated from `SAE` until the first latch node leaves VDD by a tenth, when regeneration takes over. In its run at commit 5ac114b the bisection gave -21.0 mV and the square law -23.0 mV at an overdrive of 460 mV, and the test holds the two within 35% and of one sign.
