@@ -1,19 +1,13 @@
-"""Crosstalk onto a floating read bit line from the macro's routes, from the extracted netlists of sram8x8 and
-array8x8.
-
-A line that reads 1 floats until SAE, and a neighbour that reads 0 can fall from VDD to 0 V before it, 1.98 V at
-ff. The figure of a column is every coupling of its RBL to a signal net that the macro adds to the array's own,
-taken as falling that far, over the whole load of the line with the amplifier's input attached. The line's own
-held node is left out, since the open pass device joins it to the line until SAE rises.
-"""
+"""Crosstalk onto a floating read bit line from the macro's routes, from the extracted sram8x8 and array8x8."""
 
 import argparse
 import sys
 
 from .netcap import NetError, couplings_ff, load_ff, ports
 
-# the read budget's share for crosstalk onto a floating RBL (the plan's read budget)
+# the read budget's share for crosstalk onto a floating RBL that reads 1
 LIMIT_MV = 10.0
+# a neighbour that reads 0 with its other cells off falls from VDD nearly to 0 V before SAE, most at ff
 SWING_V = 1.98
 SUPPLIES = {"VDD", "VSS", "0", "GND"}
 COLUMNS = 8
@@ -68,8 +62,6 @@ def macro_bias(names, vdd):
             bias[port] = 0
         elif port == "VREF":
             bias[port] = vdd - 0.25
-        elif port.startswith("DOUT"):
-            bias[port] = vdd
         else:
             bias[port] = vdd
     return bias
@@ -92,6 +84,7 @@ def main(argv=None):
         macro = couplings_ff(args.macro, "sram8x8", net)
         array = couplings_ff(args.array, "array8x8", net)
         extra = added(signal(macro), signal(array))
+        # the open pass device joins the line's own held node to it until SAE rises
         extra.pop(f"XCOLUMN{column}_SENSEAMP_HP", None)
         load = load_ff(args.macro, "sram8x8", net, bias, corner=("ff", SWING_V, -40), inner_bias=SWING_V,
                        klu=True)

@@ -387,7 +387,6 @@ def write_delay(path, vdd, wl="v(wl)", cells=(("v(q_0)", "v(qb_0)"), ("v(q_1)", 
     return WriteDelay(*delays)
 
 
-
 # a write driver's line counts as low at this share of VDD and as restored at the complement
 LINE_LOW = 0.1
 
