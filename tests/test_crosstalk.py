@@ -79,3 +79,29 @@ def test_an_inner_net_load_by_ac_equals_the_hand_sum(tmp_path):
 def test_the_program_fails_on_a_missing_macro(tmp_path, capsys):
     with pytest.raises(NetError, match="No such file"):
         crosstalk.main(["--macro", str(tmp_path / "none.spice"), "--array", _case("array.spice")])
+
+
+def test_a_column_leaves_out_its_own_held_node():
+    macro = {"VSS": 6.0, "RBL1": 1.5, "XCOLUMN2_SENSEAMP_HP": 0.2, "XCOLUMN3_SENSEAMP_HP": 0.1}
+    extra, figure = crosstalk.column_figure(2, macro, {"VSS": 5.0, "RBL1": 1.0}, 70.0, 15.0)
+    assert extra == pytest.approx({"RBL1": 0.5, "XCOLUMN3_SENSEAMP_HP": 0.1})
+    assert figure == pytest.approx(0.6 * 1.98 / 70.0 * 1e3)
+
+
+@pytest.mark.parametrize("wiring, fails", [(4.99, True), (5.0, False)])
+def test_a_line_with_less_wiring_than_the_array_column_fails(wiring, fails):
+    macro, array = {"VSS": wiring}, {"VSS": 4.0, "RBL1": 1.0}
+    if fails:
+        with pytest.raises(NetError, match="RBL0 carries 4.99 fF of wiring in the macro, less than"):
+            crosstalk.column_figure(0, macro, array, 70.0, 15.0)
+    else:
+        assert crosstalk.column_figure(0, macro, array, 70.0, 15.0)[1] == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("load, fails", [(15.0, True), (15.01, False)])
+def test_a_load_that_does_not_grow_with_the_amplifier_s_input_fails(load, fails):
+    if fails:
+        with pytest.raises(NetError, match="RBL4 loads 15.00 fF with the amplifier's input and 15.00 fF"):
+            crosstalk.column_figure(4, {"VSS": 6.0}, {"VSS": 5.0}, load, 15.0)
+    else:
+        crosstalk.column_figure(4, {"VSS": 6.0}, {"VSS": 5.0}, load, 15.0)

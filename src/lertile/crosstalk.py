@@ -40,6 +40,22 @@ def crosstalk_mv(couplings, load, swing=SWING_V):
     return sum(signal(couplings).values()) * swing / load * 1e3
 
 
+def column_figure(column, macro, array, load, line):
+    """A column's added signal couplings and crosstalk in mV, from its line's couplings in the macro and in the
+    array alone, its load with the amplifier's input and its load with the pass device off. A line that carries
+    less wiring than the array's column, or whose load does not grow when the pass device joins the amplifier's
+    input, is not the macro's read line."""
+    if sum(macro.values()) < sum(array.values()):
+        raise NetError(f"RBL{column} carries {sum(macro.values()):.2f} fF of wiring in the macro, less than the "
+                       f"{sum(array.values()):.2f} fF of the array's column")
+    if not load > line:
+        raise NetError(f"RBL{column} loads {load:.2f} fF with the amplifier's input and {line:.2f} fF without it")
+    extra = added(signal(macro), signal(array))
+    # the open pass device joins the line's own held node to it until SAE rises
+    extra.pop(f"XCOLUMN{column}_SENSEAMP_HP", None)
+    return extra, crosstalk_mv(extra, load)
+
+
 def worst(figures):
     """The column with the largest figure, and the figure."""
     if not figures:
@@ -83,18 +99,15 @@ def main(argv=None):
         net = f"RBL{column}"
         macro = couplings_ff(args.macro, "sram8x8", net)
         array = couplings_ff(args.array, "array8x8", net)
-        extra = added(signal(macro), signal(array))
-        # the open pass device joins the line's own held node to it until SAE rises
-        extra.pop(f"XCOLUMN{column}_SENSEAMP_HP", None)
         load = load_ff(args.macro, "sram8x8", net, bias, corner=("ff", SWING_V, -40), inner_bias=SWING_V,
                        klu=True)
         line = load_ff(args.macro, "sram8x8", net, isolated, corner=("ff", SWING_V, -40), inner_bias=SWING_V,
                        klu=True)
-        figures[column] = crosstalk_mv(extra, load)
+        extra, figures[column] = column_figure(column, macro, array, load, line)
         listed[net] = extra
         largest = max(extra, key=lambda key: extra[key])
         print(f"{net:6} {sum(macro.values()):9.2f} {line:8.2f} {load:8.2f} {sum(signal(array).values()):8.2f} "
-              f"{sum(signal(extra).values()):8.2f} {largest:>18} {extra[largest]:.3f} {figures[column]:6.2f}")
+              f"{sum(extra.values()):8.2f} {largest:>18} {extra[largest]:.3f} {figures[column]:6.2f}")
     print("signal couplings the macro adds, in fF, over 0.005 fF")
     for net, extra in listed.items():
         shown = sorted(((name, value) for name, value in extra.items() if value > 0.005), key=lambda item: -item[1])

@@ -87,6 +87,11 @@ def _name(node):
     return node.split("__")[0].upper()
 
 
+def _nodes_of(body, net):
+    """Every node of the wiring that Magic named after the net, by name alone."""
+    return {node for words in body if words[0][0] in "CcRr" for node in words[1:3] if _name(node) == net.upper()}
+
+
 def couplings_ff(path, subckt, net):
     """Every wiring capacitor between the net and another net, summed by that net's name, in fF; a capacitor to
     ground counts under 0. The net need not be a port."""
@@ -96,7 +101,7 @@ def couplings_ff(path, subckt, net):
         if words[0][0] in "CcRr":
             for node in words[1:3]:
                 named.setdefault(node, _name(node))
-    seeds = {node for node, name in named.items() if name == net.upper()}
+    seeds = _nodes_of(body, net)
     if not seeds:
         raise NetError(f"{path}: no node of {net} in {subckt}")
     members = _joined(body, seeds, path)
@@ -174,11 +179,11 @@ def _held(text, nodeset):
 def exposed(path, subckt, net, folder):
     """A copy of the netlist in folder whose subcircuit has an inner net as one more port, named as the net."""
     text = Path(path).read_text()
-    ports, body = _lines(path, subckt)
-    nodes = {node for words in body if words[0][0] in "CcRr" for node in words[1:3]}
-    node = next((node for node in sorted(nodes) if _name(node) == net.upper()), None)
-    if node is None:
+    _, body = _lines(path, subckt)
+    nodes = sorted(_nodes_of(body, net))
+    if not nodes:
         raise NetError(f"{path}: no node of {net} in {subckt}")
+    node = nodes[0]
     lines = text.split("\n")
     for index, line in enumerate(lines):
         words = line.split()

@@ -208,10 +208,9 @@ def sram8x8(array, writers, drivers, amplifier, wl_driver, write_driver, name="s
     for x in (trunk_vref_left, trunk_vref_right):
         canvas.rect("met2", x - TRACK / 2, bottom_margin / 2, x + TRACK / 2,
                     at(0, AMPLIFIER["reference"])[1] + 0.2)
-    for x, y_top in ((trunk_vss, array_y + _port(array, "VSS").y), (trunk_vdd, array_y + 0.15)):
+    for x, y_top in ((trunk_vss, array_y + _port(array, "VSS").y), (trunk_vdd, array_y + _port(array, "VDD").y)):
         canvas.rect("met2", x - TRUNK / 2, 0, x + TRUNK / 2, y_top + 0.2)
         via1_pads(canvas, x, y_top, along="h")
-    canvas.rect("met2", trunk_vss - TRUNK / 2, 0, trunk_vss + TRUNK / 2, 0.5)
     canvas.rect("met3", trunk_vref_left - MET3_PAD / 2, bottom_margin / 2 - MET3 / 2,
                 trunk_vref_right + MET3_PAD / 2, bottom_margin / 2 + MET3 / 2)
     for x in (trunk_vref_left, trunk_vref_right):
@@ -301,7 +300,7 @@ def sram8x8(array, writers, drivers, amplifier, wl_driver, write_driver, name="s
     # the twin
     twin = block.twin
     lines = [f"WL_LINE{row}" for row in range(ROWS)]
-    nets = {**{f"WL{row}": lines[row] for row in range(ROWS)}}
+    nets = {f"WL{row}": lines[row] for row in range(ROWS)}
     twin.place("array", array.twin, [nets.get(port, port) for port in array.twin.ports])
     for row in range(ROWS):
         nets = {"IN": wl[row], "WL": lines[row], "VDD": "VDD", "VSS": "VSS"}

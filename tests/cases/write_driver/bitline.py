@@ -27,7 +27,7 @@ OUT = ROOT / "build" / "write_driver"
 EDGE = 50e-12
 # WE rises, WL pulses while the line is low, WE falls after WL and the pull-ups restore the line
 WE_ON, WL_ON, WL_OFF, WE_OFF, END = 0.2e-9, 0.8e-9, 1.8e-9, 2.3e-9, 3.5e-9
-# the write bench's least trip point, at fs, as doc/sizing.md gives it for the present cell
+# the write bench's least trip point, at fs, as the sizing study's description gives it for the present cell
 TRIP = 0.5717
 
 
