@@ -83,9 +83,19 @@ def _checked(log, code):
     return text
 
 
-def batch(folder, text, name="run.sp", hang_minutes=HANG_MINUTES):
-    """One ngspice run through spicelib in its own folder, waited for; returns the log's text."""
+def batch(folder, text, name="run.sp", hang_minutes=HANG_MINUTES, reuse=False):
+    """One ngspice run through spicelib in its own folder, waited for; returns the log's text. With reuse, a
+    folder whose deck is the same text and whose log shows a clean finish is not run again."""
     folder = Path(folder)
+    deck_path, log = folder / name, folder / Path(name).with_suffix(".log")
+    # a run cut short leaves a log without ngspice's closing time figures
+    if reuse and deck_path.is_file() and log.is_file() and deck_path.read_text() == text:
+        try:
+            found = _checked(log, 0)
+        except SimulationError:
+            found = ""
+        if "Total elapsed time" in found:
+            return found
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / name).write_text(text)
