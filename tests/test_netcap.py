@@ -3,7 +3,7 @@ import os
 import pytest
 
 from lertile import netcap
-from lertile.netcap import NetError, core_bias, load_ff, nodes, wiring_ff
+from lertile.netcap import NetError, core_bias, load_ff, nodes, resistance_ohm, wiring_ff
 
 CASES = os.path.join(os.path.dirname(__file__), "cases", "netcap")
 
@@ -21,6 +21,34 @@ def test_wiring_counts_capacitors_leaving_the_net_only():
     # C0, C1 and the continued C4 leave A; C2 joins two of A's own nodes
     assert wiring_ff(_case("block.spice"), "block", "A") == pytest.approx(3.5)
     assert wiring_ff(_case("block.spice"), "block", "B") == pytest.approx(5.0)
+
+
+def _wires(folder, *lines):
+    path = folder / "wires.spice"
+    path.write_text("\n".join([".subckt wires A B VSS", *lines, ".ends wires", ""]))
+    return str(path)
+
+
+def test_resistance_of_a_chain_adds(tmp_path):
+    chain = _wires(tmp_path, "Rw0 A A__n1 100", "Rw1 A__n1 A__t0 250", "C0 A__t0 VSS 1e-15")
+    assert resistance_ohm(chain, "wires", "A", "A__t0") == pytest.approx(350)
+    assert resistance_ohm(chain, "wires", "a__t0", "a") == pytest.approx(350)
+
+
+def test_resistance_of_two_in_parallel(tmp_path):
+    parallel = _wires(tmp_path, "Rw0 A A__t0 100", "Rw1 A__t0 A 300")
+    assert resistance_ohm(parallel, "wires", "A", "A__t0") == pytest.approx(75)
+
+
+@pytest.mark.parametrize("lines, first, second, message", [
+    (["Rw0 A A__t0 100"], "A", "A__t9", "no resistor of wires reaches A__t9"),
+    (["Rw0 A A__t0 100", "Rw1 B B__t0 100"], "A", "B__t0", "no resistors join A and B__t0"),
+    (["Rw0 A A__n1 100", "Rw1 A__n1 A__t0 1x0"], "A", "A__t0", "unreadable element line: Rw1 A__n1 A__t0 1x0"),
+    (["Rw0 A A__t0 0"], "A", "A__t0", "no positive value: Rw0 A A__t0 0"),
+])
+def test_resistance_of_bad_nodes_or_values_fails(tmp_path, lines, first, second, message):
+    with pytest.raises(NetError, match=message):
+        resistance_ohm(_wires(tmp_path, *lines), "wires", first, second)
 
 
 @pytest.mark.parametrize("name, subckt, net, message", [

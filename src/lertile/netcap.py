@@ -1,4 +1,5 @@
-"""The capacitance of a net in an extracted netlist, as Magic wrote its wiring and as an AC run sees its load."""
+"""The capacitance of a net in an extracted netlist, as Magic wrote its wiring and as an AC run sees its load,
+and the resistance of its wiring between two nodes."""
 
 import argparse
 import math
@@ -6,6 +7,8 @@ import re
 import sys
 import tempfile
 from pathlib import Path
+
+import numpy as np
 
 from .simulate import Run, deck
 
@@ -133,6 +136,45 @@ def wiring_ff(path, subckt, net):
     if count == 0:
         raise NetError(f"{path}: no wiring capacitor touches {net}")
     return total * 1e15
+
+
+def resistance_ohm(path, subckt, first, second):
+    """The effective resistance in ohms between two nodes that wire resistors join, from the conductance matrix
+    of the resistors of their net with the first node grounded. Node names match in any case, as SPICE reads
+    them."""
+    _, body = _lines(path, subckt)
+    wires = []
+    for words in body:
+        if words[0][0] in "Rr":
+            if _value(words, path) <= 0:
+                raise NetError(f"{path}: resistor of no positive value: {' '.join(words)}")
+            wires.append([words[0], words[1].lower(), words[2].lower(), words[3]])
+    touched = {node for words in wires for node in words[1:3]}
+    for node in (first, second):
+        if node.lower() not in touched:
+            raise NetError(f"{path}: no resistor of {subckt} reaches {node}")
+    ground, probe = first.lower(), second.lower()
+    members = _joined(wires, {ground}, path)
+    if probe not in members:
+        raise NetError(f"{path}: no resistors join {first} and {second}")
+    if probe == ground:
+        return 0.0
+    # conductance matrix without the ground row
+    index = {node: number for number, node in enumerate(sorted(members - {ground}))}
+    matrix = np.zeros((len(index), len(index)))
+    for words in wires:
+        if words[1] in members:
+            siemens = 1 / float(words[3])
+            ends = [index.get(node) for node in words[1:3]]
+            for one, other in (ends, ends[::-1]):
+                if one is not None:
+                    matrix[one, one] += siemens
+                    if other is not None:
+                        matrix[one, other] -= siemens
+    # one ampere into the probe
+    current = np.zeros(len(index))
+    current[index[probe]] = 1.0
+    return float(np.linalg.solve(matrix, current)[index[probe]])
 
 
 # a node set by .nodeset counts as held once it is this close to the level set, in volts
