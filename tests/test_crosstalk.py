@@ -105,3 +105,66 @@ def test_a_load_that_does_not_grow_with_the_amplifier_s_input_fails(load, fails)
             crosstalk.column_figure(4, {"VSS": 6.0}, {"VSS": 5.0}, load, 15.0)
     else:
         crosstalk.column_figure(4, {"VSS": 6.0}, {"VSS": 5.0}, load, 15.0)
+
+
+def _read_trace(path, victim_level, neighbour_level, end=2e-9, pin_falls=True):
+    """The read pin falls at 0.5 ns, the victim's line and held node move to victim_level and every other
+    column's to neighbour_level by 1.5 ns."""
+    import numpy as np
+
+    time = np.linspace(0, end, 201)
+    ramp = np.clip((time - 0.5e-9) / 1e-9, 0, 1)
+    columns = {"v(rwl0)": np.where(time < 0.5e-9, 1.98, 0.0) if pin_falls else np.full_like(time, 1.98)}
+    for kind in ("rbl", "hp"):
+        for column in range(8):
+            level = victim_level if column == 0 else neighbour_level
+            columns[f"v({kind}{column})"] = 1.98 + (level - 1.98) * ramp
+    rows = [" ".join(f"{value:.6e}" for value in (moment, *(values[index] for values in columns.values())))
+            for index, moment in enumerate(time)]
+    path.write_text(" ".join(["time", *columns]) + "\n" + "\n".join(rows) + "\n")
+    return path
+
+
+PROBES = ["v(rwl0)"] + [f"v(rbl{column})" for column in range(8)] + [f"v(hp{column})" for column in range(8)]
+
+
+def test_the_transient_drop_is_the_victim_beside_falling_lines_under_it_beside_still_ones(tmp_path):
+    falling = _read_trace(tmp_path / "falling.txt", 1.97, 0.1)
+    still = _read_trace(tmp_path / "still.txt", 1.975, 1.98)
+    found = crosstalk.transient_drop(falling, still, PROBES, 1.98, 0, 1.5e-9, 2e-9)
+    assert found.drop == pytest.approx(0.005, abs=1e-6)
+    assert found.falls["v(rbl1)"] == pytest.approx(1.88, abs=1e-6)
+
+
+def test_a_transient_that_ends_before_its_sample_fails(tmp_path):
+    falling = _read_trace(tmp_path / "falling.txt", 1.97, 0.1, end=1.2e-9)
+    still = _read_trace(tmp_path / "still.txt", 1.975, 1.98)
+    with pytest.raises(crosstalk.MeasureError, match="ends at"):
+        crosstalk.transient_drop(falling, still, PROBES, 1.98, 0, 1.5e-9, 2e-9)
+
+
+def test_a_transient_without_a_read_fails(tmp_path):
+    falling = _read_trace(tmp_path / "falling.txt", 1.97, 0.1, pin_falls=False)
+    still = _read_trace(tmp_path / "still.txt", 1.975, 1.98)
+    with pytest.raises(crosstalk.MeasureError, match="never falls"):
+        crosstalk.transient_drop(falling, still, PROBES, 1.98, 0, 1.5e-9, 2e-9)
+
+
+def test_the_formula_weighs_each_coupling_by_its_net_fall():
+    # 1 fF falling 1.9 V and 0.5 fF falling 1 V over 80 fF
+    found = crosstalk.formula_mv({"RBL1": 1.0, "RBL2": 0.5, "SAE": 3.0}, {"RBL1": 1.9, "RBL2": 1.0}, 80.0)
+    assert found == pytest.approx(2.4 / 80 * 1e3)
+
+
+def test_the_transient_decks_read_the_victim_as_1_and_the_others_as_0_or_1(tmp_path):
+    from lertile.timing import Netlist
+
+    netlist = Netlist(("macro.spice",), "_")
+    corner = {"process": "ff", "vdd": 1.98, "temp": -40}
+    decks, probes, end = crosstalk.transient_decks(netlist, corner, 7, 1e-9)
+    assert probes[0] == "v(rwl0)" and probes[8] == "v(xmacro.rbl7)"
+    falling = decks["falling"]
+    assert "v(xmacro.xarray_xcore_row0_column7_q)={vdd * 1}" in falling
+    assert "v(xmacro.xarray_xcore_row0_column6_q)={vdd * 0}" in falling
+    assert "v(xmacro.xarray_xcore_row3_column6_q)={vdd * 1}" in falling
+    assert "v(xmacro.xarray_xcore_row0_column6_q)={vdd * 1}" in decks["still"]

@@ -5,6 +5,7 @@ import pytest
 
 from lertile import timing
 from lertile.measure import MeasureError
+from lertile.simulate import SimulationError
 
 VDD = 1.8
 END = 2e-9
@@ -314,3 +315,24 @@ def test_write_pins_place_din_and_we_by_the_limit():
     assert pins["WE"] == (0, [timing.WE_EARLY, timing.WRITE_AT + 200e-12 - 20e-12])
     assert pins["DIN5"] == (0, [])
     assert end == pytest.approx(timing.WRITE_AT + 200e-12 + timing.TAIL)
+
+
+@pytest.fixture(scope="module")
+def tt():
+    from lertile.kick import corners
+
+    return corners()["tt"]
+
+
+def test_short_form_writes_and_reads_the_twin(tmp_path, tt):
+    netlist = timing.twin("build")
+    assert timing.write_run(netlist, tt, tmp_path / "write", "wl_pulse", 1, 300e-12)
+    douts, backs = timing.read_run(netlist, tt, tmp_path / "read", 7, 0x55, 1e-9)
+    assert all(0 < time < timing.SAE_HIGH for time in douts)
+    assert all((time is None) == bool(timing.bit(0x55, column)) for column, time in enumerate(backs))
+
+
+def test_short_form_refuses_a_missing_netlist(tmp_path, tt):
+    netlist = timing.Netlist((str(tmp_path / "sram8x8.spice"),), "_")
+    with pytest.raises(SimulationError, match="ngspice exited with 1"):
+        timing.write_run(netlist, tt, tmp_path / "write", "wl_pulse", 1, 300e-12)

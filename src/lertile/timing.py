@@ -48,8 +48,10 @@ READ_ROWS = (0, 7)
 READ_WORDS = (0x55, 0xAA)
 # bisection brackets and tolerance, in seconds
 PULSE_BRACKET = (EDGE, 400e-12)
-SETUP_HIGH = 400e-12
+SETUP_HIGH = 250e-12
 TOLERANCE = 2e-12
+# the setups and holds span a wider bracket, and twice the tolerance keeps their runs to seven a bisection
+MARGIN_TOLERANCE = 4e-12
 # the runs' largest time step; each pin's edge sets breakpoints that step more finely
 STEP = 20e-12
 # times of the write decks: WL rises at WRITE_AT, and the run goes on for TAIL after WL falls
@@ -361,7 +363,7 @@ def least_pulse(netlist, corner, folder, data, tolerance=TOLERANCE):
                   *PULSE_BRACKET, tolerance)
 
 
-def least_margin(netlist, corner, folder, kind, data, pulse, tolerance=TOLERANCE):
+def least_margin(netlist, corner, folder, kind, data, pulse, tolerance=MARGIN_TOLERANCE):
     """The least setup or hold of kind at the given pulse, which may be negative."""
     return bisect(lambda value: write_run(netlist, corner, step_folder(folder, value), kind, data, pulse, value),
                   -pulse, SETUP_HIGH, tolerance)
@@ -446,7 +448,7 @@ def measure(netlist, known, names, build, workers, tolerance=TOLERANCE, rows=REA
             limits[name]["read_row"] = max(found, key=found.get)
         pulse = recommended(worst({name: limits[name]["wl_pulse"] for name in names})[1])
         margins = {(name, kind, data): pool.submit(least_margin, netlist, known[name], out / name / f"{kind}_{data}",
-                                                   kind, data, pulse, tolerance)
+                                                   kind, data, pulse, 2 * tolerance)
                    for name in names for kind in ("din_setup", "we_setup", "din_hold", "we_hold") for data in (0, 1)}
         reads = {(name, word): pool.submit(read_run, netlist, known[name], out / name / f"read_{word:02x}",
                                            limits[name]["read_row"], word, limits[name]["rwl_to_sae"])
