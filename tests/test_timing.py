@@ -336,3 +336,9 @@ def test_short_form_refuses_a_missing_netlist(tmp_path, tt):
     netlist = timing.Netlist((str(tmp_path / "sram8x8.spice"),), "_")
     with pytest.raises(SimulationError, match="ngspice exited with 1"):
         timing.write_run(netlist, tt, tmp_path / "write", "wl_pulse", 1, 300e-12)
+
+
+def test_dout_valid_only_after_sae_falls_fails(tmp_path):
+    late = SETTLE[:5] + [3.5e-9] + SETTLE[6:]
+    with pytest.raises(MeasureError, match="v\\(dout5\\) is valid only at"):
+        timing.dout_times(read_trace(tmp_path, 0x55, late), VDD, "v(sae)", DOUTS, 0x55, 8e-9)

@@ -63,7 +63,8 @@ TAIL = 0.8e-9
 PRECHARGE_END = 0.5e-9
 READ_AT = 0.8e-9
 SWING_RUN = 4e-9
-SAE_HIGH = 3e-9
+# the extracted amplifier took 1.65 ns from SAE to DOUT at tt in a trial read, against 0.9 ns for its twin
+SAE_HIGH = 4.5e-9
 RWL_BEFORE_SAE_FALLS = 0.3e-9
 AFTER_SAE = 3e-9
 LIMITS = ("wl_pulse", "din_setup", "we_setup", "din_hold", "we_hold", "rwl_to_sae", "sae_to_dout", "precharge")
@@ -251,9 +252,11 @@ def _stays(path, time, values, level, sense, start, name):
 
 def dout_times(path, vdd, sae, douts, word, end):
     """Seconds from SAE's rising 50% point until each DOUT is valid for the bit of word it reads, and stays so to
-    the run's end. A DOUT that did not start at the other value, or ends wrong or undecided, fails."""
+    the run's end. A DOUT that did not start at the other value, ends wrong or undecided, or is valid only after
+    SAE falls, fails."""
     time, vectors = _trace(path, [sae, *douts], end)
     rise = _pin_edge(path, time, vectors, sae, vdd, "rise")
+    fall = crossing(time[time > rise], vectors[sae][time > rise], vdd / 2, "fall")
     times = []
     for column, name in enumerate(douts):
         value = bit(word, column)
@@ -266,7 +269,11 @@ def dout_times(path, vdd, sae, douts, word, end):
             raise MeasureError(f"{path}: {name} ends at {values[-1]:.3f} V in a read of {value}, so the read "
                                "decided wrong")
         level = VALID * vdd if value else (1 - VALID) * vdd
-        times.append(_stays(path, time, values, level, value, rise, name) - rise)
+        valid = _stays(path, time, values, level, value, rise, name)
+        # the output latch may finish a late decision as the amplifier resets, which is no read
+        if fall is not None and valid > fall:
+            raise MeasureError(f"{path}: {name} is valid only at {valid:.4g} s, after SAE falls at {fall:.4g} s")
+        times.append(valid - rise)
     return times
 
 
