@@ -1,4 +1,5 @@
 import tomllib
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -342,3 +343,47 @@ def test_dout_valid_only_after_sae_falls_fails(tmp_path):
     late = SETTLE[:5] + [3.5e-9] + SETTLE[6:]
     with pytest.raises(MeasureError, match="v\\(dout5\\) is valid only at"):
         timing.dout_times(read_trace(tmp_path, 0x55, late), VDD, "v(sae)", DOUTS, 0x55, 8e-9)
+
+
+CASES = Path(__file__).resolve().parent / "cases" / "timing"
+
+
+def recorded():
+    with open(CASES / "pulses.toml", "rb") as handle:
+        return tomllib.load(handle)
+
+
+def recorded_write(name, rows=None):
+    """The recorded write's arguments, with the trace cut to its first rows when given."""
+    pulses = recorded()
+    data = pulses["data"]
+    _, end = timing.write_pins("wl_pulse", data, pulses[f"{name}_ps"] * 1e-12, 0.0)
+    initial = [timing.WORDS[1 - data]] * timing.ROWS
+    return end, initial, timing.WORDS[data]
+
+
+@pytest.mark.parametrize("name, took", [("under", False), ("over", True)])
+def test_recorded_pulses_either_side_of_the_limit(name, took):
+    end, initial, word = recorded_write(name)
+    netlist = timing.extracted("build")
+    assert timing.wrote(CASES / f"{name}.txt", 1.8, netlist.cell, initial, timing.WRITTEN, word, end) is took
+
+
+def test_recorded_pulses_lie_within_the_bisection_tolerance():
+    pulses = recorded()
+    assert 0 < pulses["over_ps"] - pulses["under_ps"] <= timing.TOLERANCE * 1e12 + 1e-6
+
+
+def test_recorded_write_cut_short_fails(tmp_path):
+    end, initial, word = recorded_write("over")
+    lines = (CASES / "over.txt").read_text().split("\n")
+    cut = tmp_path / "over.txt"
+    cut.write_text("\n".join(lines[:-20]) + "\n")
+    with pytest.raises(MeasureError, match="before the sequence's"):
+        timing.wrote(cut, 1.8, timing.extracted("build").cell, initial, timing.WRITTEN, word, end)
+
+
+def test_run_that_ends_where_its_deck_rounds_the_end_is_whole(tmp_path):
+    end = 1.4636719e-9
+    path = cells_trace(tmp_path, OLD, [0x00] * 7 + [0xFF], end=float(f"{end:.6g}"))
+    assert timing.wrote(path, VDD, names, OLD, 7, 0xFF, end)

@@ -160,13 +160,18 @@ def macro_deck(netlist, title, corner, pins, data, end, probes, dout=None):
     return deck(title, body, netlist.files, corner["process"], corner["vdd"], corner["temp"])
 
 
+def _ended(path, time, end):
+    """A run that stops before the end its deck gives, which holds six digits, was cut short."""
+    if time[-1] < float(f"{end:.6g}") * (1 - 1e-9):
+        raise MeasureError(f"{path}: ends at {time[-1]:.6g} s, before the sequence's {end:.6g} s")
+
+
 def _trace(path, names, end):
     vectors = read_wrdata(path, names)
     time = vectors["scale"]
     if time[0] != 0 or not np.all(np.diff(time) > 0):
         raise MeasureError(f"{path}: the time scale does not rise from 0, so this is no transient")
-    if time[-1] < end * (1 - 1e-9):
-        raise MeasureError(f"{path}: ends at {time[-1]:.4g} s, before the sequence's {end:.4g} s")
+    _ended(path, time, end)
     return time, vectors
 
 
@@ -183,9 +188,8 @@ def stored(path, vdd, names, data, end):
     vectors = read_wrdata(path, [names(row, column, node) for row in range(ROWS) for column in range(COLUMNS)
                                  for node in ("q", "qb")])
     time = vectors["scale"]
-    if time[-1] < end * (1 - 1e-9):
-        raise MeasureError(f"{path}: ends at {time[-1]:.4g} s, before the sequence's {end:.4g} s")
-    last = time >= end - WINDOW
+    _ended(path, time, end)
+    last = time >= time[-1] - WINDOW
     words = []
     for row in range(ROWS):
         word = 0
