@@ -69,10 +69,10 @@ def test_cell_left_at_its_metastable_point_fails(tmp_path):
         timing.wrote(cells_trace(tmp_path, OLD, final, stuck=(7, 3)), VDD, names, OLD, 7, 0xFF, END)
 
 
-def test_cell_that_settles_inside_the_window_is_not_yet_settled(tmp_path):
+def test_cell_short_of_its_state_at_the_end_is_not_settled(tmp_path):
     path = cells_trace(tmp_path, OLD, [0x00] * 7 + [0xFF])
     text = path.read_text().split("\n")
-    # the cell in row 7, column 0 only reaches its state at the last sample
+    # the cell in row 7, column 0 ends 0.8 VDD apart
     header = text[0].split()
     q, qb = header.index(names(7, 0, "q")), header.index(names(7, 0, "qb"))
     for index in range(len(text) - 5, len(text) - 2):
@@ -387,3 +387,31 @@ def test_run_that_ends_where_its_deck_rounds_the_end_is_whole(tmp_path):
     end = 1.4636719e-9
     path = cells_trace(tmp_path, OLD, [0x00] * 7 + [0xFF], end=float(f"{end:.6g}"))
     assert timing.wrote(path, VDD, names, OLD, 7, 0xFF, end)
+
+
+def edited_cell(path, row, column, levels):
+    """The trace with the cell's Q - QB set to each of levels over the last samples, the lower node at 0 V."""
+    text = path.read_text().split("\n")
+    header = text[0].split()
+    q, qb = header.index(names(row, column, "q")), header.index(names(row, column, "qb"))
+    last = len(text) - 1 - len(levels)
+    for index, level in zip(range(last, len(text) - 1), levels):
+        words = text[index].split()
+        words[q], words[qb] = f"{max(level, 0.0):.6e}", f"{max(-level, 0.0):.6e}"
+        text[index] = " ".join(words)
+    path.write_text("\n".join(text))
+    return path
+
+
+def test_cell_that_falls_back_slowly_has_settled(tmp_path):
+    path = cells_trace(tmp_path, OLD, OLD)
+    # row 3, column 3 holds 0 and returns from -1.55 V to -1.70 V over the last window
+    path = edited_cell(path, 3, 3, [-1.55, -1.58, -1.62, -1.66, -1.70])
+    assert timing.stored(path, VDD, names, OLD, END)[3] == 0
+
+
+def test_cell_that_crosses_over_within_the_window_is_not_settled(tmp_path):
+    path = cells_trace(tmp_path, OLD, OLD)
+    path = edited_cell(path, 3, 3, [-0.3, 0.4, 1.0, 1.65, 1.70])
+    with pytest.raises(timing.Unsettled, match="row 3 and column 3"):
+        timing.stored(path, VDD, names, OLD, END)

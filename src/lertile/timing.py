@@ -25,7 +25,8 @@ INPUTS = ([f"WL{row}" for row in range(ROWS)] + [f"RWL{row}" for row in range(RO
 PORTS = INPUTS + ["VREF"] + [f"DOUT{column}" for column in range(COLUMNS)] + ["VDD", "VSS"]
 # the pins' edges, 0 to 100%, with each edge's 50% point at the time the sequence gives
 EDGE = 50e-12
-# a written cell has settled once Q - QB stays past this share of VDD over the run's last WINDOW
+# a cell has settled once Q - QB ends past this share of VDD, with one sign over the run's last WINDOW; a cell
+# that nearly flipped and fell back may still be short of it 600 ps after WL falls, so it is not asked to stay past
 SETTLED = 0.9
 WINDOW = 200e-12
 # SAE may rise once the held node has swung this far below VDD
@@ -183,7 +184,7 @@ def _pin_edge(path, time, vectors, pin, vdd, edge, after=0.0):
 
 
 def stored(path, vdd, names, data, end):
-    """The word each row holds at the run's end, from Q and QB over the last WINDOW, where names gives the vector
+    """The word each row holds at the run's end, from Q and QB at the end and over the last WINDOW, where names gives the vector
     of a row, column and node. A cell that does not start with its data, or ends away from both states, fails."""
     vectors = read_wrdata(path, [names(row, column, node) for row in range(ROWS) for column in range(COLUMNS)
                                  for node in ("q", "qb")])
@@ -199,9 +200,10 @@ def stored(path, vdd, names, data, end):
             if start < SETTLED * vdd:
                 raise MeasureError(f"{path}: the cell in row {row} and column {column} starts with Q - QB "
                                    f"{difference[0]:.3f} V, not its data {bit(data[row], column)}")
-            if np.all(difference[last] > SETTLED * vdd):
+            ending = difference[-1]
+            if ending > SETTLED * vdd and np.all(difference[last] > 0):
                 word |= 1 << column
-            elif not np.all(difference[last] < -SETTLED * vdd):
+            elif not (ending < -SETTLED * vdd and np.all(difference[last] < 0)):
                 raise Unsettled(f"{path}: the cell in row {row} and column {column} ends with Q - QB between "
                                 f"{difference[last].min():.3f} and {difference[last].max():.3f} V, so it has "
                                 "not settled")
