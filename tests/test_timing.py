@@ -281,8 +281,14 @@ def test_worst_of_nothing_fails():
 
 
 def test_recommended_adds_a_fifth_later():
-    assert timing.recommended(100e-12) == pytest.approx(120e-12)
-    assert timing.recommended(-100e-12) == pytest.approx(-80e-12)
+    assert timing.recommended("wl_pulse", 100e-12) == pytest.approx(120e-12)
+    assert timing.recommended("din_hold", 100e-12) == pytest.approx(120e-12)
+
+
+@pytest.mark.parametrize("limit", timing.STABLE)
+def test_a_setup_or_hold_under_zero_is_recommended_as_zero(limit):
+    assert timing.recommended(limit, -100e-12) == 0.0
+    assert timing.recommended(limit, -1e-15) == 0.0
 
 
 def test_pin_edges_are_centred_on_their_times():
@@ -305,7 +311,8 @@ def test_table_file_gives_each_corner_and_the_recommended_timing():
     table = tomllib.loads(text)
     assert table["corner"]["ss"]["wl_pulse_ps"] == pytest.approx(150)
     assert table["recommended"]["wl_pulse_ps"] == pytest.approx(180)
-    assert table["recommended"]["we_hold_ps"] == pytest.approx(-40)
+    assert table["corner"]["tt"]["we_hold_ps"] == pytest.approx(-50)
+    assert table["recommended"]["we_hold_ps"] == pytest.approx(0)
     assert table["recommended"]["precharge_ps"] == pytest.approx(1680)
 
 

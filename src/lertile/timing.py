@@ -51,8 +51,6 @@ READ_WORDS = (0x55, 0xAA)
 PULSE_BRACKET = (EDGE, 400e-12)
 SETUP_HIGH = 250e-12
 TOLERANCE = 2e-12
-# the setups and holds span a wider bracket, and twice the tolerance keeps their runs to seven a bisection
-MARGIN_TOLERANCE = 4e-12
 # the runs' largest time step; each pin's edge sets breakpoints that step more finely
 STEP = 20e-12
 # times of the write decks: WL rises at WRITE_AT, and the run goes on for TAIL after WL falls
@@ -68,6 +66,7 @@ SWING_RUN = 4e-9
 SAE_HIGH = 4.5e-9
 RWL_BEFORE_SAE_FALLS = 0.3e-9
 AFTER_SAE = 3e-9
+STABLE = ("din_setup", "we_setup", "din_hold", "we_hold")
 LIMITS = ("wl_pulse", "din_setup", "we_setup", "din_hold", "we_hold", "rwl_to_sae", "sae_to_dout", "precharge")
 TITLES = {"wl_pulse": "Least WL pulse", "din_setup": "DIN setup before WL rises",
           "we_setup": "WE setup before WL rises", "din_hold": "DIN hold after WL falls",
@@ -337,9 +336,11 @@ def worst(values):
     return name, values[name]
 
 
-def recommended(value):
-    """The worst corner's limit with MARGIN of its size added, later for a limit that is negative too."""
-    return value + MARGIN * abs(value)
+def recommended(limit, value):
+    """The worst corner's value of a limit with MARGIN of its size added. A setup or hold under zero is
+    recommended as zero, since a write keeps DIN and WE stable while WL is high."""
+    later = value + MARGIN * abs(value)
+    return max(later, 0.0) if limit in STABLE else later
 
 
 def write_pins(kind, data, pulse, value):
@@ -376,7 +377,7 @@ def least_pulse(netlist, corner, folder, data, tolerance=TOLERANCE):
                   *PULSE_BRACKET, tolerance)
 
 
-def least_margin(netlist, corner, folder, kind, data, pulse, tolerance=MARGIN_TOLERANCE):
+def least_margin(netlist, corner, folder, kind, data, pulse, tolerance=2 * TOLERANCE):
     """The least setup or hold of kind at the given pulse, which may be negative."""
     return bisect(lambda value: write_run(netlist, corner, step_folder(folder, value), kind, data, pulse, value),
                   -pulse, SETUP_HIGH, tolerance)
@@ -420,7 +421,7 @@ def table(limits, names):
     for limit in LIMITS:
         corner, value = worst({name: limits[name][limit] for name in names})
         lines.append(f"| {TITLES[limit]} | {' | '.join(f'{limits[name][limit] * 1e12:.0f}' for name in names)} | "
-                     f"{value * 1e12:.0f} ({corner}) | {recommended(value) * 1e12:.0f} |")
+                     f"{value * 1e12:.0f} ({corner}) | {recommended(limit, value) * 1e12:.0f} |")
     return "\n".join(lines)
 
 
@@ -435,7 +436,7 @@ def toml_text(limits, names, commit, pulse):
     lines.append("[recommended]")
     for limit in LIMITS:
         corner, value = worst({name: limits[name][limit] for name in names})
-        lines.append(f"{limit}_ps = {recommended(value) * 1e12:.1f}")
+        lines.append(f"{limit}_ps = {recommended(limit, value) * 1e12:.1f}")
     return "\n".join(lines) + "\n"
 
 
@@ -459,15 +460,16 @@ def measure(netlist, known, names, build, workers, tolerance=TOLERANCE, rows=REA
             found = {row: max(swings[(name, row)].result()) for row in rows}
             limits[name]["rwl_to_sae"] = max(found.values())
             limits[name]["read_row"] = max(found, key=found.get)
-        pulse = recommended(worst({name: limits[name]["wl_pulse"] for name in names})[1])
+        pulse = recommended("wl_pulse", worst({name: limits[name]["wl_pulse"] for name in names})[1])
+        # the setups and holds span a wider bracket, and twice the tolerance keeps them to seven runs
         margins = {(name, kind, data): pool.submit(least_margin, netlist, known[name], out / name / f"{kind}_{data}",
                                                    kind, data, pulse, 2 * tolerance)
-                   for name in names for kind in ("din_setup", "we_setup", "din_hold", "we_hold") for data in (0, 1)}
+                   for name in names for kind in STABLE for data in (0, 1)}
         reads = {(name, word): pool.submit(read_run, netlist, known[name], out / name / f"read_{word:02x}",
                                            limits[name]["read_row"], word, limits[name]["rwl_to_sae"])
                  for name in names for word in READ_WORDS}
         for name in names:
-            for kind in ("din_setup", "we_setup", "din_hold", "we_hold"):
+            for kind in STABLE:
                 limits[name][kind] = max(margins[(name, kind, data)].result() for data in (0, 1))
             douts = [reads[(name, word)].result()[0] for word in READ_WORDS]
             backs = [reads[(name, word)].result()[1] for word in READ_WORDS]
