@@ -58,6 +58,8 @@ WE_EARLY = 0.2e-9
 WRITE_AT = 0.6e-9
 RELEASE = 0.5e-9
 TAIL = 0.8e-9
+# a cell left near its separatrix may still be on its way 600 ps after WL falls, and is run again this long
+LONG_TAIL = 3e-9
 # times of the read decks
 PRECHARGE_END = 0.5e-9
 READ_AT = 0.8e-9
@@ -343,7 +345,7 @@ def recommended(limit, value):
     return max(later, 0.0) if limit in STABLE else later
 
 
-def write_pins(kind, data, pulse, value):
+def write_pins(kind, data, pulse, value, tail=TAIL):
     """The pins of a write of data into WRITTEN: the WL pulse, and DIN and WE placed by the kind of limit
     measured, the others at ample times."""
     rise, fall = WRITE_AT, WRITE_AT + pulse
@@ -353,19 +355,25 @@ def write_pins(kind, data, pulse, value):
     we_off = fall + value if kind == "we_hold" else fall + RELEASE
     pins = {f"WL{WRITTEN}": (0, [rise, fall]), "WE": (0, [we_on, we_off]), "PRE_N": (0, [])}
     for column in range(COLUMNS):
-        value_bit = bit(word, column)
-        pins[f"DIN{column}"] = (1 - value_bit if kind == "din_setup" else value_bit, din_changes)
-    return pins, fall + TAIL
+        written = bit(word, column)
+        pins[f"DIN{column}"] = (1 - written if kind == "din_setup" else written, din_changes)
+    return pins, fall + tail
 
 
-def write_run(netlist, corner, folder, kind, data, pulse, value=0.0):
-    """One write of data into row WRITTEN over its complement; whether it took."""
-    pins, end = write_pins(kind, data, pulse, value)
+def write_run(netlist, corner, folder, kind, data, pulse, value=0.0, tail=TAIL):
+    """One write of data into row WRITTEN over its complement; whether it took. A cell that has not settled by
+    the run's end is run again with LONG_TAIL, and one that has not settled then either fails."""
+    pins, end = write_pins(kind, data, pulse, value, tail)
     initial = [WORDS[1 - data]] * ROWS
     probes = [f"v(wl{WRITTEN})", "v(we)", "v(din0)"] + [netlist.cell(row, column, node) for row in range(ROWS)
                                                          for column in range(COLUMNS) for node in ("q", "qb")]
     batch(folder, reuse=True, text=macro_deck(netlist, "write", corner, pins, initial, end, probes))
-    return wrote(Path(folder) / "write.txt", corner["vdd"], netlist.cell, initial, WRITTEN, WORDS[data], end)
+    try:
+        return wrote(Path(folder) / "write.txt", corner["vdd"], netlist.cell, initial, WRITTEN, WORDS[data], end)
+    except Unsettled:
+        if tail == LONG_TAIL:
+            raise
+    return write_run(netlist, corner, Path(folder, "long"), kind, data, pulse, value, LONG_TAIL)
 
 
 def step_folder(folder, value):
