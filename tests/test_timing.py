@@ -422,3 +422,29 @@ def test_cell_that_crosses_over_within_the_window_is_not_settled(tmp_path):
     path = edited_cell(path, 3, 3, [-0.3, 0.4, 1.0, 1.65, 1.70])
     with pytest.raises(timing.Unsettled, match="row 3 and column 3"):
         timing.stored(path, VDD, names, OLD, END)
+
+
+def test_unsettled_write_runs_again_with_the_long_tail(monkeypatch, tmp_path, tt):
+    ends = []
+
+    def measured(path, vdd, names, data, row, word, end):
+        ends.append((Path(path).parent.name, end))
+        if len(ends) == 1:
+            raise timing.Unsettled("short tail")
+        return True
+
+    monkeypatch.setattr(timing, "batch", lambda folder, **keywords: None)
+    monkeypatch.setattr(timing, "wrote", measured)
+    assert timing.write_run(timing.twin("build"), tt, tmp_path / "step", "wl_pulse", 1, 100e-12)
+    assert [folder for folder, _ in ends] == ["step", "long"]
+    assert ends[1][1] - ends[0][1] == pytest.approx(timing.LONG_TAIL - timing.TAIL)
+
+
+def test_write_unsettled_after_the_long_tail_fails(monkeypatch, tmp_path, tt):
+    def measured(path, vdd, names, data, row, word, end):
+        raise timing.Unsettled("still moving")
+
+    monkeypatch.setattr(timing, "batch", lambda folder, **keywords: None)
+    monkeypatch.setattr(timing, "wrote", measured)
+    with pytest.raises(timing.Unsettled, match="still moving"):
+        timing.write_run(timing.twin("build"), tt, tmp_path / "step", "wl_pulse", 1, 100e-12)
