@@ -75,7 +75,7 @@ def test_cell_short_of_its_state_at_the_end_is_not_settled(tmp_path):
     # the cell in row 7, column 0 ends 0.8 VDD apart
     header = text[0].split()
     q, qb = header.index(names(7, 0, "q")), header.index(names(7, 0, "qb"))
-    for index in range(len(text) - 5, len(text) - 2):
+    for index in range(len(text) - 4, len(text) - 1):
         words = text[index].split()
         words[q], words[qb] = f"{VDD * 0.9:.6e}", f"{VDD * 0.1:.6e}"
         text[index] = " ".join(words)
