@@ -247,7 +247,7 @@ Before ``sram8x8`` and the ``pattern`` bench were filed, one reader who had no p
      - A write pulse that ends at the crossing of Q and QB leaves the cell on its separatrix, and ``SAE`` to ``DOUT`` timed to 50% leaves ``DOUT`` near 0.8 V at the sample, so the pattern would pass or fail by chance.
      - serious
      - Each limit of the timing table is defined by a settled result: the least ``WL`` pulse by Q - QB past 0.9 VDD after ``WL`` falls, ``SAE`` to ``DOUT`` to 0.9 or 0.1 VDD, the precharge to 10 mV of VDD, and the recommended timing adds 20% (the plan's Sram8x8 section).
-     - Not built yet. The macro's timing table is the next step, on the extracted ``sram8x8`` that this step signs off.
+     - Built. ``python -m lertile.timing`` measures the table on the extracted ``sram8x8`` at the five corners and writes ``cells/sram8x8_timing.toml`` with the recommended timing (the macro's description, Timing). The least pulse and the setups and holds are bisected on Q - QB past 0.9 VDD at the run's end, with a cell still moving 600 ps after ``WL`` falls run again with a 3 ns tail, ``SAE`` to ``DOUT`` runs to 0.9 or 0.1 VDD and must be reached before ``SAE`` falls, and the precharge to 10 mV. Covered by ``tests/test_timing.py``: a write just under and one just over the least pulse at tt recorded from the extracted macro, a cell left at its metastable point, a cell short of its state at the end, a run cut short, a missing or garbled trace, a ``DOUT`` that is undecided, wrong or valid only after ``SAE`` falls, the worst corner in both orders, and a short form that writes and reads the twin.
    * - DR25
      - In the pattern's DR16 read the background rows share the clamp current with row 7, so its line sources about half the current of the ``rbl`` bench's sag case.
      - minor
@@ -262,7 +262,7 @@ Before ``sram8x8`` and the ``pattern`` bench were filed, one reader who had no p
      - The plan called the held node behind the pass device ``INP``, the built amplifier's input pin, which is ``RBL`` itself. Timed on it, ``RWL`` to ``SAE`` comes out about 50 ps where ``HP`` needs about 1.2 ns at sf.
      - serious
      - ``SAE``, the precharge time and the margins are taken on ``HP``, and the macro keeps ``HP`` named (the plan's Sram8x8 section).
-     - Partly built. The macro's extracted netlist names each held node, such as ``xcolumn0_senseamp_hp`` (the macro's description, Ports). Timing on it is part of the timing step, and the margins of the pattern step.
+     - Partly built. The macro's extracted netlist names each held node, such as ``xcolumn0_senseamp_hp`` (the macro's description, Ports). ``RWL`` to ``SAE`` and the precharge time of the timing table are taken on ``HP`` (``test_swing_time_is_the_swing_over_the_slope`` and the precharge cases in ``tests/test_timing.py``). The margins on ``HP`` are part of the ``pattern`` step, open under ``lertile:bench:read_margin``.
    * - DR28
      - The example sequence read 0x10 from row 0 and then 0x00 from row 7 before the margin read, so the read before 0xCC was not the one the condition asks for.
      - serious

@@ -114,7 +114,8 @@ def simulate(netlist, corner, folder, pins, end):
     except (SimulationError, MeasureError) as error:
         raise SystemExit(str(error)) from None
     time = vectors["scale"]
-    if time[-1] < end * (1 - 1e-9):
+    # the deck gives the end to six digits
+    if time[-1] < float(f"{end:.6g}") * (1 - 1e-9):
         raise SystemExit(f"{shown(folder)}: the run ends at {time[-1]:.4g} s, before the sequence's {end:.4g} s")
     traces = {name: vectors[vector] for name, vector in names.items()}
     vdd, last = corner["vdd"], time >= end - timing.WINDOW

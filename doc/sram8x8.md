@@ -44,7 +44,7 @@ A stored 1 is Q = 1. `DIN` = 1 writes Q = 1, and a cell with Q = 1 keeps its rea
 
 A write is `WE` high with `DIN` stable, then one `WL` pulse, then `WE` low. `WL` may be high only while `WE` is high and `DIN` is stable. If the drivers release the bit lines first, both return to VDD with `WL` still high, and the cell holds its state in that bias (the bitcell's `disturb` bench), but the order is a misuse.
 
-A read is `PRE_N` low, then `PRE_N` high, then one `RWL` pin low, then `SAE` high once `HP` has swung 500 mV at the slowest corner, then `RWL` high, and `SAE` low once `DOUT` is valid. Once `SAE` is high the amplifiers' inputs are isolated, so the `RWL` pin may return high at once, and the next precharge and a write may start while the amplifiers resolve. `PRE_N` must not fall while an `RWL` line is low, since the precharge would then drive current through every read device that is on. The held inputs are charged again only after `SAE` falls, so `PRE_N` stays low for the precharge time after `SAE` falls. The timing table that sets these times on the extracted macro is the next step of the work.
+A read is `PRE_N` low, then `PRE_N` high, then one `RWL` pin low, then `SAE` high once `HP` has swung 500 mV at the slowest corner, then `RWL` high, and `SAE` low once `DOUT` is valid. Once `SAE` is high the amplifiers' inputs are isolated, so the `RWL` pin may return high at once, and the next precharge and a write may start while the amplifiers resolve. `PRE_N` must not fall while an `RWL` line is low, since the precharge would then drive current through every read device that is on. The held inputs are charged again only after `SAE` falls, so `PRE_N` stays low for the precharge time after `SAE` falls. The timing table below gives these times, measured on the extracted macro.
 
 ## Drivers
 
