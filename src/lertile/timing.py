@@ -77,7 +77,11 @@ TITLES = {"wl_pulse": "Least WL pulse", "din_setup": "DIN setup before WL rises"
 
 
 class Unsettled(MeasureError):
-    """A cell that ended a run away from both of its states."""
+    """A cell that ended a run away from both of its states, and its row."""
+
+    def __init__(self, message, row):
+        super().__init__(message)
+        self.row = row
 
 
 @dataclass(frozen=True)
@@ -207,7 +211,7 @@ def stored(path, vdd, names, data, end):
             elif not (ending < -SETTLED * vdd and np.all(difference[last] < 0)):
                 raise Unsettled(f"{path}: the cell in row {row} and column {column} ends with Q - QB between "
                                 f"{difference[last].min():.3f} and {difference[last].max():.3f} V, so it has "
-                                "not settled")
+                                "not settled", row)
         words.append(word)
     return words
 
@@ -362,7 +366,8 @@ def write_pins(kind, data, pulse, value, tail=TAIL):
 
 def write_run(netlist, corner, folder, kind, data, pulse, value=0.0, tail=TAIL):
     """One write of data into row WRITTEN over its complement; whether it took. A cell that has not settled by
-    the run's end is run again with LONG_TAIL, and one that has not settled then either fails."""
+    the run's end is run again with LONG_TAIL. A written cell that has not settled then either is a write that did
+    not take, and a cell of another row fails the run."""
     pins, end = write_pins(kind, data, pulse, value, tail)
     initial = [WORDS[1 - data]] * ROWS
     probes = [f"v(wl{WRITTEN})", "v(we)", "v(din0)"] + [netlist.cell(row, column, node) for row in range(ROWS)
@@ -370,8 +375,12 @@ def write_run(netlist, corner, folder, kind, data, pulse, value=0.0, tail=TAIL):
     batch(folder, reuse=True, text=macro_deck(netlist, "write", corner, pins, initial, end, probes))
     try:
         return wrote(Path(folder) / "write.txt", corner["vdd"], netlist.cell, initial, WRITTEN, WORDS[data], end)
-    except Unsettled:
+    except Unsettled as error:
         if tail == LONG_TAIL:
+            # a written cell still between its states has not settled to the data, so the write did not take;
+            # a cell of another row left so was disturbed, which no limit may hide
+            if error.row == WRITTEN:
+                return False
             raise
     return write_run(netlist, corner, Path(folder, "long"), kind, data, pulse, value, LONG_TAIL)
 
