@@ -237,7 +237,7 @@ Before ``sram8x8`` and the ``pattern`` bench were filed, one reader who had no p
      - Eight amplifiers in four rows put read lines up to 70 um past one another. A line that reads 1 floats at about 70 fF until ``SAE`` while an unshielded neighbour that reads 0 falls, at about 2.4 mV of margin a micrometre, so a long run loses most of the margin for a 1.
      - serious
      - Each ``RBL`` route runs between grounded ``VSS`` tracks on its own layer from the array's edge to the amplifier, and the read budget holds crosstalk onto a floating ``RBL`` to 10 mV (the plan's Sram8x8 section).
-     - Built in ``sram8x8``. Each line runs between grounded tracks through the write row, the fan and the channel, and into its amplifier between grounded met1 lines, and no read line crosses another (``test_no_read_line_crosses_another_on_any_layer`` in ``tests/test_sram8x8.py``). ``python -m lertile.crosstalk`` gives the couplings that the macro adds to the array's own and fails a column over 10 mV. Its worst column took 7.80 mV in the run of the macro's description, Load and crosstalk, with every added signal coupling taken as a full fall. Its cases are in ``tests/test_crosstalk.py``. The comparison of the worst column with a transient of the extracted macro is part of the timing step that follows. The two read lines of a mirrored pair inside the array are not shielded, which the description states with its figures.
+     - Built in ``sram8x8``. Each line runs between grounded tracks through the write row, the fan and the channel, and into its amplifier between grounded met1 lines, and no read line crosses another (``test_no_read_line_crosses_another_on_any_layer`` in ``tests/test_sram8x8.py``). ``python -m lertile.crosstalk`` gives the couplings that the macro adds to the array's own and fails a column over 10 mV. Its worst column took 7.80 mV in the run of the macro's description, Load and crosstalk, with every added signal coupling taken as a full fall. Its cases are in ``tests/test_crosstalk.py``. A transient of the extracted macro at ff, ``python -m lertile.crosstalk --transient 0``, dropped column 0's held node by 28.3 mV beside columns that read 0, against 26.0 mV from its couplings (the macro's description, Load and crosstalk). Nearly all of it comes through the 1.05 fF between the two read lines of a mirrored pair inside the array, which run unshielded and which the fix does not reach, so a floating 1 carries about 28 mV at ff, over the budget's 10 mV. The margin of a 1 under it is the ``pattern`` step's, open under ``lertile:bench:read_margin``, and a shield between the pair needs a change of the core.
    * - DR23
      - The margins were to be taken when the tail turns on, at one read, with no history set, so a 200 mV figure there is about 180 mV at the decision and the reads with two falling neighbours were never measured.
      - serious
@@ -247,7 +247,7 @@ Before ``sram8x8`` and the ``pattern`` bench were filed, one reader who had no p
      - A write pulse that ends at the crossing of Q and QB leaves the cell on its separatrix, and ``SAE`` to ``DOUT`` timed to 50% leaves ``DOUT`` near 0.8 V at the sample, so the pattern would pass or fail by chance.
      - serious
      - Each limit of the timing table is defined by a settled result: the least ``WL`` pulse by Q - QB past 0.9 VDD after ``WL`` falls, ``SAE`` to ``DOUT`` to 0.9 or 0.1 VDD, the precharge to 10 mV of VDD, and the recommended timing adds 20% (the plan's Sram8x8 section).
-     - Built. ``python -m lertile.timing`` measures the table on the extracted ``sram8x8`` at the five corners and writes ``cells/sram8x8_timing.toml`` with the recommended timing (the macro's description, Timing). The least pulse and the setups and holds are bisected on Q - QB past 0.9 VDD at the run's end, with a cell still moving 600 ps after ``WL`` falls run again with a 3 ns tail, ``SAE`` to ``DOUT`` runs to 0.9 or 0.1 VDD and must be reached before ``SAE`` falls, and the precharge to 10 mV. Covered by ``tests/test_timing.py``: a write just under and one just over the least pulse at tt recorded from the extracted macro, a cell left at its metastable point, a cell short of its state at the end, a run cut short, a missing or garbled trace, a ``DOUT`` that is undecided, wrong or valid only after ``SAE`` falls, the worst corner in both orders, and a short form that writes and reads the twin.
+     - Built. ``python -m lertile.timing`` measures the table on the extracted ``sram8x8`` at the five corners and writes ``cells/sram8x8_timing.toml`` with the recommended timing (the macro's description, Timing). The least pulse and the setups and holds are bisected on Q - QB past 0.9 VDD at the run's end, with a cell still moving 600 ps after ``WL`` falls run again with a 3 ns tail, after which a written cell still between its states counts as a write that did not take and a cell of another row fails the run, ``SAE`` to ``DOUT`` runs to 0.9 or 0.1 VDD and must be reached before ``SAE`` falls, and the precharge to 10 mV. Covered by ``tests/test_timing.py``: a write just under and one just over the least pulse at tt recorded from the extracted macro, a cell left at its metastable point, a cell short of its state at the end, a written cell and one of another row still unsettled after the long tail, a run cut short, a missing or garbled trace, a ``DOUT`` that is undecided, wrong or valid only after ``SAE`` falls, the worst corner in both orders, and a short form that writes and reads the twin.
    * - DR25
      - In the pattern's DR16 read the background rows share the clamp current with row 7, so its line sources about half the current of the ``rbl`` bench's sag case.
      - minor
@@ -282,4 +282,4 @@ Before ``sram8x8`` and the ``pattern`` bench were filed, one reader who had no p
      - The crosstalk budget took a neighbour's fall of 1.5 V at sf, but at ff a column that reads 0 with its other cells off falls from 1.98 V nearly to ground, about 13 mV on a line held to 10 mV at 1.5 V.
      - serious
      - The budget takes the fall from VDD to 0 V at 1.98 V (the plan's Sram8x8 section).
-     - Built. ``lertile.crosstalk`` takes every added signal coupling as a fall of 1.98 V over the load at ff (``test_the_macro_adds_to_the_array_by_the_array_names`` in ``tests/test_crosstalk.py`` checks the arithmetic at 1.98 V).
+     - Built. ``lertile.crosstalk`` takes every added signal coupling as a fall of 1.98 V over the load at ff (``test_the_macro_adds_to_the_array_by_the_array_names`` in ``tests/test_crosstalk.py`` checks the arithmetic at 1.98 V). In the transient at ff the neighbouring ``RBL1`` fell 1983 mV by the recommended ``SAE`` time, the fall the budget takes.

@@ -15,7 +15,7 @@ Two commands do all set-up on a fresh machine.
 
 `make sizing` runs the sizing study of `bitcell9t` (`python -m lertile.sizing`), which rewrites `cells/bitcell9t.toml` and `doc/sizing.md`. It takes about an hour and is not part of CI. `SIZING_ARGS` passes options to it, such as `--trials`, `--budget` or `--storage` with an Optuna storage URL shared by several machines. An interrupted study resumes from its storage, a SQLite file under `build/sizing/` unless given.
 
-`.venv/bin/python -m lertile.column` runs the read column's schematic decks at the five corners and prints the sag of an unselected read word line and the precharge time. `.venv/bin/python -m lertile.wl_edges` drives the write word line's 17 fF from the twin of `wl_driver` at the five corners and prints the line's rise, fall and delays, and `--netlist` runs another netlist of the driver, such as the extracted one, in its place. `.venv/bin/python -m lertile.kick` reads a schematic column of eight cells through the sense amplifier at the five corners and prints its margins, and `--hold 5f,20f,50f` repeats it at tt with ideal hold capacitors. After a whole sign-off run, `.venv/bin/python -m lertile.rbl` runs the read bench's second methods at ss and ff on the extracted array, and with `--delay-load` prints the load that the bitcell's delay bench carries. After `signoff extract signoff/sram9t.toml sram8x8 array8x8 write_driver`, `.venv/bin/python -m lertile.crosstalk` prints each read bit line's load and couplings in the extracted macro and its crosstalk against the read budget's 10 mV, and `.venv/bin/python tests/cases/write_driver/bitline.py --run` writes a cell of the extracted array through the write driver at the five corners. After `signoff extract signoff/sram9t.toml sram8x8`, `.venv/bin/python -m lertile.timing --workers N` measures the macro's timing table on the extracted macro at the five corners with N runs at once, in about two hours on seven cores, and `--write` rewrites `cells/sram8x8_timing.toml`, the table that the macro's description and its later benches read. Runs already finished under `build/timing/` are not run again. With the table written, `.venv/bin/python -m lertile.crosstalk --transient 0` reads column 0 at ff beside columns that read 0 and compares its drop with the couplings, and `.venv/bin/python doc/pictures/sram8x8_timing.py` draws one write and one read for the macro's description. After a sign-off run, too, `.venv/bin/python doc/pictures/offset_histogram.py`, which needs the `doc` extra (`.venv/bin/pip install -e '.[doc]'`), draws the sense amplifier's offset per mismatch sample for its description.
+`.venv/bin/python -m lertile.column` runs the read column's schematic decks at the five corners and prints the sag of an unselected read word line and the precharge time. `.venv/bin/python -m lertile.wl_edges` drives the write word line's 17 fF from the twin of `wl_driver` at the five corners and prints the line's rise, fall and delays, and `--netlist` runs another netlist of the driver, such as the extracted one, in its place. `.venv/bin/python -m lertile.kick` reads a schematic column of eight cells through the sense amplifier at the five corners and prints its margins, and `--hold 5f,20f,50f` repeats it at tt with ideal hold capacitors. After a whole sign-off run, `.venv/bin/python -m lertile.rbl` runs the read bench's second methods at ss and ff on the extracted array, and with `--delay-load` prints the load that the bitcell's delay bench carries. After `signoff extract signoff/sram9t.toml sram8x8 array8x8 write_driver`, `.venv/bin/python -m lertile.crosstalk` prints each read bit line's load and couplings in the extracted macro and its crosstalk against the read budget's 10 mV, and `.venv/bin/python tests/cases/write_driver/bitline.py --run` writes a cell of the extracted array through the write driver at the five corners. After `signoff extract signoff/sram9t.toml sram8x8`, `.venv/bin/python -m lertile.timing --workers N` measures the macro's timing table on the extracted macro at the five corners with N runs at once, in about 75 minutes on eight cores, and `--write` rewrites `cells/sram8x8_timing.toml`, the table that the macro's description and its later benches read. Runs already finished under `build/timing/` are not run again. With the table written, `.venv/bin/python -m lertile.crosstalk --transient 0` reads column 0 at ff beside columns that read 0 and compares its drop with the couplings, and `.venv/bin/python doc/pictures/sram8x8_timing.py` draws one write and one read for the macro's description. After a sign-off run, too, `.venv/bin/python doc/pictures/offset_histogram.py`, which needs the `doc` extra (`.venv/bin/pip install -e '.[doc]'`), draws the sense amplifier's offset per mismatch sample for its description.
 
 ## Tools the project needs
 

@@ -46,6 +46,60 @@ A write is `WE` high with `DIN` stable, then one `WL` pulse, then `WE` low. `WL`
 
 A read is `PRE_N` low, then `PRE_N` high, then one `RWL` pin low, then `SAE` high once `HP` has swung 500 mV at the slowest corner, then `RWL` high, and `SAE` low once `DOUT` is valid. Once `SAE` is high the amplifiers' inputs are isolated, so the `RWL` pin may return high at once, and the next precharge and a write may start while the amplifiers resolve. `PRE_N` must not fall while an `RWL` line is low, since the precharge would then drive current through every read device that is on. The held inputs are charged again only after `SAE` falls, so `PRE_N` stays low for the precharge time after `SAE` falls. The timing table below gives these times, measured on the extracted macro.
 
+## Timing
+
+The macro's timing is measured on its extraction with wire resistance at the five corners of the specification by `python -m lertile.timing`, which writes `cells/sram8x8_timing.toml`. Each limit is the least time after which the operation ends settled (DR24), found by bisection or read from one run, and the worst over the data, columns and rows measured. Times run between the pins' 50% points, and every pin moves in a 50 ps edge.
+
+| Limit | From | Until | Runs |
+|---|---|---|---|
+| Least `WL` pulse | `WL7` rises | `WL7` falls | 0x00 written over 0xFF and 0xFF over 0x00, bisected to 2 ps |
+| `DIN` setup | `DIN` changes to the word written | `WL7` rises | both words at the recommended pulse, bisected to 4 ps |
+| `WE` setup | `WE` rises | `WL7` rises | as the `DIN` setup |
+| `DIN` hold | `WL7` falls | `DIN` changes to the complement | as the `DIN` setup |
+| `WE` hold | `WL7` falls | `WE` falls | as the `DIN` setup |
+| `RWL` to `SAE` | the `RWL` pin falls | every column's `HP` is 500 mV under VDD | 0x00 read from rows 0 and 7 with every cell holding 0 |
+| `SAE` to `DOUT` | `SAE` rises | every `DOUT` is past 0.9 VDD or under 0.1 VDD, before `SAE` falls | 0x55 and 0xAA read from the slower row with `SAE` at the corner's `RWL` to `SAE` |
+| Precharge | `SAE` falls, with `PRE_N` | every `HP` stays within 10 mV of VDD | the same two reads |
+
+A write takes when every cell of row 7, the row farthest from the write drivers, ends with Q - QB past 0.9 VDD in the written state and every other cell keeps its state, judged over the run's last 200 ps, 800 ps after `WL` falls. A cell still on its way then is run again with a 3 ns tail, after which a cell of row 7 still between its states counts as a write that did not take and one of another row fails the run. In the read the other seven cells of each column hold 0, so that their read devices are on and hold the line up as it falls. A negative setup or hold means that `DIN` or `WE` may change that long after the edge of `WL`.
+
+The run `.venv/bin/python -m lertile.timing --workers 8 --write` at commit 09a7d67 gave, in ps:
+
+| Limit | tt | ss | ff | sf | fs | Worst | Recommended |
+|---|---|---|---|---|---|---|---|
+| Least WL pulse | 87 | 127 | 65 | 90 | 128 | 128 (fs) | 154 |
+| DIN setup before WL rises | 36 | 149 | -27 | 86 | 133 | 149 (ss) | 179 |
+| WE setup before WL rises | -81 | 10 | -113 | -116 | 29 | 29 (fs) | 35 |
+| DIN hold after WL falls | -2 | 17 | -9 | 20 | 26 | 26 (fs) | 31 |
+| WE hold after WL falls | -31 | 26 | -62 | -34 | 32 | 32 (fs) | 39 |
+| RWL to SAE | 653 | 1034 | 462 | 1559 | 941 | 1559 (sf) | 1871 |
+| SAE to DOUT | 1835 | 2661 | 1287 | 2544 | 2281 | 2661 (ss) | 3194 |
+| Least PRE_N low after SAE falls | 1244 | 1506 | 1093 | 1740 | 1337 | 1740 (sf) | 2088 |
+
+The recommended timing adds 20% to the worst corner's figure. A setup or hold under zero at the worst corner is recommended as 0, since a write keeps `DIN` and `WE` stable while `WL` is high. The setups and holds were measured with the recommended pulse of 154 ps, not with each corner's least.
+
+![one write of 0xA5 into row 7 and its read at tt](pictures/sram8x8_timing.png)
+
+The picture is one write of 0xA5 into row 7 and one read of it at tt at the recommended timing, drawn from one run of the extracted macro by `.venv/bin/python doc/pictures/sram8x8_timing.py`, with column 0's traces and each limit marked.
+
+### Notes on the figures
+
+A 0 needs the longer `DIN` setup, 149 ps at ss against 45 ps for a 1. The write driver pulls `BL` low through NAND(`WE`, not `DIN`), and its not `DIN` rises through the inverter's 0.42 um pFET, which is slowest at ss and fs. `BLB` rises through a 0.42 um pFET too. The `WE` setup and both holds are under zero at tt and ff and up to 33 ps at ss and fs, for the same pFETs. At sf the `DIN` hold for a 0 is 20 ps, where the line falls latest after its pin (Write word-line driver). Of the 360 write runs of the bisections, 61 ended with a cell short of its state 800 ps after `WL` fell and were run again with the 3 ns tail, 36 of them at sf and none at ff. One of these, the `DIN` hold for a 1 at sf at -55.8 ps, still left its cell between its states and counted as a write that did not take.
+
+Row 7, farthest from the amplifiers, swings about 9 ps later than row 0 at every corner, and the read is timed from row 7. Columns 3 and 4, whose lines run to the bottom row of amplifiers and carry the most load, swing last and are precharged last, 1740 ps at sf against 1544 ps on column 0. From `SAE` to `DOUT` the order turns round. Columns 0 and 7 are slowest, 2661 ps for a 1 at ss against 2611 ps on column 4, in the order of the amplifier rows along `SAE` from its pin at the bottom edge. Reads of 1 take longer than reads of 0, 2661 ps against 2444 ps at ss on column 0.
+
+### Second methods
+
+Each kind of limit is compared once with a figure found another way, except the setups and holds, which have no second method yet.
+
+The least `WL` pulse misses its hand figure. The bitcell's write delay with ideal lines is 34 ps at tt (the bitcell's description, Results). In `build/extracted/sram8x8.spice` at commit 7d3f4f1 the capacitors on the nodes of `WL_LINE7` sum to 12.35 fF, its sixteen access gates add about 8.8 fF, and `lertile.netcap.resistance_ohm` gives 406 to 410 ohm from the driver's output to each gate, so the line's RC adds 8.7 ps at most and the hand figure is 43 ps at the line. The table's 87 ps at tt is the pulse at the pin. In the picture's run the line's 50% points follow the pin's by 88.2 ps on the rise and 109.1 ps on the fall, so that pulse holds the line high for 107.8 ps, 2.5 times the hand figure. In the bisection's step of 86.9 ps for a 1 at tt, under `build/timing/tt/wl_pulse_1`, Q and QB cross 171.1 ps after the pin rises, 82.9 ps after the line, 1.9 times the hand figure. The hand figure takes ideal edges and `BL` held at 0 V, while the line rises in 48 ps from 10% to 90% (Write word-line driver) and `BL` at row 7 rises to 284 mV as the cell empties into it (Write driver). The last 25 ps of the line's pulse, after the crossing, is what the settled criterion asks beyond it.
+
+`RWL` to `SAE` is compared between columns, since every column holds the same devices and only the route's load differs. Columns 3 and 4 carry 12.35 fF more than columns 0 and 7 (Load and crosstalk). The array's second methods give the read current and the level at which the column settles, 76.2 uA and 1008 mV at ss and 214.8 uA and 1062 mV at ff (the array's description, Second methods for the swing). With the current of the seven cells that hold the line up taken as growing linearly from zero to the read current at that level, a swing of 500 mV takes C x V x ln(V / (V - 500 mV)) / I, 9.07 ps a femtofarad at ss and 3.15 ps at ff, so 12.35 fF adds 112.0 ps at ss and 38.9 ps at ff. The swing runs of row 7 differ by 111.4 ps at ss and 41.2 ps at ff between columns 3 and 0, and those of row 0 by 110.6 and 40.3 ps. On the whole 93.30 fF of column 3 the same figure gives 846 ps at ss, 188 ps under the table's 1034 ps, since it leaves out the read driver's delay and the line's fall.
+
+`SAE` to `DOUT` is compared with the kick bench at ss, which reads a schematic column through the amplifier. `python -m lertile.kick --corner ss` at commit 7d3f4f1 gave 1374 ps for a 1 and 1316 ps for a 0 to `DOUT`'s 50% point, and its traces read to 0.9 and 0.1 VDD, as the table reads `DOUT`, give 1437 and 1360 ps. The table's 2661 and 2444 ps are 1.85 and 1.80 times these. The same bench run with the amplifier's extraction of `signoff extract signoff/sram9t.toml senseamp` in place of its twin, from a copy of `build/` whose `spice/senseamp.spice` was that netlist, gave 2350 and 2171 ps to 0.9 and 0.1 VDD, and the table's figures are 1.13 times these. The amplifier's own wiring thus makes most of the difference. The remaining 13% lies in the macro around the amplifier, and the later decisions of the rows farther along `SAE` account for part of it, since column 4's 2611 ps is 1.11 times the bench's figure for a 1.
+
+The precharge is compared with the read column's deck, whose node behind the pass device comes back in 1423 ps at sf from its lowest level (the array's description, Precharge). The macro's 1740 ps at sf on columns 3 and 4 is 1.22 times that, and 1544 ps on column 0 1.09 times, in the order of the routes' loads, 93.30 fF and 80.95 fF against the deck's column of eight cells and the amplifier's twin and 4.6 fF of wiring.
+
 ## Drivers
 
 ### Write word-line driver
@@ -96,7 +150,7 @@ The program lists each added coupling over 5 aF as well. For `RBL0` they are `SA
 
 The array's column with its precharge carries 9.32 fF at tt (DR26), and the macro's line carries 15.11 to 27.55 fF at ff, the route to the bottom row of amplifiers adding the most. With the amplifier's input the load is 80.93 to 93.30 fF, against about 70 fF in the plan. The largest coupling the macro adds is to `SAE`, whose met4 straps cross the channel, about 0.13 to 0.15 fF. `SAE` rises after the read and moves the line up, not down, so counting it as a fall overstates the figure. The other read lines add 0.042 fF at most, between columns 3 and 4, which turn onto the same fan level with their ends 0.84 um apart and no room for a grounded line between them, about 0.9 mV.
 
-Inside the array itself the two read lines of a mirrored pair run 0.89 um apart over the whole column with no shield between them, 1.05 fF, which the route's budget does not cover. Taken by the same formula it would give 26 mV at ff. The array's `rbl` bench measured the droop of a line that reads 1 beside such a neighbour reading 0 at 5.7 mV at ff with the amplifier's input attached. The margins of the pattern bench on the extracted macro will show which of the two holds.
+Inside the array itself the two read lines of a mirrored pair run 0.89 um apart over the whole column with no shield between them, 1.05 fF, which the route's budget does not cover. Taken by the same formula it would give 26 mV at ff. The array's `rbl` bench measured the droop of a line that reads 1 beside such a neighbour reading 0 at 5.7 mV at ff with the amplifier's input attached. A transient of the extracted macro gives the larger figure. `python -m lertile.crosstalk --transient 0` reads row 0 at ff twice, once as 0x01, so that column 0 reads 1 while the seven others read 0, and once as 0xFF, with every other row holding 1 so that no other read device is on. It takes the drop of column 0's `HP` between the two runs at the recommended `RWL` to `SAE` of the timing table, 1871 ps after the pin. The run at commit 09a7d67 gave a drop of 28.26 mV, and the couplings of `RBL0` and its held node to the probed nets, each times that net's fall between the runs, over the line's 80.95 fF, give 26.02 mV, and the rest, 2.24 mV, was not traced. `RBL1` falls 1983.0 mV and gives 25.74 mV of it through the pair's 1.05 fF, and the couplings that the macro adds give under 0.3 mV. The unshielded pair inside the array thus puts about 28 mV on a floating 1 at ff, over the read budget's 10 mV, while the route adds 7.80 mV at most. The `rbl` bench's droop is taken from VDD, and `PRE_N`'s edge leaves its lines 19 to 28 mV over VDD at the read's start, which may hide most of the coupled fall. That reading was not simulated. The margin of a 1 under this drop is the pattern bench's, open under `lertile:bench:read_margin`.
 
 ### Second method for the load
 
@@ -124,6 +178,6 @@ The floorplan was chosen by the same pitches, worked out by hand and not drawn. 
 | `wl_driver` | 11 devices and 4 ports | 10.42 fF and 74 resistors |
 | `write_driver` | 10 devices and 6 ports | 4.855 fF and 92 resistors |
 
-No bench measures the macro yet, so its rows `pattern_errors` and `pattern_bits` stay open. On two cores `signoff run signoff/sram9t.toml --only drc,lvs,pex` took 35 s with the three cells and 15 s on a copy of the configuration without them, and their tests take 33 s, so they add about a minute to `.ci/run`, which took 31.5 minutes at commit c35a1f2 against 32.5 minutes at commit bb4b9ac. In that run the planted fault `write_access_cut` failed to build and ran none of its benches, since the shared row driver's generator refused the read line of the lengthened bitcell. The generator now draws that line as the read driver did before it was shared.
+No sign-off bench measures the macro yet, so its rows `pattern_errors` and `pattern_bits` stay open. On two cores `signoff run signoff/sram9t.toml --only drc,lvs,pex` took 35 s with the three cells and 15 s on a copy of the configuration without them, and their tests take 33 s, so they add about a minute to `.ci/run`, which took 31.5 minutes at commit c35a1f2 against 32.5 minutes at commit bb4b9ac. In that run the planted fault `write_access_cut` failed to build and ran none of its benches, since the shared row driver's generator refused the read line of the lengthened bitcell. The generator now draws that line as the read driver did before it was shared.
 
 The amplifier is placed as signed off, and its offset rows on its "rc" extraction are in its description, Offset.
