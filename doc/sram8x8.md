@@ -90,9 +90,11 @@ Row 7, farthest from the amplifiers, swings about 9 ps later than row 0 at every
 
 ### Second methods
 
-Each kind of limit is compared once with a figure found another way, except the setups and holds, which have no second method yet.
+Each kind of limit is compared once with a figure found another way, except the holds, which have no second method yet.
 
 The least `WL` pulse misses its hand figure. The bitcell's write delay with ideal lines is 34 ps at tt (the bitcell's description, Results). In `build/extracted/sram8x8.spice` at commit 7d3f4f1 the capacitors on the nodes of `WL_LINE7` sum to 12.35 fF, its sixteen access gates add about 8.8 fF, and `lertile.netcap.resistance_ohm` gives 406 to 410 ohm from the driver's output to each gate, so the line's RC adds 8.7 ps at most and the hand figure is 43 ps at the line. The table's 87 ps at tt is the pulse at the pin. In the picture's run the line's 50% points follow the pin's by 88.2 ps on the rise and 109.1 ps on the fall, so that pulse holds the line high for 107.8 ps, 2.5 times the hand figure. In the bisection's step of 86.9 ps for a 1 at tt, under `build/timing/tt/wl_pulse_1`, Q and QB cross 171.1 ps after the pin rises, 82.9 ps after the line, 1.9 times the hand figure. The hand figure takes ideal edges and `BL` held at 0 V, while the line rises in 48 ps from 10% to 90% (Write word-line driver) and `BL` at row 7 rises to 284 mV as the cell empties into it (Write driver). The last 25 ps of the line's pulse, after the crossing, is what the settled criterion asks beyond it.
+
+The setups are compared at tt with the write driver's own bench. A write needs the line high for the least pulse after `BL` has fallen, so a `WE` setup of -81.0 ps for a 0 asks `BL` to have fallen by -81.0 + 88.2 + (153.5 - 84.2) = 76.5 ps after `WE` rises, with the line's rise delay of the picture's run, the recommended pulse and the least pulse for a 0. The write driver's bench puts `BL` at 10% of VDD 110.5 ps after `WE` rises at tt (the write driver's description), and the cell can flip once `BL` is under its write trip point, 571.7 mV at fs and higher at the other corners (Write driver), before the line reaches 10%. The `DIN` setup of 35.6 ps for a 0 asks the same 193.1 ps after `DIN` changes. That path adds the driver's inverter and, since `BLB` stands low until `DIN` changes, the rise of `BLB` through a 0.42 um pFET, which the driver's bench does not time, so the `DIN` setup has no figure of its own to compare with.
 
 `RWL` to `SAE` is compared between columns, since every column holds the same devices and only the route's load differs. Columns 3 and 4 carry 12.35 fF more than columns 0 and 7 (Load and crosstalk). The array's second methods give the read current and the level at which the column settles, 76.2 uA and 1008 mV at ss and 214.8 uA and 1062 mV at ff (the array's description, Second methods for the swing). With the current of the seven cells that hold the line up taken as growing linearly from zero to the read current at that level, a swing of 500 mV takes C x V x ln(V / (V - 500 mV)) / I, 9.07 ps a femtofarad at ss and 3.15 ps at ff, so 12.35 fF adds 112.0 ps at ss and 38.9 ps at ff. The swing runs of row 7 differ by 111.4 ps at ss and 41.2 ps at ff between columns 3 and 0, and those of row 0 by 110.6 and 40.3 ps. On the whole 93.30 fF of column 3 the same figure gives 846 ps at ss, 188 ps under the table's 1034 ps, since it leaves out the read driver's delay and the line's fall.
 
