@@ -67,7 +67,7 @@ def test_cell_left_at_its_metastable_point_fails(tmp_path):
     final = [0x00] * 7 + [0xFF]
     with pytest.raises(timing.Unsettled, match="row 7 and column 3") as found:
         timing.wrote(cells_trace(tmp_path, OLD, final, stuck=(7, 3)), VDD, names, OLD, 7, 0xFF, END)
-    assert found.value.row == 7
+    assert found.value.rows == [7]
 
 
 def test_cell_short_of_its_state_at_the_end_is_not_settled(tmp_path):
@@ -423,7 +423,7 @@ def test_cell_that_crosses_over_within_the_window_is_not_settled(tmp_path):
     path = edited_cell(path, 3, 3, [-0.3, 0.4, 1.0, 1.65, 1.70])
     with pytest.raises(timing.Unsettled, match="row 3 and column 3") as found:
         timing.stored(path, VDD, names, OLD, END)
-    assert found.value.row == 3
+    assert found.value.rows == [3]
 
 
 def test_unsettled_write_runs_again_with_the_long_tail(monkeypatch, tmp_path, tt):
@@ -432,7 +432,7 @@ def test_unsettled_write_runs_again_with_the_long_tail(monkeypatch, tmp_path, tt
     def measured(path, vdd, names, data, row, word, end):
         ends.append((Path(path).parent.name, end))
         if len(ends) == 1:
-            raise timing.Unsettled("short tail", timing.WRITTEN)
+            raise timing.Unsettled("short tail", [timing.WRITTEN])
         return True
 
     monkeypatch.setattr(timing, "batch", lambda folder, **keywords: None)
@@ -444,7 +444,7 @@ def test_unsettled_write_runs_again_with_the_long_tail(monkeypatch, tmp_path, tt
 
 def test_other_row_unsettled_after_the_long_tail_fails(monkeypatch, tmp_path, tt):
     def measured(path, vdd, names, data, row, word, end):
-        raise timing.Unsettled("still moving", 3)
+        raise timing.Unsettled("still moving", [3])
 
     monkeypatch.setattr(timing, "batch", lambda folder, **keywords: None)
     monkeypatch.setattr(timing, "wrote", measured)
@@ -457,9 +457,34 @@ def test_written_cell_unsettled_after_the_long_tail_did_not_take(monkeypatch, tm
 
     def measured(path, vdd, names, data, row, word, end):
         tails.append(Path(path).parent.name)
-        raise timing.Unsettled("still moving", timing.WRITTEN)
+        raise timing.Unsettled("still moving", [timing.WRITTEN])
 
     monkeypatch.setattr(timing, "batch", lambda folder, **keywords: None)
     monkeypatch.setattr(timing, "wrote", measured)
     assert timing.write_run(timing.twin("build"), tt, tmp_path / "step", "wl_pulse", 1, 100e-12) is False
     assert tails == ["step", "long"]
+
+
+def test_written_and_other_row_unsettled_after_the_long_tail_fails(monkeypatch, tmp_path, tt):
+    def measured(path, vdd, names, data, row, word, end):
+        raise timing.Unsettled("still moving", [3, timing.WRITTEN])
+
+    monkeypatch.setattr(timing, "batch", lambda folder, **keywords: None)
+    monkeypatch.setattr(timing, "wrote", measured)
+    with pytest.raises(timing.Unsettled, match="still moving"):
+        timing.write_run(timing.twin("build"), tt, tmp_path / "step", "wl_pulse", 1, 100e-12)
+
+
+def test_disturbed_row_fails_beside_an_unsettled_written_cell(tmp_path):
+    # row 2 flips to 0x01 while the written row's cell in column 3 stays between its states
+    final = [0x00, 0x00, 0x01] + [0x00] * 4 + [0xFF]
+    with pytest.raises(MeasureError, match="row 2 ends holding 0x01"):
+        timing.wrote(cells_trace(tmp_path, OLD, final, stuck=(7, 3)), VDD, names, OLD, 7, 0xFF, END)
+
+
+def test_unsettled_cells_of_two_rows_are_both_named(tmp_path):
+    path = cells_trace(tmp_path, OLD, [0x00] * 7 + [0xFF], stuck=(7, 3))
+    path = edited_cell(path, 3, 3, [-0.3, 0.4, 1.0, 1.65, 1.70])
+    with pytest.raises(timing.Unsettled, match="row 3 and column 3.*row 7 and column 3") as found:
+        timing.wrote(path, VDD, names, OLD, 7, 0xFF, END)
+    assert found.value.rows == [3, 7]

@@ -77,11 +77,12 @@ TITLES = {"wl_pulse": "Least WL pulse", "din_setup": "DIN setup before WL rises"
 
 
 class Unsettled(MeasureError):
-    """A cell that ended a run away from both of its states, and its row."""
+    """Cells that ended a run away from both of their states: their rows, and the words of the settled cells."""
 
-    def __init__(self, message, row):
+    def __init__(self, message, rows, words=None):
         super().__init__(message)
-        self.row = row
+        self.rows = rows
+        self.words = words
 
 
 @dataclass(frozen=True)
@@ -196,7 +197,7 @@ def stored(path, vdd, names, data, end):
     time = vectors["scale"]
     _ended(path, time, end)
     last = time >= time[-1] - WINDOW
-    words = []
+    words, unsettled, rows = [], [], []
     for row in range(ROWS):
         word = 0
         for column in range(COLUMNS):
@@ -209,20 +210,30 @@ def stored(path, vdd, names, data, end):
             if ending > SETTLED * vdd and np.all(difference[last] > 0):
                 word |= 1 << column
             elif not (ending < -SETTLED * vdd and np.all(difference[last] < 0)):
-                raise Unsettled(f"{path}: the cell in row {row} and column {column} ends with Q - QB between "
-                                f"{difference[last].min():.3f} and {difference[last].max():.3f} V, so it has "
-                                "not settled", row)
+                unsettled.append(f"{path}: the cell in row {row} and column {column} ends with Q - QB between "
+                                 f"{difference[last].min():.3f} and {difference[last].max():.3f} V, so it has "
+                                 "not settled")
+                if row not in rows:
+                    rows.append(row)
         words.append(word)
+    if unsettled:
+        raise Unsettled("; ".join(unsettled), rows, words)
     return words
 
 
 def wrote(path, vdd, names, data, row, word, end):
-    """Whether the write of word into row took, the cell settled to it; every other row must keep its data."""
-    found = stored(path, vdd, names, data, end)
+    """Whether the write of word into row took, the cell settled to it; every other row must keep its data, which
+    is checked on the settled rows before an unsettled cell is reported."""
+    try:
+        found, unsettled = stored(path, vdd, names, data, end), None
+    except Unsettled as error:
+        found, unsettled = error.words, error
     for other in range(ROWS):
-        if other != row and found[other] != data[other]:
+        if other != row and (unsettled is None or other not in unsettled.rows) and found[other] != data[other]:
             raise MeasureError(f"{path}: row {other} ends holding {found[other]:#04x}, not its {data[other]:#04x}, "
                                f"in a write of row {row}")
+    if unsettled is not None:
+        raise unsettled
     return found[row] == word
 
 
@@ -379,7 +390,7 @@ def write_run(netlist, corner, folder, kind, data, pulse, value=0.0, tail=TAIL):
         if tail == LONG_TAIL:
             # a written cell still between its states has not settled to the data, so the write did not take;
             # a cell of another row left so was disturbed, which no limit may hide
-            if error.row == WRITTEN:
+            if error.rows == [WRITTEN]:
                 return False
             raise
     return write_run(netlist, corner, Path(folder, "long"), kind, data, pulse, value, LONG_TAIL)
