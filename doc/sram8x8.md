@@ -80,7 +80,7 @@ The recommended timing adds 20% to the worst corner's figure. A setup or hold un
 
 ![one write of 0xA5 into row 7 and its read at tt](pictures/sram8x8_timing.png)
 
-The picture is one write of 0xA5 into row 7 and one read of it at tt at the recommended timing, drawn from one run of the extracted macro by `.venv/bin/python doc/pictures/sram8x8_timing.py`, with column 0's traces and each limit marked.
+The picture is one write of 0xA5 into row 7 and one read of it at tt at the recommended timing, drawn from one run of the extracted macro by `.venv/bin/python doc/pictures/sram8x8_timing.py` at commit 09a7d67, with column 0's traces and each limit marked.
 
 ### Notes on the figures
 
@@ -90,7 +90,7 @@ Row 7, farthest from the amplifiers, swings about 9 ps later than row 0 at every
 
 ### Second methods
 
-Each kind of limit is compared once with a figure found another way, except the holds, which have no second method yet.
+Each kind of limit is compared once with a figure found another way, except the holds, which have no second method yet. The figures of single columns, steps and traces below were read by a one-off script from the run folders of the run above under `build/timing/` and of the picture's run, and the script is not committed.
 
 The least `WL` pulse misses its hand figure. The bitcell's write delay with ideal lines is 34 ps at tt (the bitcell's description, Results). In `build/extracted/sram8x8.spice` at commit 7d3f4f1 the capacitors on the nodes of `WL_LINE7` sum to 12.35 fF, its sixteen access gates add about 8.8 fF, and `lertile.netcap.resistance_ohm` gives 406 to 410 ohm from the driver's output to each gate, so the line's RC adds 8.7 ps at most and the hand figure is 43 ps at the line. The table's 87 ps at tt is the pulse at the pin. In the picture's run the line's 50% points follow the pin's by 88.2 ps on the rise and 109.1 ps on the fall, so that pulse holds the line high for 107.8 ps, 2.5 times the hand figure. In the bisection's step of 86.9 ps for a 1 at tt, under `build/timing/tt/wl_pulse_1`, Q and QB cross 171.1 ps after the pin rises, 82.9 ps after the line, 1.9 times the hand figure. The hand figure takes ideal edges and `BL` held at 0 V, while the line rises in 48 ps from 10% to 90% (Write word-line driver) and `BL` at row 7 rises to 284 mV as the cell empties into it (Write driver). The last 25 ps of the line's pulse, after the crossing, is what the settled criterion asks beyond it.
 
