@@ -247,7 +247,7 @@ Before ``sram8x8`` and the ``pattern`` bench were filed, one reader who had no p
      - A write pulse that ends at the crossing of Q and QB leaves the cell on its separatrix, and ``SAE`` to ``DOUT`` timed to 50% leaves ``DOUT`` near 0.8 V at the sample, so the pattern would pass or fail by chance.
      - serious
      - Each limit of the timing table is defined by a settled result: the least ``WL`` pulse by Q - QB past 0.9 VDD after ``WL`` falls, ``SAE`` to ``DOUT`` to 0.9 or 0.1 VDD, the precharge to 10 mV of VDD, and the recommended timing adds 20% (the plan's Sram8x8 section).
-     - Built. ``python -m lertile.timing`` measures the table on the extracted ``sram8x8`` at the five corners and writes ``cells/sram8x8_timing.toml`` with the recommended timing (the macro's description, Timing). The least pulse and the setups and holds are bisected on Q - QB past 0.9 VDD at the run's end, with a cell still moving 600 ps after ``WL`` falls run again with a 3 ns tail, after which a written cell still between its states counts as a write that did not take and a cell of another row fails the run, ``SAE`` to ``DOUT`` runs to 0.9 or 0.1 VDD and must be reached before ``SAE`` falls, and the precharge to 10 mV. Covered by ``tests/test_timing.py``: a write just under and one just over the least pulse at tt recorded from the extracted macro, a cell left at its metastable point, a cell short of its state at the end, a written cell and one of another row still unsettled after the long tail, a run cut short, a missing or garbled trace, a ``DOUT`` that is undecided, wrong or valid only after ``SAE`` falls, the worst corner in both orders, and a short form that writes and reads the twin.
+     - Built. ``python -m lertile.timing`` measures the table on the extracted ``sram8x8`` at the five corners and writes ``cells/sram8x8_timing.toml`` with the recommended timing (the macro's description, Timing). The least pulse and the setups and holds are bisected on Q - QB past 0.9 VDD at the run's end, with a cell still moving 600 ps after ``WL`` falls run again with a 3 ns tail, after which a written cell still between its states counts as a write that did not take and a cell of another row fails the run, ``SAE`` to ``DOUT`` runs to 0.9 or 0.1 VDD and must be reached before ``SAE`` falls, and the precharge to 10 mV. Covered by ``tests/test_timing.py``: a write just under and one just over the least pulse at tt recorded from the extracted macro, a cell left at its metastable point, a cell short of its state at the end, a written cell and one of another row still unsettled after the long tail, a run cut short, a missing or garbled trace, a ``DOUT`` that is undecided, wrong or valid only after ``SAE`` falls, the worst corner in both orders, and a short form that writes and reads the twin. The setups and holds are each bisected with the other edges ample, and a write of 1 at ss and fs with every recommended figure at once fails (the macro's description, Timing), open under ``sram9t:spec:pattern*``.
    * - DR25
      - In the pattern's DR16 read the background rows share the clamp current with row 7, so its line sources about half the current of the ``rbl`` bench's sag case.
      - minor

@@ -33,7 +33,7 @@ Each `RBL` comes down on met2 through the write row between two grounded met2 tr
 | `DIN4`..`DIN7` | in | met3, right edge | Data to write |
 | `SAE` | in | met4, bottom edge | Sense enable, active high, for all eight amplifiers |
 | `VREF` | in | met3, bottom | Reference of the amplifiers, VDD - 0.25 V, supplied by the user |
-| `DOUT0`..`DOUT7` | out | met4 pads over the amplifiers | Data read, held from one read to the next |
+| `DOUT0`..`DOUT7` | out | met4 pads over the amplifiers | Data read, held from one read to the next. The timing table is measured with `DOUT` unloaded, and a load slows it (Timing) |
 | `VDD`, `VSS` | power | met2 trunks, bottom edge | |
 
 The data pins of the left half enter from the left and those of the right half from the right, so that the two halves share four met3 track heights in the write row, whose data strips are 3.725 um long. The outputs are met4 pads over their amplifiers, inside the outline. The bit lines `BL0`..`BL7`, `BLB0`..`BLB7` and `RBL0`..`RBL7`, the write lines `WL_LINE0`..`WL_LINE7`, the read lines and each amplifier's held node `HP` keep their names inside. In the extracted netlist the macro's own lines are named as in the twin (`RBL0`, `WL_LINE0`) and those of its parts carry the instance's name, such as `xcolumn0_senseamp_hp` for the held node of column 0's amplifier, the node behind its pass device, and `xarray_rwl_line0` for a read line.
@@ -58,7 +58,7 @@ The macro's timing is measured on its extraction with wire resistance at the fiv
 | `DIN` hold | `WL7` falls | `DIN` changes to the complement | as the `DIN` setup |
 | `WE` hold | `WL7` falls | `WE` falls | as the `DIN` setup |
 | `RWL` to `SAE` | the `RWL` pin falls | every column's `HP` is 500 mV under VDD | 0x00 read from rows 0 and 7 with every cell holding 0 |
-| `SAE` to `DOUT` | `SAE` rises | every `DOUT` is past 0.9 VDD or under 0.1 VDD, before `SAE` falls | 0x55 and 0xAA read from the slower row with `SAE` at the corner's `RWL` to `SAE` |
+| `SAE` to `DOUT` | `SAE` rises | every `DOUT` is past 0.9 VDD or under 0.1 VDD, before `SAE` falls | 0x55 and 0xAA read from the slower row with `SAE` at the corner's `RWL` to `SAE`, with `DOUT` unloaded. A load on `DOUT` lengthens it, so `SAE` must then stay high longer than recommended |
 | Precharge | `SAE` falls, with `PRE_N` | every `HP` stays within 10 mV of VDD | the same two reads |
 
 A write takes when every cell of row 7, the row farthest from the write drivers, ends with Q - QB past 0.9 VDD in the written state and every other cell keeps its state, judged over the run's last 200 ps, 800 ps after `WL` falls. A cell still on its way then is run again with a 3 ns tail, after which a cell of row 7 still between its states counts as a write that did not take and one of another row fails the run. In the read the other seven cells of each column hold 0, so that their read devices are on and hold the line up as it falls. A negative setup or hold means that `DIN` or `WE` may change that long after the edge of `WL`.
@@ -76,7 +76,7 @@ The run `.venv/bin/python -m lertile.timing --workers 8 --write` at commit 09a7d
 | SAE to DOUT | 1835 | 2661 | 1287 | 2544 | 2281 | 2661 (ss) | 3194 |
 | Least PRE_N low after SAE falls | 1244 | 1506 | 1093 | 1740 | 1337 | 1740 (sf) | 2088 |
 
-The recommended timing adds 20% to the worst corner's figure. A setup or hold under zero at the worst corner is recommended as 0, since a write keeps `DIN` and `WE` stable while `WL` is high. The setups and holds were measured with the recommended pulse of 154 ps, not with each corner's least.
+The recommended timing adds 20% to the worst corner's figure. A setup or hold under zero at the worst corner is recommended as 0, since a write keeps `DIN` and `WE` stable while `WL` is high. The setups and holds were measured with the recommended pulse of 154 ps, not with each corner's least. Each setup and hold was bisected with the other edges far from `WL`, `WE` high from 400 ps before `WL` rises until 500 ps after it falls and `DIN` stable, so each is met only while the others are ample. A write of 1 at ss and at fs with every recommended figure at once fails. `WE` then falls 39 ps after the `WL` pin, while the line falls 116 to 130 ps after its pin at fs and ss (Write word-line driver), so the write drivers release the bit lines before the cells have flipped.
 
 ![one write of 0xA5 into row 7 and its read at tt](pictures/sram8x8_timing.png)
 
